@@ -1,0 +1,8 @@
+* if_ac placeholder
+v1 a 0 {vdd}
+r1 a 0 1k
+.control
+op
+print v(a)
+.endc
+.end

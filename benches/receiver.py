@@ -1,0 +1,73 @@
+"""Deck pieces shared by the receiver benches (core_gain, idd, rx)."""
+
+import argparse
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from meas import spice  # noqa: E402
+
+STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                        "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+F_RF = 2.0e9
+EMF_60DBM = 632e-6  # peak EMF of -60 dBm available from 50 ohm
+
+
+def setup(description):
+    """Header, netlist and run folder: signoff's, or made here for make sim."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--corner", help="process corner (tt, ss, ff) for a run outside signoff")
+    parser.add_argument("--temp", type=float, default=27.0)
+    parser.add_argument("--vdd", type=float, default=1.2)
+    args = parser.parse_args()
+    if args.corner:
+        workdir = os.path.join(ROOT, "build", "sim", f"{args.corner}_{args.temp:g}C_{args.vdd:g}V")
+        os.makedirs(workdir, exist_ok=True)
+        header, netlist = spice.standalone_setup(workdir, args.corner, args.temp, args.vdd)
+        vdd = args.vdd
+    else:
+        try:
+            workdir = os.environ["SIGNOFF_DIR"]
+            header = os.environ["SIGNOFF_HEADER"]
+            netlist = os.environ["SIGNOFF_NETLIST"]
+            vdd = float(os.environ["SIGNOFF_VDD"])
+        except KeyError as missing:
+            sys.exit(f"not run by signoff and no --corner given ({missing} unset)")
+    return workdir, header, netlist, vdd
+
+
+def word_sources(word, vdd):
+    """Word bits as CMOS levels through 1 kohm, as a kit buffer would drive them."""
+    lines = []
+    for bit in range(8):
+        level = vdd if (word >> bit) & 1 else 0.0
+        lines.append(f"vw{bit} w{bit}_src 0 {level:g}")
+        lines.append(f"rw{bit} w{bit}_src w{bit} 1k")
+    return "\n".join(lines)
+
+
+def settle_source(vdd, release_s=0.15e-6):
+    """settle high from the start, released at 0.15 us with a 100 ps edge."""
+    return (f"vsettle settle_src 0 pwl(0 {vdd:g} {release_s:g} {vdd:g} {release_s + 100e-12:g} 0)\n"
+            "rsettle settle_src settle 1k")
+
+
+def emf_source(amplitude, frequency, start_s=0.0, edge_s=2e-9):
+    """Source EMF of the 50 ohm generator; an OOK burst from start_s with a short ramp."""
+    if start_s <= 0:
+        return f"vemf emf 0 sin(0 {amplitude:g} {frequency:g})"
+    return (f"bemf emf 0 v = {amplitude:g} * sin(2 * pi * {frequency:g} * time)"
+            f" * min(max((time - {start_s:g}) / {edge_s:g}, 0), 1)")
+
+
+def includes(header, netlist):
+    return "\n".join([
+        f".include {header}",
+        f".include {netlist}",
+        f".include {os.path.join(ROOT, 'cells', 'kw_core.spice')}",
+        f".include {os.path.join(ROOT, 'cells', 'kw_rx.spice')}",
+        f".include {os.path.join(ROOT, 'benches', 'front_end.spice')}",
+        f".include {STDCELLS}",
+    ])
