@@ -1,0 +1,58 @@
+# konari-wake
+
+konari-wake is a 2.0 GHz on-off-keyed wake-up receiver IP for the IHP SG13G2 process (sg13_lv MOS,
+MIM capacitors and poly resistors, one 1.08 to 1.32 V supply, -20 to 85 C). It follows the
+uncertain-IF architecture: an off-chip BAW resonator selects the channel, a free-running ring DCO
+calibrated once to about 1.95 GHz mixes it down to an IF near 50 MHz whose exact value does not
+matter, a wide resistively loaded IF amplifier provides the gain, and an envelope detector returns
+the 1 MHz baseband. The target is -60 dBm sensitivity in 1 MHz.
+
+```
+ bench (off-chip)                        on-chip: kw_rx
+ 50 ohm EMF -- BAW (series, 2.00 GHz) --+-- rf_in ---+ kw_mixer: C2 to vss, 52 k to vss, C1 to rf_tank,
+                                        |            | C_blk + R_b to M1, M1 (RF gm), M2 (LO cascode),
+ 6 nH, Q 30, rf_tank to ground ---------+-- rf_tank -+ R_L || C_L --> mix
+                                                                          ^ lo
+ kw_bias (beta multiplier + start-up) -- vbn_* bias nets to every block  |
+ kw_dco: 3-stage current-starved ring, 8-bit MOS-cap bank, LO buffer ----+
+          '-- lo_div --> kw_div16 (TSPC /16, div_en) -- div_out --> kw_cal (SystemVerilog)
+                                          clk_ref 16 MHz -->  |--> w[7:0], div_en, settle, done
+ mix --> kw_ifamp: LO filter, stage 1 single-ended in, stages 2-3 differential, AC coupled,
+         settle switches -- if_p/if_n --> kw_envdet: weak-inversion pair, C_f --> bb_out; replica --> bb_ref
+```
+
+RESULTS_TABLE
+
+## Using it
+
+`make test` is the test command (CI runs it through `.ci/run`). It builds and runs the logic
+benches, runs pytest on the measurement code, runs `signoff run signoff/konari_wake.toml`, and
+prints signoff/pending and the wall time.
+
+`make sim CORNER=tt TEMP=27` simulates the whole receiver on transistors for 1 us: the DCO word is
+trimmed for 1.95 GHz at that corner, settle is held to 0.15 us, and a -60 dBm burst starts at
+0.3 us. It prints the word and the baseband step (mean bb_out over 0.8 to 1.0 us minus its mean over
+0.2 to 0.3 us). CORNER is tt, ss or ff.
+
+`make logic` runs the calibration logic's self-checking bench and its reset test in Icarus.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on these machines (`signoff help`).
+The configuration is signoff/konari_wake.toml, which includes the specification's locked limits
+(signoff/konari_wake.limits.toml). The last line of a run is its verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI
+prints: rows not met yet with their best figure, and every row, cell and fault of the specification
+that is not built yet.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells/ | one block a file: kw_bias, kw_mixer, kw_ifamp, kw_envdet, kw_dco, kw_div16, and the parents kw_core, kw_rx |
+| benches/ | ngspice decks and the command benches (front_end.spice holds the source, BAW, inductor and pads) |
+| meas/ | measurement code: raw reader, FFT conversion gain, settling check, tuning curve, trim |
+| rtl/, tb/ | kw_cal.sv, its self-checking bench and its reset test |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | pytest cases; cases/ holds inputs written here |
+| docs/ | review.md (design review and its status), design-notes.md (design failures, cause and fix) |
