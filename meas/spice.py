@@ -14,6 +14,9 @@ CORNERS = {
     "ff": ("ff", "bcs"),
 }
 
+# an operating point reached only by stepping gmin or the sources could hide a floating node
+STEPPING = re.compile(r"gmin stepping|source stepping", re.IGNORECASE)
+
 # ngspice reports that void a run
 FATAL = re.compile(r"(^|\s)(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                    r"singular matrix|no convergence|could not find", re.IGNORECASE)
@@ -38,7 +41,7 @@ def standalone_setup(workdir, process, temp, vdd):
         out.write(f".lib {models}/cornerCAP.lib cap_{passive}\n")
         out.write(f".lib {models}/cornerHBT.lib hbt_{passive}\n")
         out.write(f".lib {models}/cornerDIO.lib dio_{mos}\n")
-        out.write(f".temp {temp}\n.param vdd={vdd}\n")
+        out.write(f".option itl1=300\n.temp {temp}\n.param vdd={vdd}\n")
     netlist = os.path.join(workdir, "cells.spice")
     with open(netlist, "w") as out:
         for cell in LEAF_CELLS:
@@ -62,7 +65,7 @@ def run(deck_path, workdir, log_name=None):
                                 stderr=subprocess.STDOUT)
     with open(log_path) as log:
         text = log.read()
-    bad = [line for line in text.splitlines() if FATAL.search(line)]
+    bad = [line for line in text.splitlines() if FATAL.search(line) or STEPPING.search(line)]
     if result.returncode != 0 or bad:
         raise SimulationError(f"ngspice failed on {deck_path} (exit {result.returncode}): "
                               + "; ".join(bad[:3]))

@@ -1,0 +1,25 @@
+* kw_envdet: Meyer envelope detector with a matched reference half
+
+.subckt kw_envdet vdd vss if_p if_n bb_out bb_ref vbn_det
+
+* detector: W/L 20 at 1.25 uA a side keeps the pair at inversion level near 0.1 (n about 1.35)
+xmp vdd if_p bb_out vss sg13_lv_nmos w=6u l=0.3u ng=1
+xmn vdd if_n bb_out vss sg13_lv_nmos w=6u l=0.3u ng=1
+* tail: one long unit, about 2.7 uA; a stack of four units left the operating point to gmin stepping
+xt bb_out vbn_det vss vss sg13_lv_nmos w=2u l=6u ng=1
+* C_f 10.6 pF: the output pole is I/(UT 2 pi C_f) in weak inversion (gm + gmb of the pair), 1.3 MHz at tt
+xcf bb_out vss cap_cmim w=84.1u l=84.1u
+xwo bb_out vss cparasitic c=10f
+
+* reference gates at the IF common mode: 2 x 200 kohm from if_p and if_n, 1 pF
+xrcp if_p vref vss rppd w=0.5u l=385u b=0
+xrcn if_n vref vss rppd w=0.5u l=385u b=0
+xcref vref vss cap_cmim w=26u l=26u
+
+* reference half, identical to the detector
+xrp vdd vref bb_ref vss sg13_lv_nmos w=6u l=0.3u ng=1
+xrn vdd vref bb_ref vss sg13_lv_nmos w=6u l=0.3u ng=1
+xu bb_ref vbn_det vss vss sg13_lv_nmos w=2u l=6u ng=1
+xcr bb_ref vss cap_cmim w=84.1u l=84.1u
+xwr bb_ref vss cparasitic c=10f
+.ends kw_envdet

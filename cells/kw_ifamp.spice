@@ -1,0 +1,92 @@
+* kw_ifamp: LO filter and three AC-coupled resistively loaded IF stages with settle switches
+
+.subckt kw_ifamp vdd vss mix settle if_p if_n vbn_if
+
+* LO filter: 8 kohm into about 45 fF with the stage-1 gate, near 440 MHz; kept small against
+* R_b1 (100 kohm) so that its divider costs 0.7 dB
+xrf mix lof vss rppd w=0.5u l=15.4u b=0
+xcf lof vss cap_cmim w=2.6u l=2.6u
+xwf lof vss cparasitic c=5f
+
+* stage 1: single-ended drive on g1p, g1n held by C_g; 1.8 pF x 100 kohm: 0.84 MHz at tt
+xcc1 lof g1p cap_cmim w=34.6u l=34.6u
+xcg1 g1n vss cap_cmim w=34.6u l=34.6u
+xrb1p g1p vcm vss rppd w=0.5u l=192u b=0
+xrb1n g1n vcm vss rppd w=0.5u l=192u b=0
+xs1p g1p vcm settle settle_b vdd vss kw_ifamp_tg
+xs1n g1n vcm settle settle_b vdd vss kw_ifamp_tg
+xst1 vdd vss g1p g1n d1p d1n vbn_if kw_ifamp_stage
+
+* stage 2: 3.6 pF x 50 kohm (0.88 MHz); the shorter R_b halves its parasitic load on the gate
+xcc2p d1p g2p cap_cmim w=49u l=49u
+xcc2n d1n g2n cap_cmim w=49u l=49u
+xrb2p g2p vcm vss rppd w=0.5u l=96u b=0
+xrb2n g2n vcm vss rppd w=0.5u l=96u b=0
+xs2p g2p vcm settle settle_b vdd vss kw_ifamp_tg
+xs2n g2n vcm settle settle_b vdd vss kw_ifamp_tg
+xst2 vdd vss g2p g2n d2p d2n vbn_if kw_ifamp_stage
+
+* stage 3 drives the detector directly
+xcc3p d2p g3p cap_cmim w=49u l=49u
+xcc3n d2n g3n cap_cmim w=49u l=49u
+xrb3p g3p vcm vss rppd w=0.5u l=96u b=0
+xrb3n g3n vcm vss rppd w=0.5u l=96u b=0
+xs3p g3p vcm settle settle_b vdd vss kw_ifamp_tg
+xs3n g3n vcm settle settle_b vdd vss kw_ifamp_tg
+xst3 vdd vss g3p g3n if_p if_n vbn_if kw_ifamp_stage
+
+* output clamp: shorts if_p to if_n while settle is high, so the start-up steps of the chain
+* do not charge the detector's filter capacitor
+* The clamp opens about 15 ns after the stage switches: their release step has passed by then.
+xcl if_p if_n hold hold_b vdd vss kw_ifamp_clamp
+* release delay: a 2 um PMOS charges 50 fF, about 15 ns at tt and 30 ns at ss_cold
+xdp dly_b settle vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
+xdn dly_b settle vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xdc dly_b vss cap_cmim w=5.8u l=5.8u
+xhp hold dly_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xhn hold dly_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xbp hold_b hold vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xbn hold_b hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* gate bias vcm: pair replica (one finger at the pair's density) over 30 kohm,
+* so the tails keep about 0.3 V across them
+xmn pv vbn_if vss vss sg13_lv_nmos w=2u l=1u ng=1
+xmp1 pv pv vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+xmp2 vcm pv vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+xmr vcm vcm vt vss sg13_lv_nmos w=2u l=0.18u ng=1
+xrt vt vss vss rppd w=0.5u l=57.7u b=0
+xcvcm vcm vss cap_cmim w=36u l=36u
+xwv vcm vss cparasitic c=10f
+
+* settle_b for the PMOS halves of the switches
+xip settle_b settle vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xin settle_b settle vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xws settle_b vss cparasitic c=10f
+.ends kw_ifamp
+
+* one gain stage: 0.75 mS a side at 50 uA, 8 kohm loads in parallel with 22 kohm of rds: 12 dB
+.subckt kw_ifamp_stage vdd vss inp inn outp outn vbn_if
+* pair: 5 um fingers at 5 uA/um, gm/Id near 15; l=0.18u for rds
+xma outn inp tail vss sg13_lv_nmos w=10u l=0.18u ng=2
+xmb outp inn tail vss sg13_lv_nmos w=10u l=0.18u ng=2
+* tail: eleven units, 100 uA at tt
+xmt tail vbn_if vss vss sg13_lv_nmos w=2u l=1u ng=1 m=11
+xrla vdd outn vss rppd w=1u l=30.8u b=0
+xrlb vdd outp vss rppd w=1u l=30.8u b=0
+xwa outn vss cparasitic c=10f
+xwb outp vss cparasitic c=10f
+xwi inp vss cparasitic c=5f
+xwj inn vss cparasitic c=5f
+.ends kw_ifamp_stage
+
+* settle switch: 2.6 kohm at tt, 4.3 kohm at ss and -20 C, where vcm is high and the PMOS carries it
+.subckt kw_ifamp_tg a b en en_b vdd vss
+xn a en b vss sg13_lv_nmos w=1u l=0.13u ng=1
+xp a en_b b vdd sg13_lv_pmos w=2u l=0.13u ng=1
+.ends kw_ifamp_tg
+
+* output clamp: about 1 kohm against the 16 kohm differential load
+.subckt kw_ifamp_clamp a b en en_b vdd vss
+xn a en b vss sg13_lv_nmos w=2u l=0.13u ng=1
+xp a en_b b vdd sg13_lv_pmos w=4u l=0.13u ng=1
+.ends kw_ifamp_clamp

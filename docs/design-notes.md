@@ -1,0 +1,88 @@
+# Design notes
+
+Each design failure met on the way, with its cause and its fix. Figures are from schematic
+simulations unless a note says otherwise.
+
+## kw_bias
+
+- The start-up stayed on. Its pull-down (gate on M1's gate node) was first 1u/1u, too weak against
+  the pull-up at the 0.23 V gate voltage of a weak-inversion M1, so the start-up node sat at 0.64 V,
+  the kick device injected 1.5 uA and the reference ran at 22 uA instead of 10. The pull-down now has
+  M1's density (10u/2u) and the pull-up is weaker (0.3u/40u): the start-up node sits at 3 to 8 mV and
+  the kick device carries 70 pA or less at every corner.
+- The first vbn_dco branch (0.2 uA of follower bias) let I_dco/vdd fall 3.5 % from -20 to 85 C,
+  because the follower's drop below vdd is PTAT and was not compensated. Twice the bias overshot
+  (+2.7 %); 0.35 uA (a 2u/2u mirror of M1) gives +-0.6 %.
+- In the bias_start deck the control-language name `eq` was read as the equality operator, so one
+  guard was a syntax error that ngspice skipped silently before printing a figure. The variable was
+  renamed, and each guard was tested by tightening its threshold in a scratch copy until it refused
+  the figure.
+- bias_loop under mismatch: a second, closed kw_bias in the deck is another mismatch draw, so asking
+  the cut copy's current to lie within 1 % of it failed 6 of 8 samples. The loop-breaking inductor is
+  a DC short, so the cut copy's operating point is the block's own; each copy is now only checked to
+  be live.
+- signoff includes a cell file only for the library cells that a deck instantiates, so a deck that
+  used only kw_bias_open (the cut loop) met an unknown subcircuit. The deck also instantiates a
+  closed kw_bias.
+- The DCO reference branch first was a PMOS flipped-voltage follower. Its gate node sat between two
+  current sources, and at the all-zero starting guess both were off, so Newton swung the follower
+  between on and off and every operating point needed gmin stepping (which would hide a floating
+  node, design review R4). The branch is now feed-forward: a resistor divider sets vdd/3, a diode
+  and a follower at half its current density put that voltage on R_d (their PTAT Vgs difference
+  cancels R_d's temperature coefficient), and a PMOS diode and mirror copy the current into vbn_dco.
+  Newton now converges directly in 11 to 23 iterations; I_dco/vdd moves +-0.2 % over the supply and
+  +-0.1 % over temperature at tt.
+- The whole receiver still needed about 112 Newton iterations at ss_cold, above ngspice's default
+  limit of 100, because the start-up's Newton path swings vbn_if and the IF tails take long to
+  recover. The configuration raises itl1 to 300, which keeps gmin stepping out of every operating
+  point; meas/spice.py fails a command bench whose log shows gmin or source stepping.
+
+## kw_cal
+
+- The first window was short: div_en and the first window began on the same reference edge, and
+  the divided clock's reset release and the run synchroniser ate two divided edges. The first two MSB
+  counts then differed by 2 and every steady search took 10 windows (22.1 us). The divider now runs
+  for 3 reference cycles before the first window: 9 windows, 20.1 us.
+- The testbench first required settle to fall one cycle after the last change of w. When bit 0's
+  trial is kept, the last change of w is the previous decision, 36 cycles earlier. The check now
+  accepts exactly 62.5 ns or 2250 ns.
+- In the reset test, rst_n set to 0 at time 0 gives no negative edge in simulation, so the outputs
+  stayed unknown until the first clk_ref edge. The bench now starts rst_n unknown and drives it low
+  at 1 ns, as a power-on reset would.
+- The ring-stops case first stopped the ring at 3 us. Its frozen count (about 70) was below 128 and
+  was refused anyway, so the case could not catch a count read without the handshake. It now stops
+  at 4.2 us, late in the second window, where the frozen count exceeds 128.
+
+## Front end (kw_mixer, kw_ifamp, kw_envdet)
+
+- LO feedthrough at mix. The first mixer (M1 25 um at 200 uA, R_L 3.3 kohm, 37 fF) put 163 mV of LO
+  at mix and 40 mV at the stage-1 gate. The switched drain current carries an LO fundamental of
+  about 0.64 of its on current, so for a fixed mix pole the LO at mix stayed about 33 times the IF
+  over six variants (gm/Id, M2 width, a neutralising capacitor, a steering device, a cancelling
+  injection). Gain was moved from the mixer into the IF amplifier: R_L 2.5 kohm, (1/pi) gm0 R_L
+  +5 dB instead of +8, IF amplifier 35 dB, C_L 96 fF, LO filter 8 kohm. The LO at the stage-1 gate
+  is now 15.9 mV at tt and 24 mV at ff_hot with a stand-in LO, still above the 15 mV target.
+- M2 sat in triode with lo held high (R_L 6 kohm), so mid's capacitance appeared at mix and its pole
+  fell to 284 MHz. R_L 2.5 kohm and M2 10 um keep M2 saturated.
+- The 15 kohm LO filter in series with the 100 kohm stage-1 bias resistor cost 1.2 dB of flat gain,
+  and with the stage-1 gate node (about 30 fF) its pole fell to 250 MHz. R_f is now 8 kohm, and
+  stages 2 and 3 use 50 kohm bias resistors with 3.6 pF to halve their parasitic load.
+- Stage gain came out 8.2 dB instead of 11.6: the rds of the 0.13 um pair (23 kohm) loaded R_D. The
+  pair is now 0.18 um long, with R_D 8 kohm and 11 tail units.
+- A detector tail of four unit devices in series needed gmin stepping at tt. It is one long unit
+  (2u/6u).
+- The detector was pumped by the chain's start-up steps (LO start, settle release), and bb_out moved
+  3.4 mV over 0.2 to 0.3 us. A transmission gate between if_p and if_n now clamps the output while
+  settle is high.
+- With the real DCO the clamp was not enough: at tt the release of the stage switches still sent a
+  391 mV peak-to-peak step to the detector, whose 120 ns output pole then drifted bb_out by 1.3 mV
+  over the baseline window (limit 1 mV). The clamp now opens about 15 ns after the stage switches
+  (a 0.5u/2u PMOS charging 50 fF), after their release step has passed: the step at the detector
+  falls to 75 mV and the drift to about 0.3 mV.
+- Mixer conversion at ss_cold was 5 dB below tt, because kw_bias gives about 60 % of its tt current
+  there and M1 was dense. M1 now has 12 fingers at a lower density and M2 10 um: the chain gain at
+  ss_cold rose from 42.0 to 44.1 dB.
+- gm/(2 pi C_f) understates the detector's output pole by n, because the source followers add gmb;
+  with 8.8 pF the pole was 1.51 MHz at tt and 1.70 MHz at ff_hot. C_f is 10.6 pF.
+- The match first peaked at 1.955 GHz at tt, so the cap-wcs corners lost 1.6 dB at 2.00 GHz. C1 and
+  C2 were scaled by 0.97, which centres the match about 1.5 % high.
