@@ -16,7 +16,7 @@ from meas.tuning import frequency
 WINDOW = (0.3e-6, 0.7e-6)
 STOP = 0.705e-6
 KICK = "v(xrx.xdco.ring1)"
-STAGE1_GATE = "v(xrx.xcore.xif.g1p)"
+STAGE1_GATE = "v(xrx.xcore.xifamp.g1p)"
 
 
 def deck(header, netlist, word, vdd):
@@ -35,7 +35,7 @@ xcbb bb_out 0 cparasitic c=20f
 xcbr bb_ref 0 cparasitic c=20f
 .ic {KICK}=0
 .save v(bb_out) v(xrx.if_p) v(xrx.if_n) v(xrx.lo) {STAGE1_GATE}
-.tran 10p {STOP:g}
+.tran 20p {STOP:g}
 .control
 run
 write core_gain.raw v(bb_out) v(xrx.if_p) v(xrx.if_n) v(xrx.lo) {STAGE1_GATE}

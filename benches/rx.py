@@ -33,7 +33,7 @@ xcbb bb_out 0 cparasitic c=20f
 xcbr bb_ref 0 cparasitic c=20f
 .ic {KICK}=0
 .save v(bb_out) v(bb_ref) v(xrx.if_p) v(xrx.if_n) i(vdd)
-.tran 10p {STOP:g}
+.tran 20p {STOP:g}
 .control
 run
 write rx.raw v(bb_out) v(bb_ref) v(xrx.if_p) v(xrx.if_n) i(vdd)

@@ -41,7 +41,7 @@ def standalone_setup(workdir, process, temp, vdd):
         out.write(f".lib {models}/cornerCAP.lib cap_{passive}\n")
         out.write(f".lib {models}/cornerHBT.lib hbt_{passive}\n")
         out.write(f".lib {models}/cornerDIO.lib dio_{mos}\n")
-        out.write(f".option itl1=300\n.temp {temp}\n.param vdd={vdd}\n")
+        out.write(f".option itl1=1000\n.temp {temp}\n.param vdd={vdd}\n")
     netlist = os.path.join(workdir, "cells.spice")
     with open(netlist, "w") as out:
         for cell in LEAF_CELLS:

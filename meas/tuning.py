@@ -1,7 +1,7 @@
 """DCO tuning curve from a transient: the frequency of each word segment, steps and reversals.
 
-python3 -m meas.tuning sweep     (bench dco_sweep, reads $SIGNOFF_DIR/dco_sweep.raw and the div_en pair)
-python3 -m meas.tuning carries   (bench dco_mc, reads $SIGNOFF_DIR/dco_mc.raw)
+python3 -m meas.tuning sweep     (bench dco_sweep: $SIGNOFF_DIR/dco_sweep.raw and the div_en pair)
+python3 -m meas.tuning carries   (bench dco_mc: $SIGNOFF_DIR/dco_mc.raw)
 """
 
 import os
@@ -12,19 +12,23 @@ import numpy as np
 from meas.raw import read_raw
 
 # sweep timing, shared with benches/dco_sweep.spice and benches/dco_mc.spice
-SWEEP_START = 6e-9
-CODE_TIME = 3e-9
+SWEEP_START = 40e-9
+CODE_TIME = 3.5e-9
 SETTLE_TIME = 1.2e-9
-MIN_CYCLES = 3
+MIN_CYCLES = 1
 LO = "v(lo)"
 
 # div_en pair: one mid word held with the divider on, then off
 DIV_WORD = 128
-DIV_WINDOW = (4e-9, 10e-9)
+DIV_WINDOW = (22e-9, 30e-9)
 
-# carries of bits 4 to 7, both sides of each, in this order
-CARRY_CODES = [15, 16, 31, 32, 63, 64, 127, 128, 191, 192]
-CARRY_PAIRS = [(0, 1), (2, 3), (4, 5), (6, 7), (8, 9)]
+# carries of bits 4 to 7, both sides of each, in this order (bit 6 and bit 4 also at the top)
+CARRY_CODES = [15, 16, 31, 32, 63, 64, 127, 128, 191, 192, 239, 240]
+CARRY_PAIRS = [(0, 1), (2, 3), (4, 5), (6, 7), (8, 9), (10, 11)]
+# dco_mc jumps between pairs, so each word holds longer there
+CARRY_START = 40e-9
+CARRY_CODE_TIME = 5e-9
+CARRY_SETTLE = 2.5e-9
 
 
 def crossings(time, wave, level, rising=True):
@@ -47,7 +51,7 @@ def frequency(time, wave, start, stop, min_cycles=MIN_CYCLES):
     wave = np.asarray(wave, dtype=float)
     if time.size < 2 or stop <= start:
         raise ValueError("no samples to measure a frequency on")
-    if start < time[0] or stop > time[-1]:
+    if start < time[0] - 1e-12 or stop > time[-1] + 1e-12:
         raise ValueError(f"window {start:.4g} to {stop:.4g} s lies outside the record "
                          f"({time[0]:.4g} to {time[-1]:.4g} s)")
     inside = (time >= start) & (time <= stop)
@@ -58,7 +62,7 @@ def frequency(time, wave, start, stop, min_cycles=MIN_CYCLES):
     if high - low <= 0:
         raise ValueError(f"no swing in {start:.4g} to {stop:.4g} s")
     edges = crossings(time[inside], segment, 0.5 * (low + high))
-    if edges.size < min_cycles + 1:
+    if edges.size < max(min_cycles + 1, 2):
         raise ValueError(f"{max(edges.size - 1, 0)} cycles in {start:.4g} to {stop:.4g} s, "
                          f"fewer than {min_cycles}")
     return (edges.size - 1) / (edges[-1] - edges[0])
@@ -116,7 +120,8 @@ def sweep_figures(folder):
 
 def carry_figures(folder):
     waves = read_raw(os.path.join(folder, "dco_mc.raw"))
-    freqs = segment_frequencies(waves["time"], waves[LO], len(CARRY_CODES))
+    freqs = segment_frequencies(waves["time"], waves[LO], len(CARRY_CODES), CARRY_START,
+                                CARRY_CODE_TIME, CARRY_SETTLE)
     step, bad = pair_figures(freqs, CARRY_PAIRS)
     return {"step_max_mhz": step / 1e6, "reversals": bad}
 

@@ -1,0 +1,70 @@
+* dco_sweep: kw_dco tuning curve, all 256 words in one transient, real loads
+
+* word: a binary count, one word every 3.5 ns from 40 ns (bit k toggles every 2^k words), each
+* bit through 1 kohm with 100 ps edges; the first 40 ns let the bias and the ring settle
+vw0 w0s 0 pulse(0 {vdd} 43.45n 100p 100p 3.4n 7n)
+vw1 w1s 0 pulse(0 {vdd} 46.95n 100p 100p 6.9n 14n)
+vw2 w2s 0 pulse(0 {vdd} 53.95n 100p 100p 13.9n 28n)
+vw3 w3s 0 pulse(0 {vdd} 67.95n 100p 100p 27.9n 56n)
+vw4 w4s 0 pulse(0 {vdd} 95.95n 100p 100p 55.9n 112n)
+vw5 w5s 0 pulse(0 {vdd} 151.95n 100p 100p 111.9n 224n)
+vw6 w6s 0 pulse(0 {vdd} 263.95n 100p 100p 223.9n 448n)
+vw7 w7s 0 pulse(0 {vdd} 487.95n 100p 100p 447.9n 896n)
+rw0 w0s w0 1k
+rw1 w1s w1 1k
+rw2 w2s w2 1k
+rw3 w3s w3 1k
+rw4 w4s w4 1k
+rw5 w5s w5 1k
+rw6 w6s w6 1k
+rw7 w7s w7 1k
+* div_en rises at 5 ns: the divider's dynamic nodes have no DC solution while it runs, so the
+* operating point is taken with it at rest
+vdiv_en div_ens 0 pwl(0 0 5n 0 5.1n {vdd})
+rdiv_en div_ens div_en 1k
+
+vdd vdd 0 {vdd}
+xbias vdd 0 vbn_mix vbn_if vbn_det vbn_dco kw_bias
+xdco vdd 0 w7 w6 w5 w4 w3 w2 w1 w0 lo lo_div vbn_dco kw_dco
+xdiv vdd 0 lo_div div_en div_out kw_div16
+xload div_outb div_out vdd 0 sg13g2_inv_1
+
+* LO load: the real mixer, its RF ports through the bench front end with the EMF at zero
+xmix vdd 0 rf_in rf_tank lo mix vbn_mix kw_mixer
+xfe emf rf_in rf_tank 0 kw_front_end
+vemf emf 0 0
+
+* wire loads as in kw_rx
+xclo lo 0 cparasitic c=20f
+xclo_div lo_div 0 cparasitic c=8f
+xcvbn_dco vbn_dco 0 cparasitic c=10f
+xcvbn_mix vbn_mix 0 cparasitic c=10f
+
+.include benches/front_end.spice
+.include sg13g2_stdcell.spice
+
+.ic v(xdco.ring1)=0
+.options method=gear reltol=1e-4 itl1=1000
+.save v(lo) v(vdd)
+
+.control
+tran 10p 937n 0 10p
+write dco_sweep.raw v(lo)
+let vword = v(vdd)[0]
+
+* div_en pair at word 128: divider on, then off, each after its own settling
+alter @vw7[pulse] = [ 0 $&vword 0 100p 100p 1u 2u ]
+alter @vw6[pulse] = [ 0 0 0 100p 100p 1u 2u ]
+alter @vw5[pulse] = [ 0 0 0 100p 100p 1u 2u ]
+alter @vw4[pulse] = [ 0 0 0 100p 100p 1u 2u ]
+alter @vw3[pulse] = [ 0 0 0 100p 100p 1u 2u ]
+alter @vw2[pulse] = [ 0 0 0 100p 100p 1u 2u ]
+alter @vw1[pulse] = [ 0 0 0 100p 100p 1u 2u ]
+alter @vw0[pulse] = [ 0 0 0 100p 100p 1u 2u ]
+tran 10p 30n 0 10p
+write dco_div_on.raw v(lo)
+alter @vdiv_en[pwl] = [ 0 0 1u 0 ]
+tran 10p 30n 0 10p
+write dco_div_off.raw v(lo)
+.endc
+.end

@@ -1,0 +1,74 @@
+"""Trim decisions and log reading on known trial lists (no simulation)."""
+
+import pytest
+
+from meas import trim
+
+
+def linear_ghz(word):
+    return 1.5 + word * 0.004
+
+
+def sar_trials(target_ghz, curve=linear_ghz):
+    """What the ngspice run prints for a given curve: eight trials, the word, word + 1."""
+    trials, word = [], 0
+    for bit in range(7, -1, -1):
+        trial = word | (1 << bit)
+        trials.append((trial, curve(trial)))
+        if curve(trial) <= target_ghz:
+            word = trial
+    trials.append((word, curve(word)))
+    if word < 255:
+        trials.append((word + 1, curve(word + 1)))
+    return trials
+
+
+def test_nearest_is_the_lower_word():
+    assert trim.pick(sar_trials(1.9495), 1.9495) == (112, pytest.approx(1.948))
+
+
+def test_nearest_is_the_upper_word():
+    assert trim.pick(sar_trials(1.9515), 1.9515)[0] == 113
+
+
+def test_ends_of_the_range():
+    assert trim.pick(sar_trials(1.0), 1.0)[0] == 0
+    assert trim.pick(sar_trials(9.0), 9.0)[0] == 255
+
+
+def test_decision_against_its_frequency_fails():
+    trials = sar_trials(1.95)
+    word, f_ghz = trials[1]
+    trials[1] = (word, 2.5)
+    with pytest.raises(ValueError):
+        trim.pick(trials, 1.95)
+
+
+def test_missing_upper_neighbour_fails():
+    with pytest.raises(ValueError):
+        trim.pick(sar_trials(1.95)[:-1], 1.95)
+
+
+def test_parse_trials_reads_the_lines():
+    log = "junk\ntrial_word = 128 trial_f_ghz = 1.73169\ntrial_word = 64 trial_f_ghz = 1.6e+00\n"
+    assert trim.parse_trials(log) == [(128, 1.73169), (64, 1.6)]
+
+
+def test_parse_trials_without_trials_fails():
+    with pytest.raises(ValueError):
+        trim.parse_trials("ngspice stopped\n")
+
+
+def test_deck_runs_ten_trials_after_the_warm_up():
+    text = trim.deck(1.95, "header.spice", "cells.spice", 0)
+    assert text.count("resume") == 10
+    assert "stop when time > 4e-08" in text
+    assert "if fghz > 1.95" in text
+    assert "vdiv_en div_ens 0 0" in text
+    assert "vdiv_en div_ens 0 pwl(0 0 5n 0 5.1n {vdd})" in trim.deck(1.95, "h", "n", 1)
+
+
+def test_cli_without_environment_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert trim.main(["--target-ghz", "1.95"]) != 0

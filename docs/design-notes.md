@@ -34,8 +34,27 @@ simulations unless a note says otherwise.
   +-0.1 % over temperature at tt.
 - The whole receiver still needed about 112 Newton iterations at ss_cold, above ngspice's default
   limit of 100, because the start-up's Newton path swings vbn_if and the IF tails take long to
-  recover. The configuration raises itl1 to 300, which keeps gmin stepping out of every operating
+  recover. The configuration raises itl1 to 1000 (the disabled divider needs a few hundred iterations too), which keeps gmin stepping out of every operating
   point; meas/spice.py fails a command bench whose log shows gmin or source stepping.
+- The plan made the DCO's starving current follow vdd, on the assumption that the ring runs at
+  I/(C vdd). The ring in fact runs at I/(C V_ring) where it is starved, and at 1.08 V it is not
+  starved at all (the sink and its cascode sit in triode with v(vl) at 0.03 to 0.1 V), so there the
+  ring's own devices set f. With I ~ vdd, f(128) spread 1.96x over the corners and supply ends.
+  The vbn_dco branch now makes I = x (1/R_d + 1/R_u) - vdd/R_u, where x is the Vgs of a 2u/2u diode
+  on the core's PTAT current: the current falls with vdd (0.7x from 1.08 to 1.32 V at tt) and rises
+  on slow devices. The spread of f(128) fell to 1.43x (scratch transient of kw_bias + kw_dco at word
+  128, eleven conditions). What is left comes from the ring at ss and 1.08 V, which runs about
+  1.30 GHz at word 128 whatever its current.
+- A first cut of that branch with a long diode (1u/8u, strong inversion) gave x a positive slope of
+  about 1 mV/K, so the hot corners got 2.5x more current than the cold ones. A diode near w/l = 1
+  and a follower at the diode's current density fixed the slope.
+- A steeper supply slope (R_u 92 kohm) brought gmin stepping back into kw_bias's operating point at
+  ss_cold. R_u is 117 kohm.
+- The subtraction multiplies the diode's mismatch by about 3.6. A 1u/1u diode gave the best
+  tracking but 4.0 % sigma of I_dco; 2u/2u gives 2.8 % (40 mismatch seeds, .op) for almost the same
+  tracking.
+- With the new branch the 1 us supply ramp at ss_hot starts within 2 ns, which prints as
+  t_start_us = 0.002; the bench lists that figure as printed so that signoff reads it as microseconds.
 
 ## kw_cal
 
