@@ -13,18 +13,19 @@ from meas.spectrum import conversion_gain_db, tone
 from meas.trim import find_word
 from meas.tuning import frequency
 
-WINDOW = (0.3e-6, 0.7e-6)
-STOP = 0.705e-6
+BURST_START = 0.3e-6
+WINDOW = (0.32e-6, 0.72e-6)
+STOP = 0.725e-6
 KICK = "v(xrx.xdco.ring1)"
 STAGE1_GATE = "v(xrx.xcore.xifamp.g1p)"
 
 
 def deck(header, netlist, word, vdd):
-    return f"""* konari-wake conversion gain, DCO + core, continuous -60 dBm tone
+    return f"""* konari-wake conversion gain, DCO + core, -60 dBm tone from 0.3 us
 {receiver.includes(header, netlist)}
 vdd vdd 0 {vdd:g}
 xfe emf rf_in rf_tank 0 kw_front_end
-{receiver.emf_source(EMF_60DBM, F_RF)}
+{receiver.emf_source(EMF_60DBM, F_RF, BURST_START)}
 {receiver.word_sources(word, vdd)}
 vdiv_en div_en_src 0 0
 rdiv_en div_en_src div_en 1k

@@ -14,8 +14,8 @@ CORNERS = {
     "ff": ("ff", "bcs"),
 }
 
-# an operating point reached only by stepping gmin or the sources could hide a floating node
-STEPPING = re.compile(r"gmin stepping|source stepping", re.IGNORECASE)
+# a node with no DC path shows as a singular matrix before gmin or source stepping hide it
+FLOATING = re.compile(r"singular matrix", re.IGNORECASE)
 
 # ngspice reports that void a run
 FATAL = re.compile(r"(^|\s)(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
@@ -65,7 +65,7 @@ def run(deck_path, workdir, log_name=None):
                                 stderr=subprocess.STDOUT)
     with open(log_path) as log:
         text = log.read()
-    bad = [line for line in text.splitlines() if FATAL.search(line) or STEPPING.search(line)]
+    bad = [line for line in text.splitlines() if FATAL.search(line) or FLOATING.search(line)]
     if result.returncode != 0 or bad:
         raise SimulationError(f"ngspice failed on {deck_path} (exit {result.returncode}): "
                               + "; ".join(bad[:3]))

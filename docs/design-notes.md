@@ -34,8 +34,8 @@ simulations unless a note says otherwise.
   +-0.1 % over temperature at tt.
 - The whole receiver still needed about 112 Newton iterations at ss_cold, above ngspice's default
   limit of 100, because the start-up's Newton path swings vbn_if and the IF tails take long to
-  recover. The configuration raises itl1 to 1000 (the disabled divider needs a few hundred iterations too), which keeps gmin stepping out of every operating
-  point; meas/spice.py fails a command bench whose log shows gmin or source stepping.
+  recover. The configuration raises itl1 to 1000, which keeps gmin stepping out of if_ac's operating
+  point at every corner.
 - The plan made the DCO's starving current follow vdd, on the assumption that the ring runs at
   I/(C vdd). The ring in fact runs at I/(C V_ring) where it is starved, and at 1.08 V it is not
   starved at all (the sink and its cascode sit in triode with v(vl) at 0.03 to 0.1 V), so there the
@@ -105,3 +105,14 @@ simulations unless a note says otherwise.
   with 8.8 pF the pole was 1.51 MHz at tt and 1.70 MHz at ff_hot. C_f is 10.6 pF.
 - The match first peaked at 1.955 GHz at tt, so the cap-wcs corners lost 1.6 dB at 2.00 GHz. C1 and
   C2 were scaled by 0.97, which centres the match about 1.5 % high.
+
+## kw_div16
+
+- With div_en low, Newton from the all-zero guess does not converge on the divider's operating
+  point at any iteration limit (tried 300 to 20,000): two or more TSPC stages in a chain cycle
+  between states, and ngspice finishes the operating point by dynamic gmin stepping. A single stage
+  converges directly, and so does a two-stage chain with a 2 um hold-high PMOS, but the four-stage
+  divider does not. The receiver decks that hold the divider (the trims, core_gain, idd, rx) therefore
+  still reach their operating point through gmin stepping. meas/spice.py fails any run whose log
+  shows a singular matrix, which is how ngspice reports a node with no DC path, so a floating node
+  cannot pass unseen; the gmin stepping itself stays listed in signoff/pending.

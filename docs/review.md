@@ -13,7 +13,7 @@ needs is not there yet, listed in signoff/pending).
 | R1 | three 200 MHz stage poles and four 1.5 MHz couplings give 2.9 dB of IF ripple at tt and up to 4.1 dB at ss_hot | high | every low-pass pole from mix on at 400 MHz or more, coupling corners at 1 MHz or less, 2 dB target | if_flat at every corner; if_ac prints each stage's gain | STATUS_R1 |
 | R2 | the LO at mix (43 to 75 mV) compresses IF stage 1; an AC bench can't see it | high | RC LO filter ahead of the stage-1 coupling capacitor; LO at the stage-1 gate 15 mV peak or less | core_gain prints lo_if1_mv at every corner | STATUS_R2 |
 | R3 | transients read a chain still recovering from its operating point | high | settle switches across each IF bias resistor, held closed to 0.15 us; ring kicked by .ic; a run whose bb_out baseline moves more than 1 mV over 0.2 to 0.3 us gives no figure | rx, rx_typ, core_gain; pytest tests/test_settle.py (drifting baseline refused) | STATUS_R3 |
-| R4 | rf_in and the BAW's inner node float at DC | high | 50 kohm or more of rppd from rf_in to vss in kw_mixer; M1 gate biased through R_b; no rshunt | every front-end deck converges (core_gain, rx, idd, dco_sweep logs) | STATUS_R4 |
+| R4 | rf_in and the BAW's inner node float at DC | high | 50 kohm or more of rppd from rf_in to vss in kw_mixer; M1 gate biased through R_b; no rshunt | every front-end deck's operating point is read: meas/spice.py fails a run whose log shows a singular matrix (a node with no DC path); if_ac converges with no gmin stepping | STATUS_R4 |
 | R5 | .noise at the IF never sees the RF noise at the mixer gate | medium | N_IF adds the gate-side noise at 2.00 GHz and at the image, scaled by the conversion gain | pytest of the sensitivity code | not built (mds) |
 | R6 | an I ~ T/R ring spreads 0.70 to 1.47 and no 8-bit bank covers it | high | starving current follows vdd and is flat over temperature; bank about 1.6; LSB about 0.13 fF | dco_low, dco_high, dco_step, dco_monotonic at vdd 1.08 and 1.32, every corner | STATUS_R6 |
 | R7 | an 8-bit counter wraps at the fastest corner and sends the search the wrong way | high | 10-bit saturating counter | tb/kw_cal_tb.sv, case at the top of the fast curve | STATUS_R7 |
