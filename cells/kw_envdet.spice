@@ -2,9 +2,17 @@
 
 .subckt kw_envdet vdd vss if_p if_n bb_out bb_ref vbn_det
 
+* LO filter ahead of the pair: 10 kohm into 50 fF, near 290 MHz. The pair rectifies whatever LO
+* leaks through the IF stages (their gain at 1.95 GHz is near 0 dB); 17 dB less of it keeps that
+* out of bb_out's baseline, and costs 0.3 dB of IF at 80 MHz
+xflp if_p gp vss rppd w=0.5u l=19.2u b=0
+xfln if_n gn vss rppd w=0.5u l=19.2u b=0
+xfcp gp vss cap_cmim w=5.8u l=5.8u
+xfcn gn vss cap_cmim w=5.8u l=5.8u
+
 * detector: W/L 20 at 1.25 uA a side keeps the pair at inversion level near 0.1 (n about 1.35)
-xmp vdd if_p bb_out vss sg13_lv_nmos w=6u l=0.3u ng=1
-xmn vdd if_n bb_out vss sg13_lv_nmos w=6u l=0.3u ng=1
+xmp vdd gp bb_out vss sg13_lv_nmos w=6u l=0.3u ng=1
+xmn vdd gn bb_out vss sg13_lv_nmos w=6u l=0.3u ng=1
 * tail: one long unit, about 2.7 uA; a stack of four units left the operating point to gmin stepping
 xt bb_out vbn_det vss vss sg13_lv_nmos w=2u l=6u ng=1
 * C_f 10.6 pF: the output pole is I/(UT 2 pi C_f) in weak inversion (gm + gmb of the pair), 1.3 MHz at tt

@@ -98,6 +98,11 @@ simulations unless a note says otherwise.
   over the baseline window (limit 1 mV). The clamp now opens about 15 ns after the stage switches
   (a 0.5u/2u PMOS charging 50 fF), after their release step has passed: the step at the detector
   falls to 75 mV and the drift to about 0.3 mV.
+- At ff_hot the LO that leaks through the IF stages (their gain at 1.95 GHz is near 0 dB, and
+  125 mV peak-to-peak reached if_p - if_n) was rectified by the detector pair, so bb_out kept rising
+  for 0.15 us after the clamp opened and its baseline moved 1.31 mV over 0.2 to 0.3 us (rx at
+  ff_hot, no figure). A 10 kohm and 50 fF low-pass (about 290 MHz) now sits ahead of each detector
+  gate: rx at ff_hot then gave a 15.9 mV step with a baseline drift of -0.07 mV, and 24.4 mV at tt.
 - Mixer conversion at ss_cold was 5 dB below tt, because kw_bias gives about 60 % of its tt current
   there and M1 was dense. M1 now has 12 fingers at a lower density and M2 10 um: the chain gain at
   ss_cold rose from 42.0 to 44.1 dB.
