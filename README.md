@@ -21,7 +21,30 @@ the 1 MHz baseband. The target is -60 dBm sensitivity in 1 MHz.
          settle switches -- if_p/if_n --> kw_envdet: weak-inversion pair, C_f --> bb_out; replica --> bb_ref
 ```
 
-RESULTS_TABLE
+## Results
+
+RESULTS_BODY
+
+## How it works
+
+The BAW and the on-chip capacitive transformer (C1, C2) with the 6 nH off-chip inductor give about
+9 dB of passive voltage gain from the source EMF to the gate of M1. M1 converts the RF to current,
+and M2, switched by the LO on its gate, chops that current at 1.95 GHz into R_L, so the IF appears at
+mix with a conversion gain of (1/pi) gm0 R_L. An RC section removes most of the LO before the first
+IF stage. The three IF stages (about 12 dB each, poles near 450 MHz, coupling corners below 1 MHz)
+bring the IF to a few hundred millivolts, and the weak-inversion source-follower pair of the detector
+rectifies it onto a 10.6 pF filter capacitor (about 1.3 MHz). bb_ref comes from an identical pair
+fed with the IF common mode only, so a comparator can sit between bb_out and bb_ref.
+
+Because the IF may lie anywhere from 20 to 80 MHz, the ring DCO needs no PLL. It is calibrated once:
+kw_cal counts the divided DCO against the 16 MHz reference over 2 us windows and searches the 8-bit
+word by successive approximation. The DCO's starving current comes from kw_bias's vbn_dco branch,
+which falls with vdd and rises on slow devices, because the ring is current-starved at high supply
+and limited by its own devices at low supply.
+
+During a transient start-up the settle input closes transmission gates across every IF bias
+resistor and clamps the IF output, so the AC couplings charge in nanoseconds. The output clamp opens
+about 15 ns after the stage switches, so their release step never reaches the detector.
 
 ## Using it
 

@@ -121,3 +121,37 @@ simulations unless a note says otherwise.
   still reach their operating point through gmin stepping. meas/spice.py fails any run whose log
   shows a singular matrix, which is how ngspice reports a node with no DC path, so a floating node
   cannot pass unseen; the gmin stepping itself stays listed in signoff/pending.
+
+## kw_dco
+
+- A ring with its own starving devices in every stage was not current-controlled: the copies'
+  drain junctions and Cgd formed a charge reservoir as large as the node capacitance, and with slow
+  edges both starved devices of a stage conducted at once. f rose as about vdd^2 and only as I^0.3,
+  and the code-255 frequency spread 2.8x over the corners. All three stages now share one cascoded
+  sink, and the ring runs between vdd and vl where it draws exactly the sink current.
+- Bank capacitors whose channel floated when off kept about 30 % of their capacitance, and the
+  floating node made the frequency depend on history. Each bit's channel is now driven by an
+  inverter (vdd when the bit is low, vss when high).
+- Switches of 0.15 to 0.6 um against 4 to 16 fF gave R_on C near 60 ps, so bits were half effective
+  at 2.6 GHz and their weights moved with frequency. The driver PMOS is now 1.5x and the NMOS 0.5x
+  the capacitor width.
+- The sink's Cgd coupled each step of vl onto vbn_dco, which relaxed over about 10 ns, so the same
+  word read up to 31 MHz apart depending on the previous word. A cascode on the sink removed it
+  (repeat readings agree within about 1 MHz).
+- With each bit on one ring node the weights did not add (the 191 to 192 carry read +94 MHz where
+  single-bit runs predicted -30 MHz). Bits 3 to 7 are split into three devices, one on each node,
+  and weights are measured after a 40 ns warm-up with small word steps.
+- The ring swings between vl and vdd, which a plain inverter does not resolve cleanly, so the first
+  LO buffer stage is AC-coupled and self-biased. That buffer (1u/0.5u, then 3u/1.5u) was too weak
+  for the mixer's gate at ss: in rx at ss_cold lo swung only 0.25 to 0.68 V near 1.95 GHz, the
+  mixer lost about 5 dB and bb_step fell to 5 mV. The buffer is now 2u/1u and 6u/3u, and lo swings
+  rail to rail at ss_cold (scratch transient at word 202).
+- With the bias falling with vdd, the 3u/1.5u ring was device-limited at 1.08 V (vl 0.05 to 0.11 V,
+  sink in triode): ss_hot 1.08 V topped out at 1.71 GHz. A 6u/3u ring and a 4u cascode lifted it to
+  2.06 GHz, but then the starved corners became the slow ones and tt at 1.32 V topped out at
+  1.9946 GHz (dco_high). The sink now has 32 units instead of 30.
+- The bit-6 carries moved with the corner (+0.9 to +2.2 LSB at ss and 1.08 V, -1.1 LSB at ff_hot and
+  1.32 V), because bits 0 to 2 (short, sized by length) and bits 3 to 7 (0.74 to 0.82 um long) have
+  different C-V shapes. Bit 6 is now 1.046 um wide instead of 1.03 um.
+- Benches start with div_en low: a running TSPC divider has no DC solution, and the operating point
+  failed at ss_cold 1.08 V with div_en high.
