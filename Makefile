@@ -19,7 +19,8 @@ test:
 build: logic
 
 logic:
-	bash tb/run.sh
+	bash tb/run.sh tb
+	bash tb/run.sh reset
 
 pytest:
 	$(PYTHON) -m pytest -q tests

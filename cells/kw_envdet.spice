@@ -2,13 +2,14 @@
 
 .subckt kw_envdet vdd vss if_p if_n bb_out bb_ref vbn_det
 
-* LO filter ahead of the pair: 10 kohm into 50 fF, near 290 MHz. The pair rectifies whatever LO
-* leaks through the IF stages (their gain at 1.95 GHz is near 0 dB); 17 dB less of it keeps that
-* out of bb_out's baseline, and costs 0.3 dB of IF at 80 MHz
-xflp if_p gp vss rppd w=0.5u l=19.2u b=0
-xfln if_n gn vss rppd w=0.5u l=19.2u b=0
-xfcp gp vss cap_cmim w=5.8u l=5.8u
-xfcn gn vss cap_cmim w=5.8u l=5.8u
+* LO filter ahead of the pair: 30 kohm into 15 fF and the pair's gate, near 210 MHz. The pair
+* rectifies whatever LO leaks through the IF stages (their gain at 1.95 GHz is near 0 dB); 19 dB
+* less of it keeps that out of bb_out's baseline. The high R keeps the load on if_p and if_n to
+* about 10 fF more at 100 MHz: 10 kohm into 50 fF cost 1.2 dB of IF flatness at ss_cold
+xflp if_p gp vss rppd w=0.5u l=57.7u b=0
+xfln if_n gn vss rppd w=0.5u l=57.7u b=0
+xfcp gp vss cap_cmim w=3.2u l=3.2u
+xfcn gn vss cap_cmim w=3.2u l=3.2u
 
 * detector: W/L 20 at 1.25 uA a side keeps the pair at inversion level near 0.1 (n about 1.35)
 xmp vdd gp bb_out vss sg13_lv_nmos w=6u l=0.3u ng=1

@@ -101,8 +101,11 @@ simulations unless a note says otherwise.
 - At ff_hot the LO that leaks through the IF stages (their gain at 1.95 GHz is near 0 dB, and
   125 mV peak-to-peak reached if_p - if_n) was rectified by the detector pair, so bb_out kept rising
   for 0.15 us after the clamp opened and its baseline moved 1.31 mV over 0.2 to 0.3 us (rx at
-  ff_hot, no figure). A 10 kohm and 50 fF low-pass (about 290 MHz) now sits ahead of each detector
-  gate: rx at ff_hot then gave a 15.9 mV step with a baseline drift of -0.07 mV, and 24.4 mV at tt.
+  ff_hot, no figure). A 10 kohm and 50 fF low-pass (about 290 MHz) ahead of each detector gate
+  fixed it (15.9 mV step, -0.07 mV drift at ff_hot), but its load on if_p and if_n took the IF
+  ripple at ss_cold from 1.97 to 3.18 dB (if_flat missed in the first whole run). The filter is now
+  30 kohm into 15 fF (about 210 MHz with the pair's gate): if_ac at ss_cold gives 2.51 dB, and rx
+  gives 16.4 mV at ff_hot with -0.03 mV of drift.
 - Mixer conversion at ss_cold was 5 dB below tt, because kw_bias gives about 60 % of its tt current
   there and M1 was dense. M1 now has 12 fingers at a lower density and M2 10 um: the chain gain at
   ss_cold rose from 42.0 to 44.1 dB.
