@@ -23,7 +23,41 @@ the 1 MHz baseband. The target is -60 dBm sensitivity in 1 MHz.
 
 ## Results
 
-RESULTS_BODY
+Every figure below comes from the schematic (kit models, junction areas, `cparasitic` wire loads;
+no block is drawn yet) in one clean-clone run of `.ci/run` (`make test`, then `signoff run
+signoff/konari_wake.toml`) on an 8-core machine. That run ended SIGNOFF OPEN: every transistor row
+was met at every corner it names, and what failed are only the rows whose benches are not built yet,
+which stand in signoff/pending. Its wall time was 1070 s. Bench time is the wall time of one run
+under that run's parallel load.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | bench, runs x min |
+|---|---|---|---|---|---|---|
+| conv_gain (dB, IF 20 / 50 / 80 MHz) | >= 34 | 48.6 / 48.3 / 46.3 | 44.6 / 44.8 / 43.9 | 45.1 / 45.2 / 44.2 | 47.0 / 45.9 / 45.0 | core_gain, 12 x 4 |
+| if_flat (dB) | <= 3 | 1.85 | 2.51 | 2.14 | 1.28 | if_ac, 4 x 0.1 |
+| dco_low (GHz, 1.08 / 1.32 V) | <= 1.90 | 1.677 / 1.428 | 1.508 / 1.507 | 1.444 / 1.565 | 1.855 / 1.498 | dco_sweep, 8 x 7.5 |
+| dco_high (GHz, 1.08 / 1.32 V) | >= 2.00 | 2.432 / 2.066 | 2.131 / 2.151 | 2.071 / 2.274 | 2.773 / 2.231 | dco_sweep |
+| dco_step (MHz, 1.08 / 1.32 V) | <= 12 | 9.64 / 7.19 | 9.89 / 9.55 | 10.56 / 10.36 | 6.49 / 5.52 | dco_sweep |
+| dco_monotonic (codes) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | dco_sweep |
+| dco_mc_step (MHz, 8 samples) | <= 12 | 6.23 to 10.90 | | | | dco_mc, 8 x 0.8 |
+| dco_mc_monotonic (codes) | 0 | 0 in all 8 | | | | dco_mc |
+| idd (mA) | <= 1.3 | 1.022 | | | | idd, 1 x 1.3 |
+| rx_typ (mV) | >= 20 | 29.67 | | | | rx, 4 x 5 |
+| rx (mV) | >= 10 | 29.67 | 17.92 | 13.44 | 16.39 | rx |
+| bias_start (us, ramp 1 / 100 us) | <= 5 | 0.07 / 0 | 0.24 / 0 | 0.002 / 0 | 0.05 / 0 | bias_start, 8 x 0.1 |
+| bias_loop | <= 0.8 | 0.345 | 0.348 | 0.353 | 0.348 | bias_loop, 4 x 0.1 |
+| logic_reset (unknown outputs) | 0 | 0 | | | | logic_reset (Icarus), 1 x 0.1 |
+
+The same run printed, outside the rows: the LO amplitude at the stage-1 gate (core_gain.lo_if1_mv)
+of 15.7 to 16.9 mV at tt, 7.7 to 8.9 mV at ss_cold, 9.9 to 11.4 mV at ss_hot and 24.1 to 26.0 mV at
+ff_hot, against a 15 mV target; and the LO shift between calibration and reception
+(dco_sweep.div_shift_mhz) of -0.025 to +0.028 MHz. The planted fault (stage-2 IF coupling
+capacitors entered in fF) was caught by if_flat.
+
+Not built yet, and so not measured: cal_lo and cal_time (the cal bench on the Verilog-A DCO model),
+mds and its stretch row (the sensitivity model), model_match, logic_bench (on the DCO model), and
+the flow rows of kw_cal. The calibration logic is meanwhile checked by its own Icarus bench
+(`make logic`: 11 cases on typed tuning curves, 0 failures). No layout, model or crossing run
+exists yet; signoff/pending lists each of them.
 
 ## How it works
 
