@@ -8,11 +8,13 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from meas import spice  # noqa: E402
+from meas.raw import read_raw  # noqa: E402
 
 STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                         "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 F_RF = 2.0e9
 EMF_60DBM = 632e-6  # peak EMF of -60 dBm available from 50 ohm
+KICK = "v(xrx.xdco.ring1)"
 
 
 def setup(description):
@@ -71,3 +73,54 @@ def includes(header, netlist):
         f".include {os.path.join(ROOT, 'benches', 'front_end.spice')}",
         f".include {STDCELLS}",
     ])
+
+
+def settle_low():
+    """settle held low (switches open) from the start."""
+    return "vsettle settle_src 0 0\nrsettle settle_src settle 1k"
+
+
+def receiver_deck(title, header, netlist, word, vdd, emf, settle, step, stop, probes, raw):
+    """kw_rx in its bench: front end, word, divider off, settle, loads and the ring's kick."""
+    saved = " ".join(probes)
+    return f"""* {title}
+{includes(header, netlist)}
+vdd vdd 0 {vdd:g}
+xfe emf rf_in rf_tank 0 kw_front_end
+{emf}
+{word_sources(word, vdd)}
+vdiv_en div_en_src 0 0
+rdiv_en div_en_src div_en 1k
+{settle}
+xrx vdd 0 rf_in rf_tank w7 w6 w5 w4 w3 w2 w1 w0 div_en settle div_out bb_out bb_ref kw_rx
+* loads: a kit cell on the divider output, the next stage's input on the baseband pair
+xload div_out_b div_out vdd 0 sg13g2_inv_1
+xcbb bb_out 0 cparasitic c=20f
+xcbr bb_ref 0 cparasitic c=20f
+.ic {KICK}=0
+.save {saved}
+.tran {step} {stop:g}
+.control
+run
+write {raw} {saved}
+.endc
+.end
+"""
+
+
+def simulate(text, workdir, name):
+    """Writes and runs NAME.spice in workdir; returns the vectors of NAME.raw."""
+    path = os.path.join(workdir, name + ".spice")
+    with open(path, "w") as out:
+        out.write(text)
+    spice.run(path, workdir)
+    return read_raw(os.path.join(workdir, name + ".raw"))
+
+
+def run_bench(main, name):
+    """Exit code of a bench's main; a failed simulation or measurement prints why and exits 1."""
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, ValueError) as error:
+        print(f"{name} failed: {error}")
+        sys.exit(1)
