@@ -27,7 +27,7 @@ Every figure below comes from the schematic (kit models, junction areas, `cparas
 no block is drawn yet) in one clean-clone run of `.ci/run` (`make test`, then `signoff run
 signoff/konari_wake.toml`) on an 8-core machine. That run ended SIGNOFF OPEN: every transistor row
 was met at every corner it names, and what failed are only the rows whose benches are not built yet,
-which stand in signoff/pending. Its wall time was 1070 s. Bench time is the wall time of one run
+which stand in signoff/pending. Its wall time was 1004 s. Bench time is the wall time of one run
 under that run's parallel load.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | bench, runs x min |
