@@ -24,8 +24,9 @@ the 1 MHz baseband. The target is -60 dBm sensitivity in 1 MHz.
 ## Results
 
 Every figure below comes from the schematic (kit models, junction areas, `cparasitic` wire loads;
-no block is drawn yet) in one clean-clone run of `.ci/run` (`make test`, then `signoff run
-signoff/konari_wake.toml`) on an 8-core machine. That run ended SIGNOFF OPEN: every transistor row
+no block is drawn yet) in one clean-clone run of `.ci/run` on commit ada24bd (`make test`, then
+`signoff run signoff/konari_wake.toml`) on an 8-core machine; no figure here comes from a model or
+an extracted layout. That run ended SIGNOFF OPEN: every transistor row
 was met at every corner it names, and what failed are only the rows whose benches are not built yet,
 which stand in signoff/pending. Its wall time was 1004 s. Bench time is the wall time of one run
 under that run's parallel load.
