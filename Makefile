@@ -3,8 +3,11 @@ CORNER ?= tt
 TEMP ?= 27
 PYTHON ?= python3
 CONFIG := signoff/konari_wake.toml
+JOBS ?= 8
+CROSSINGS := signoff/crossings.toml
+MISMATCH := signoff/rx_mismatch.toml
 
-.PHONY: test build pytest logic signoff pending sim clean
+.PHONY: test build pytest logic signoff pending sim crossings mc clean
 
 test:
 	@start=$$(date +%s); \
@@ -34,6 +37,28 @@ pending:
 
 sim:
 	$(PYTHON) benches/rx.py --corner $(CORNER) --temp $(TEMP)
+
+# Outside CI. A run that ends SIGNOFF FAIL still writes its page, then make stops with an error.
+crossings:
+	@commit=$$(git describe --always --dirty); \
+	signoff run $(CROSSINGS) -j $(JOBS) --out build/signoff/crossings; status=$$?; \
+	if [ $$status -gt 1 ]; then exit $$status; fi; \
+	$(PYTHON) -m meas.crossings $(CROSSINGS) build/signoff/crossings/spec/values.csv \
+		--out docs/crossings.md --report build/signoff/crossings/report.json \
+		--commit $$commit --run "signoff run $(CROSSINGS) -j $(JOBS)" || exit 1; \
+	echo "docs/crossings.md written from build/signoff/crossings/spec/values.csv"; \
+	exit $$status
+
+mc:
+	@commit=$$(git describe --always --dirty); \
+	signoff run $(MISMATCH) -j $(JOBS) --out build/signoff/rx_mismatch; status=$$?; \
+	if [ $$status -gt 1 ]; then exit $$status; fi; \
+	$(PYTHON) -m meas.crossings $(MISMATCH) build/signoff/rx_mismatch/spec/values.csv \
+		--out docs/rx-mismatch.md --by row --title "Receiver under mismatch" \
+		--report build/signoff/rx_mismatch/report.json \
+		--commit $$commit --run "signoff run $(MISMATCH) -j $(JOBS)" || exit 1; \
+	echo "docs/rx-mismatch.md written from build/signoff/rx_mismatch/spec/values.csv"; \
+	exit $$status
 
 clean:
 	rm -rf build
