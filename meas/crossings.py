@@ -197,12 +197,9 @@ def summary(row, entries, plan):
     else:
         outside = 0
         figures = ["no figure", "", ""]
-    if missing > 0:
-        status = f"**no figure at {missing} of {total}**"
-    elif outside:
-        status = f"**missed at {outside} of {total}**"
-    else:
-        status = "met"
+    faults = ([f"missed at {outside}"] if outside else []) + (
+        [f"no figure at {missing}"] if missing > 0 else [])
+    status = f"**{', '.join(faults)} of {total}**" if faults else "met"
     if row.get("stretch"):
         status = f"stretch, gates nothing: {status}"
     return [limit_text(row), *figures, status]

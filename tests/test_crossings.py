@@ -58,6 +58,15 @@ def test_missing_row_is_no_figure(tmp_path):
     assert "| rx (mV; vdd 1.08 / 1.32) | >= 10 | no figure |  |  | **no figure at 4 of 4** |" in text
 
 
+def test_missed_and_missing_together(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nif_flat,tt,3.5,dB,schematic\n")
+    status, out = make(tmp_path, str(values))
+    assert status == 0
+    assert ("| if_flat (dB) | <= 3 | 3.5 | tt | -0.5 | **missed at 1, no figure at 1 of 2** |"
+            in out.read_text())
+
+
 @pytest.mark.parametrize("low, high, values, expect", [
     (None, 3, [3.25, 1.85], 3.25),
     (None, 3, [1.85, 3.25], 3.25),
