@@ -136,8 +136,9 @@ def check_points(rows, corners, values):
         plan = expected(row, corners)
         for corner, at, sample, _value in values.get(row["name"], []):
             if plan is None:
-                if sample is None or at:
-                    raise ValueError(f"{row['name']}: a figure at {corner} that is no sample")
+                if sample is None or sample > row["samples"] or at:
+                    raise ValueError(f"{row['name']}: a figure at {corner} that is no sample "
+                                     f"of {row['samples']}")
             elif sample is not None or corner not in plan or not any(
                     same_point(at, point) for point in plan[corner]):
                 raise ValueError(f"{row['name']}: a figure at {corner} {' '.join(at)} that the "

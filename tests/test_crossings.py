@@ -128,6 +128,8 @@ def test_header_only_fails(tmp_path):
     "other,tt,1.0,dB,schematic",
     "if_flat,tt,nan,dB,schematic",
     "if_flat,tt,1.85,dB,nothing",
+    "dco_mc_step,tt sample 4,10.0,MHz,schematic",
+    "dco_mc_step,tt,10.0,MHz,schematic",
 ])
 def test_unparsed_line_fails(tmp_path, line):
     values = tmp_path / "values.csv"
