@@ -3,7 +3,7 @@
 * kw_bias drives receiver-like loads (two unit mirror gates a net, one of them with its drain
 * through a 0 V meter, so each net's current is read as the blocks see it). The final value is
 * the LIVE operating point at the same corner: an .op at the final supply, checked to be live
-* (every net's current above 5 uA), not the ramp's own end value. t_start_us is the time from
+* (each 10 uA net above 5 uA, the 2.5 uA DCO net above 1 uA), not the ramp's own end value. t_start_us is the time from
 * the ramp's end until every net's current stays within 5 % of its live value (0 when already
 * inside at the ramp's end). If any ramped current ends more than 5 % from its live value (a
 * dead or half-started reference), no figure is printed and the row fails. A DC sweep of the
@@ -43,7 +43,7 @@ set ldv = $&ld
 set lcv = $&lc
 set trv = $&tr
 echo bias_start: live currents mix $&lm if $&li det $&ld dco $&lc A, ramp $&tr s
-if (lm < 5e-6) | (li < 5e-6) | (ld < 5e-6) | (lc < 5e-6)
+if (lm < 5e-6) | (li < 5e-6) | (ld < 5e-6) | (lc < 1e-6)
   echo bias_start: the operating point is not live, no figure
   quit 1
 end

@@ -1,15 +1,15 @@
 * dco_sweep: kw_dco tuning curve, all 256 words in one transient, real loads
 
-* word: a binary count, one word every 3.5 ns from 40 ns (bit k toggles every 2^k words), each
+* word: a binary count, one word every 2.5 ns from 40 ns (bit k toggles every 2^k words), each
 * bit through 1 kohm with 100 ps edges; the first 40 ns let the bias and the ring settle
-vw0 w0s 0 pulse(0 {vdd} 43.45n 100p 100p 3.4n 7n)
-vw1 w1s 0 pulse(0 {vdd} 46.95n 100p 100p 6.9n 14n)
-vw2 w2s 0 pulse(0 {vdd} 53.95n 100p 100p 13.9n 28n)
-vw3 w3s 0 pulse(0 {vdd} 67.95n 100p 100p 27.9n 56n)
-vw4 w4s 0 pulse(0 {vdd} 95.95n 100p 100p 55.9n 112n)
-vw5 w5s 0 pulse(0 {vdd} 151.95n 100p 100p 111.9n 224n)
-vw6 w6s 0 pulse(0 {vdd} 263.95n 100p 100p 223.9n 448n)
-vw7 w7s 0 pulse(0 {vdd} 487.95n 100p 100p 447.9n 896n)
+vw0 w0s 0 pulse(0 {vdd} 42.45n 100p 100p 2.4n 5n)
+vw1 w1s 0 pulse(0 {vdd} 44.95n 100p 100p 4.9n 10n)
+vw2 w2s 0 pulse(0 {vdd} 49.95n 100p 100p 9.9n 20n)
+vw3 w3s 0 pulse(0 {vdd} 59.95n 100p 100p 19.9n 40n)
+vw4 w4s 0 pulse(0 {vdd} 79.95n 100p 100p 39.9n 80n)
+vw5 w5s 0 pulse(0 {vdd} 119.95n 100p 100p 79.9n 160n)
+vw6 w6s 0 pulse(0 {vdd} 199.95n 100p 100p 159.9n 320n)
+vw7 w7s 0 pulse(0 {vdd} 359.95n 100p 100p 319.9n 640n)
 rw0 w0s w0 1k
 rw1 w1s w1 1k
 rw2 w2s w2 1k
@@ -48,7 +48,7 @@ xcvbn_mix vbn_mix 0 cparasitic c=10f
 .save v(lo) v(vdd)
 
 .control
-tran 10p 937n 0 10p
+tran 10p 681n 0 10p
 write dco_sweep.raw v(lo)
 let vword = v(vdd)[0]
 

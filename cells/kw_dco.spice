@@ -2,85 +2,92 @@
 
 .subckt kw_dco vdd vss w7 w6 w5 w4 w3 w2 w1 w0 lo lo_div vbn_dco
 
-* starving sink: 32 units from vbn_dco (about 395 uA at tt) under the whole ring. The ring sits
-* between vdd and vl and runs where it draws exactly this current, so f follows I / C.
-xns sn vbn_dco vss vss sg13_lv_nmos w=2u l=1u ng=1 m=32
-* cascode: keeps vl's swing off the mirror's drain. Without it the sink's Cgd kicked vbn_dco at
-* every word change and the frequency then crept by tens of MHz over 10 ns. 4u wide so that it
-* drops little at ss/1.08 V, where the sink is not saturated (vl about 0.11 V) and every 10 mV
-* of vl is ring overdrive lost
-xnk vl vbc sn vss sg13_lv_nmos w=4u l=0.5u ng=1 m=32
-* cascode gate: one unit's current, turned round by a PMOS pair, into three units in series
-xmb pb vbn_dco vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1
-xmp1 pb pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
-xmp2 vbc pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
-xmk1 vbc vbc k1 vss sg13_lv_nmos w=2u l=1u ng=1 m=1
-xmk2 k1 vbc k2 vss sg13_lv_nmos w=2u l=1u ng=1 m=1
-xmk3 k2 vbc vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1
-* reservoir across the ring supply, small enough to settle within a nanosecond of a word change
-xres vdd vl cap_cmim w=10u l=10u
+* ring supply: the ring runs between vh and vss, fed by 32 PMOS units. The amplifier holds a,
+* where one more unit feeds R_1, at vh, so the ring draws I = 32 vh / R_1. A starved ring draws
+* I = 3 C vh f, so f = 32 / (3 R_1 C): the supply and the thresholds drop out, and what is left
+* is rppd's +-10 % and the bank's C-V. Where the ring cannot reach that rate (ss at 1.08 V) the
+* loop saturates with vh near vdd and the devices set f.
+* 6u/0.13u units (w/l 46): moderate inversion at 12 uA, so they stay saturated with 0.12 V
+* across them at ss and 1.08 V. The loop makes a's drop equal vh's, so the units' drain
+* voltages match and short channels mirror well.
+xps vh o vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=32
+xpr a o vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1
+* R_1 112 kohm (430 squares) sets f at tt; tapped and vh divided at 0.6 to keep the NMOS pair's
+* common mode between 0.45 V (ff, hot) and 0.6 V (ss, 1.08 V). The vh divider (480 squares)
+* draws a share proportional to vh, so it only scales R_1.
+xr1a a ah vss rppd w=0.5u l=86u b=0
+xr1b ah vss vss rppd w=0.5u l=129u b=0
+xrda vh vhh vss rppd w=0.5u l=96u b=0
+xrdb vhh vss vss rppd w=0.5u l=144u b=0
+* amplifier: a on the mirror side, vh on the output side, o the one slow node (34 gates, about
+* 0.5 pF). The ring's own current rises with vh (positive feedback through vh), so the loop
+* gain is the difference of the two paths: with a 2.5 uA tail and 0.6 pF on o the loop took
+* over 60 ns to settle, with 5 uA and no added capacitance it settles within 25 ns.
+xnt t vbn_dco vss vss sg13_lv_nmos w=2u l=1u ng=1 m=2
+xni1 dn ah t vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+xni2 o vhh t vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+xpl1 dn dn vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1
+xpl2 o dn vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1
+* start-up: about 10 nA, so that o cannot rest at vdd with the loop dead
+xnpd o vbn_dco vss vss sg13_lv_nmos w=0.15u l=20u ng=1 m=1
+* reservoir under the ring
+xres vh vss cap_cmim w=20u l=20u
 
-* ring: strong inverters (6u/3u), so that the sink and not the devices sets the frequency
-* wherever the ring can be starved; at ss/1.08 V it cannot, and there the devices' width sets
-* f. At 3u/1.5u the ring spread 1.43x between ss_hot 1.08 V and ff_hot 1.08 V (word 128),
-* more than the bank could cover; at 6u/3u the spread is 1.29x (7.5u/3.75u: 1.22x, but its own
-* capacitance then pulls every corner below 2.0 GHz)
-xp1 ring2 ring1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1
-xn1 ring2 ring1 vl vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
-xp2 ring3 ring2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1
-xn2 ring3 ring2 vl vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
-xp3 ring1 ring3 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1
-xn3 ring1 ring3 vl vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
+* ring: 6u/3u, each PMOS in its own well at vh
+xp1 ring2 ring1 vh vh sg13_lv_pmos w=6u l=0.13u ng=1 m=1
+xn1 ring2 ring1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
+xp2 ring3 ring2 vh vh sg13_lv_pmos w=6u l=0.13u ng=1 m=1
+xn2 ring3 ring2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
+xp3 ring1 ring3 vh vh sg13_lv_pmos w=6u l=0.13u ng=1 m=1
+xn3 ring1 ring3 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 
 * bank: PMOS gate capacitors on the ring nodes. Each bit's inverter (switches xsp, xsn) ties the
-* capacitor's channel to vdd while the bit is low (inverted over the low part of the swing) and
-* to vss while it is high (never inverted), so the frequency rises with the word and no node
-* floats. Weights start from single-bit runs (about 24 LSB per um^2 of gate at l = 0.8u) and were
-* trimmed on dco_sweep and dco_mc runs. The carries move with the corner, because the short
-* length-sized bits 0 to 2 and the longer bits 3 to 7 have different C-V shapes: with bit 6 at
-* 1.03u its carries were +1 to +2 LSB at ss/1.08 V and -1.1 LSB at ff_hot/1.32 V, hence 1.046u,
-* and bit 7 at 2.08u keeps its own carry positive at ff_hot. Bits 3 to 7 are split over the three
+* capacitor's channel to vdd while the bit is low (inverted wherever the ring node is below
+* vdd - |Vtp|: the whole swing at 1.32 V, its lower part at 1.08 V) and to vss while it is high
+* (never inverted), so the frequency rises with the word and no node floats. The bank is 0.85x
+* the weights first trimmed on a ring swinging from vdd down, where the bits were inverted over
+* only part of the swing, which keeps f_max/f_min near 1.5 at 1.32 V. Bits 3 to 7 are split over the three
 * nodes, three separate devices whose errors average (m copies would share one draw).
 * bit 0 to 2: minimum width, weight set by length
 xsp0 x0 w0 vdd vdd sg13_lv_pmos w=0.22u l=0.13u ng=1 m=1
 xsn0 x0 w0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-xcap0 x0 ring1 x0 vdd sg13_lv_pmos w=0.15u l=0.31u ng=1 m=1
+xcap0 x0 ring1 x0 vdd sg13_lv_pmos w=0.15u l=0.29u ng=1 m=1
 xsp1 x1 w1 vdd vdd sg13_lv_pmos w=0.22u l=0.13u ng=1 m=1
 xsn1 x1 w1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-xcap1 x1 ring2 x1 vdd sg13_lv_pmos w=0.15u l=0.6u ng=1 m=1
+xcap1 x1 ring2 x1 vdd sg13_lv_pmos w=0.15u l=0.52u ng=1 m=1
 xsp2 x2 w2 vdd vdd sg13_lv_pmos w=0.22u l=0.13u ng=1 m=1
 xsn2 x2 w2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-xcap2 x2 ring3 x2 vdd sg13_lv_pmos w=0.15u l=1.35u ng=1 m=1
+xcap2 x2 ring3 x2 vdd sg13_lv_pmos w=0.15u l=1.04u ng=1 m=1
 * bit 3
 xsp3 x3 w3 vdd vdd sg13_lv_pmos w=0.67u l=0.13u ng=1 m=1
 xsn3 x3 w3 vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1 m=1
-xcap3a x3 ring1 x3 vdd sg13_lv_pmos w=0.15u l=0.74u ng=1 m=1
-xcap3b x3 ring2 x3 vdd sg13_lv_pmos w=0.15u l=0.74u ng=1 m=1
-xcap3c x3 ring3 x3 vdd sg13_lv_pmos w=0.15u l=0.74u ng=1 m=1
+xcap3a x3 ring1 x3 vdd sg13_lv_pmos w=0.15u l=0.66u ng=1 m=1
+xcap3b x3 ring2 x3 vdd sg13_lv_pmos w=0.15u l=0.66u ng=1 m=1
+xcap3c x3 ring3 x3 vdd sg13_lv_pmos w=0.15u l=0.66u ng=1 m=1
 * bit 4
 xsp4 x4 w4 vdd vdd sg13_lv_pmos w=1.26u l=0.13u ng=1 m=1
 xsn4 x4 w4 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
-xcap4a x4 ring1 x4 vdd sg13_lv_pmos w=0.26u l=0.82u ng=1 m=1
-xcap4b x4 ring2 x4 vdd sg13_lv_pmos w=0.26u l=0.82u ng=1 m=1
-xcap4c x4 ring3 x4 vdd sg13_lv_pmos w=0.26u l=0.82u ng=1 m=1
+xcap4a x4 ring1 x4 vdd sg13_lv_pmos w=0.23u l=0.82u ng=1 m=1
+xcap4b x4 ring2 x4 vdd sg13_lv_pmos w=0.23u l=0.82u ng=1 m=1
+xcap4c x4 ring3 x4 vdd sg13_lv_pmos w=0.23u l=0.82u ng=1 m=1
 * bit 5
 xsp5 x5 w5 vdd vdd sg13_lv_pmos w=2.49u l=0.13u ng=1 m=1
 xsn5 x5 w5 vss vss sg13_lv_nmos w=0.83u l=0.13u ng=1 m=1
-xcap5a x5 ring1 x5 vdd sg13_lv_pmos w=0.51u l=0.82u ng=1 m=1
-xcap5b x5 ring2 x5 vdd sg13_lv_pmos w=0.51u l=0.82u ng=1 m=1
-xcap5c x5 ring3 x5 vdd sg13_lv_pmos w=0.51u l=0.82u ng=1 m=1
+xcap5a x5 ring1 x5 vdd sg13_lv_pmos w=0.44u l=0.82u ng=1 m=1
+xcap5b x5 ring2 x5 vdd sg13_lv_pmos w=0.44u l=0.82u ng=1 m=1
+xcap5c x5 ring3 x5 vdd sg13_lv_pmos w=0.44u l=0.82u ng=1 m=1
 * bit 6
 xsp6 x6 w6 vdd vdd sg13_lv_pmos w=4.94u l=0.13u ng=1 m=1
 xsn6 x6 w6 vss vss sg13_lv_nmos w=1.65u l=0.13u ng=1 m=1
-xcap6a x6 ring1 x6 vdd sg13_lv_pmos w=1.046u l=0.8u ng=1 m=1
-xcap6b x6 ring2 x6 vdd sg13_lv_pmos w=1.046u l=0.8u ng=1 m=1
-xcap6c x6 ring3 x6 vdd sg13_lv_pmos w=1.046u l=0.8u ng=1 m=1
+xcap6a x6 ring1 x6 vdd sg13_lv_pmos w=0.89u l=0.8u ng=1 m=1
+xcap6b x6 ring2 x6 vdd sg13_lv_pmos w=0.89u l=0.8u ng=1 m=1
+xcap6c x6 ring3 x6 vdd sg13_lv_pmos w=0.89u l=0.8u ng=1 m=1
 * bit 7
 xsp7 x7 w7 vdd vdd sg13_lv_pmos w=9.86u l=0.13u ng=1 m=1
 xsn7 x7 w7 vss vss sg13_lv_nmos w=3.29u l=0.13u ng=1 m=1
-xcap7a x7 ring1 x7 vdd sg13_lv_pmos w=2.08u l=0.8u ng=1 m=1
-xcap7b x7 ring2 x7 vdd sg13_lv_pmos w=2.08u l=0.8u ng=1 m=1
-xcap7c x7 ring3 x7 vdd sg13_lv_pmos w=2.08u l=0.8u ng=1 m=1
+xcap7a x7 ring1 x7 vdd sg13_lv_pmos w=1.77u l=0.8u ng=1 m=1
+xcap7b x7 ring2 x7 vdd sg13_lv_pmos w=1.77u l=0.8u ng=1 m=1
+xcap7c x7 ring3 x7 vdd sg13_lv_pmos w=1.77u l=0.8u ng=1 m=1
 
 * LO buffer: the ring swings between vl and vdd, so the first inverter is AC-coupled and
 * self-biased at its trip point (100 kohm against 37 fF: 4 ns, long against the period)

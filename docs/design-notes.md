@@ -56,6 +56,12 @@ simulations unless a note says otherwise.
 - With the new branch the 1 us supply ramp at ss_hot starts within 2 ns, which prints as
   t_start_us = 0.002; the bench lists that figure as printed so that signoff reads it as microseconds.
 
+- The vbn_dco branch that fell with vdd and rose on slow devices could not cover the resistor
+  corner: its current went as 1/R of rppd, so at ff, 1.32 V, 85 C with wcs passives dco_sweep gave
+  1.084 to 1.570 GHz (schematic, crossings run before this change), with no word near 1.95 GHz.
+  kw_dco now sets its own ring current from R_1 and vh, and vbn_dco is a plain 2.5 uA copy (one
+  PMOS unit into one diode unit) that biases its amplifier. kw_bias falls from about 57 to 38 uA.
+
 ## kw_cal
 
 - The first window was short: div_en and the first window began on the same reference edge, and
@@ -125,6 +131,16 @@ simulations unless a note says otherwise.
   shows a singular matrix, which is how ngspice reports a node with no DC path, so a floating node
   cannot pass unseen; the gmin stepping itself stays listed in signoff/pending.
 
+- The cause is not the divider's topology. A plain chain of five minimum inverters (1u/0.5u,
+  input held at 0 V) needs gmin stepping too, and four converge directly (scratch .op at tt with
+  itl1=1000). Newton from the all-zero guess fails on five or more cascaded CMOS stages with the
+  kit's PSP models in ngspice, and every deck that holds the divider has more than that: the
+  ring, its LO buffers, the divider's NAND, four TSPC stages and the output buffer. A rest NMOS on
+  the one weakly held node of each stage (between the two series PMOS of the evaluate stage,
+  held only by leakage while disabled) and a 1 um hold-high PMOS on each output did not help in
+  the four-stage divider, though the NMOS alone made a single stage converge. The divider is left
+  as it was and review R4 stays open in signoff/pending.
+
 ## kw_dco
 
 - A ring with its own starving devices in every stage was not current-controlled: the copies'
@@ -158,3 +174,34 @@ simulations unless a note says otherwise.
   different C-V shapes. Bit 6 is now 1.046 um wide instead of 1.03 um.
 - Benches start with div_en low: a running TSPC divider has no DC solution, and the operating point
   failed at ss_cold 1.08 V with div_en high.
+- The starving current from kw_bias (falling with vdd, rising on slow devices) left the ring's
+  spread over process, supply, temperature and rppd at about 1.77x against a bank of about 1.45x:
+  at ff, 1.32 V, 85 C with wcs passives dco_sweep gave 1.084 to 1.570 GHz (schematic, crossings
+  run). The ring now runs from vh to vss on 32 PMOS units, and an amplifier holds the drop of one
+  more unit into R_1 equal to vh, so I = 32 vh / R_1 and f = 32 / (3 R_1 C). Over the 24
+  conditions (five locked corners at both supply ends and the 14 crossings) words 0 and 255 then
+  span FIGURES (scratch transients, schematic).
+- The first loop put the amplifier's output on the gate of an NMOS that fed a PMOS diode, with vh
+  and a compared directly. With vh near vdd the NMOS pair's drains had no headroom, the amplifier
+  died and the start-up ran into a state with vh at vdd and 1.1 mA in the ring (tt, 1.32 V,
+  scratch transient). Both inputs are now tapped at 0.6 of vh and a, and the amplifier drives the
+  34 PMOS gates directly.
+- A start-up pull-down on the PMOS gates (0.15u/20u with its gate at vdd) drew about 0.5 uA, as
+  much as the amplifier's whole differential current, and pulled the loop into positive feedback:
+  vh and f kept rising for 200 ns (tt, 1.08 V, scratch). Its gate is now on vbn_dco (about 10 nA).
+- The loop first settled in more than 60 ns, because the ring's current rises with vh, so the
+  loop gain is the difference between the path through a and the one through vh, and a 0.6 pF
+  compensation capacitor on the gates made it slower still. With no added capacitor and a 5 uA
+  tail the word-0 frequency is within 0.1 % of its final value 25 ns after the ring starts (tt,
+  1.08 V, scratch).
+- With the bank's channels at vdd for a low bit, a bit is inverted only while the ring node is
+  below vdd - |Vtp|, so at 1.08 V and ss (vh near 1.0 V) the bank keeps about half its capacitance
+  and word 0 ran at 1.86 to 1.90 GHz with rppd bcs (ss, 1.08 V, -20 and 85 C, scratch). A bank
+  0.85x the old weights, against 0.7x, and R_1 3 % lower balance that end against the top of the
+  fast, hot, wcs crossing.
+- The bank's weights came from the old ring, whose bits were inverted over part of the swing. On
+  the new ring bits 6 and 7 were 1.5 to 2.8 LSB heavy against bits 0 to 5 and bit 3 light, so the
+  bit-6 carry at the top of the curve stepped 11.9 to 15.8 MHz (dco_sweep at tt 1.32 V, ff_hot
+  1.32 V, ss_hot 1.08 V and the ss, 1.08 V, 85 C, bcs crossing, schematic). Bits 0 to 5 were
+  re-sized from the carries of those runs (bit 0 0.29u long, bit 2 1.04u, bit 3 0.66u, bit 4
+  0.23u wide, bit 5 0.44u).
