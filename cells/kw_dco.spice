@@ -10,7 +10,15 @@
 * 6u/0.13u units (w/l 46): moderate inversion at 12 uA, so they stay saturated with 0.12 V
 * across them at ss and 1.08 V. The loop makes a's drop equal vh's, so the units' drain
 * voltages match and short channels mirror well.
-xps vh o vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=32
+* eight groups of four: each group is one mismatch draw, as separate devices in layout would be
+xps1 vh o vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=4
+xps2 vh o vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=4
+xps3 vh o vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=4
+xps4 vh o vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=4
+xps5 vh o vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=4
+xps6 vh o vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=4
+xps7 vh o vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=4
+xps8 vh o vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=4
 xpr a o vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1
 * R_1 112 kohm (430 squares) sets f at tt; tapped and vh divided at 0.6 to keep the NMOS pair's
 * common mode between 0.45 V (ff, hot) and 0.6 V (ss, 1.08 V). The vh divider (480 squares)

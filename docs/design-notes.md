@@ -138,7 +138,7 @@ simulations unless a note says otherwise.
   ring, its LO buffers, the divider's NAND, four TSPC stages and the output buffer. A rest NMOS on
   the one weakly held node of each stage (between the two series PMOS of the evaluate stage,
   held only by leakage while disabled) and a 1 um hold-high PMOS on each output did not help in
-  the four-stage divider, though the NMOS alone made a single stage converge. The divider is left
+  the four-stage divider, though the NMOS alone made a single stage without its load converge. The divider is left
   as it was and review R4 stays open in signoff/pending.
 
 ## kw_dco
