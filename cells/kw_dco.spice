@@ -97,7 +97,7 @@ xcap7a x7 ring1 x7 vdd sg13_lv_pmos w=1.77u l=0.8u ng=1 m=1
 xcap7b x7 ring2 x7 vdd sg13_lv_pmos w=1.77u l=0.8u ng=1 m=1
 xcap7c x7 ring3 x7 vdd sg13_lv_pmos w=1.77u l=0.8u ng=1 m=1
 
-* LO buffer: the ring swings between vl and vdd, so the first inverter is AC-coupled and
+* LO buffer: the ring swings between vss and vh, so the first inverter is AC-coupled and
 * self-biased at its trip point (100 kohm against 37 fF: 4 ns, long against the period)
 xcc ring3 ai cap_cmim w=5u l=5u
 xrf ai la vss rppd w=0.5u l=100u b=0

@@ -13,7 +13,7 @@ from meas.raw import read_raw
 
 # sweep timing, shared with benches/dco_sweep.spice and benches/dco_mc.spice
 SWEEP_START = 40e-9
-CODE_TIME = 2.5e-9
+CODE_TIME = 3.0e-9
 SETTLE_TIME = 1.0e-9
 MIN_CYCLES = 1
 LO = "v(lo)"

@@ -1,6 +1,7 @@
 """Tuning-curve measurement: known frequencies, planted reversals, broken raw files."""
 
 import os
+import re
 import struct
 
 import numpy as np
@@ -152,3 +153,23 @@ def test_carries_known_curve(tmp_path, monkeypatch, capsys):
     out = capsys.readouterr().out
     assert "reversals = 1" in out
     assert "step_max_mhz = 4.0" in out
+
+
+def test_sweep_deck_matches_timing():
+    """The word sources and the transient of benches/dco_sweep.spice follow the constants."""
+    deck = open(os.path.join(os.path.dirname(__file__), "..", "benches", "dco_sweep.spice")).read()
+    units = {"n": 1e-9, "p": 1e-12}
+
+    def seconds(text):
+        return float(text[:-1]) * units[text[-1]]
+
+    for bit in range(8):
+        fields = re.search(rf"^vw{bit} w{bit}s 0 pulse\(0 \{{vdd\}} (\S+) (\S+) (\S+) (\S+) (\S+)\)",
+                           deck, re.MULTILINE).groups()
+        delay, rise, _, width, period = (seconds(field) for field in fields)
+        span = (1 << bit) * tuning.CODE_TIME
+        assert delay + rise / 2 == pytest.approx(tuning.SWEEP_START + span, abs=1e-12)
+        assert period == pytest.approx(2 * span, abs=1e-12)
+        assert width + rise == pytest.approx(span, abs=1e-12)
+    stop = seconds(re.search(r"^tran 10p (\S+) 0 10p\nwrite dco_sweep.raw", deck, re.MULTILINE).group(1))
+    assert stop >= tuning.SWEEP_START + 256 * tuning.CODE_TIME
