@@ -7,8 +7,8 @@
 * I = 3 C vh f, so f = 32 / (3 R_1 C): the supply and the thresholds drop out, and what is left
 * is rppd's +-10 % and the bank's C-V. Where the ring cannot reach that rate (ss at 1.08 V) the
 * loop saturates with vh near vdd and the devices set f.
-* 6u/0.13u units (w/l 46): moderate inversion at 12 uA, so they stay saturated with 0.12 V
-* across them at ss and 1.08 V. The loop makes a's drop equal vh's, so the units' drain
+* 6u/0.13u units (w/l 46): moderate inversion at 8 to 12 uA, so they stay near saturation
+* with 0.12 V across them at ss and 1.08 V. The loop makes a's drop equal vh's, so the units' drain
 * voltages match and short channels mirror well.
 * eight groups of four: each group is one mismatch draw, as separate devices in layout would be
 xps1 vh o vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=4

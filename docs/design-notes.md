@@ -178,9 +178,8 @@ simulations unless a note says otherwise.
   spread over process, supply, temperature and rppd at about 1.77x against a bank of about 1.45x:
   at ff, 1.32 V, 85 C with wcs passives dco_sweep gave 1.084 to 1.570 GHz (schematic, crossings
   run). The ring now runs from vh to vss on 32 PMOS units, and an amplifier holds the drop of one
-  more unit into R_1 equal to vh, so I = 32 vh / R_1 and f = 32 / (3 R_1 C). Over the 24
-  conditions (five locked corners at both supply ends and the 14 crossings) words 0 and 255 then
-  span FIGURES (scratch transients, schematic).
+  more unit into R_1 equal to vh, so I = 32 vh / R_1 and f = 32 / (3 R_1 C). The dco_sweep
+  runs at the end of this section cover 1.90 to 2.00 GHz at every condition they name.
 - The first loop put the amplifier's output on the gate of an NMOS that fed a PMOS diode, with vh
   and a compared directly. With vh near vdd the NMOS pair's drains had no headroom, the amplifier
   died and the start-up ran into a state with vh at vdd and 1.1 mA in the ring (tt, 1.32 V,
