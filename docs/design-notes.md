@@ -204,3 +204,45 @@ simulations unless a note says otherwise.
   1.32 V, ss_hot 1.08 V and the ss, 1.08 V, 85 C, bcs crossing, schematic). Bits 0 to 5 were
   re-sized from the carries of those runs (bit 0 0.29u long, bit 2 1.04u, bit 3 0.66u, bit 4
   0.23u wide, bit 5 0.44u).
+- dco_sweep first held a word for 2.5 ns instead of 3.5 ns. At tt and 1.32 V every word read
+  within 1.3 MHz of the 3.5 ns run (0.27 MHz rms) and step_max moved from 7.72 to 7.94 MHz, but at
+  ff, 1.32 V, 85 C with wcs passives the curve starts near 1.29 GHz, and its 1.5 ns window held
+  fewer than two rising edges (post of dco_sweep failed at word 7). A word now holds 3 ns with a
+  1 ns settle, so the window holds two periods down to 1.0 GHz; the transient is 809 ns against
+  937 ns. The trim keeps its 5 ns trials: a search jumps across the curve, and after a large jump
+  vh moves a few millivolts and the frequency a few MHz over about 10 ns (scratch, word 0 read
+  again after 255, 128 and 127: +3 MHz at tt, +9 MHz at ff, 1.32 V, 85 C, wcs).
+- Under mismatch the frequency of one word moves by about 7 % rms (dco_mc, 8 samples at tt: word
+  15 at 1.348 to 1.659 GHz). The likely source is the one 6u/0.13u reference unit against the
+  32 in the ring (a few mV of threshold at gm/Id near 15); no run has separated it yet. The
+  steps are not affected (dco_mc_step 6.2 to 8.3 MHz, no reversal), but the coverage margins at
+  the worst conditions are 3 to 5 %, so more reference units (at 12.5 uA each) are the next step.
+
+dco_sweep with the supply loop, the 0.85x bank and the re-sized bits 0 to 5 (schematic, one run
+each; word time 2.5 ns for the runs marked so, 3 ns for the rest; the crossings from
+signoff/crossings.toml). Four crossings equal a locked corner at one supply end and are not
+repeated (ff_lv_hot_bcs is ff_hot at 1.08 V, ff_hv_hot_rw_cb is ff_lowv at 1.32 V, ss_hv_cold_wcs
+and ss_hv_hot_wcs are ss_cold and ss_hot at 1.32 V).
+
+| condition | vdd (V) | f_min (GHz) | f_max (GHz) | step_max (MHz) | reversals | word time (ns) |
+|---|---|---|---|---|---|---|
+| tt | 1.08 | 1.607 | 2.413 | 7.42 | 0 | 3 |
+| tt | 1.32 | 1.468 | 2.425 | 7.93 | 0 | 2.5 |
+| ss_cold | 1.08 | 1.525 | 2.173 | 7.74 | 0 | 2.5 |
+| ss_cold | 1.32 | 1.389 | 2.201 | 6.79 | 0 | 3 |
+| ss_hot | 1.08 | 1.526 | 2.218 | 7.48 | 0 | 2.5 |
+| ss_hot | 1.32 | 1.379 | 2.208 | 7.49 | 0 | 3 |
+| ff_hot | 1.08 | 1.671 | 2.682 | 9.26 | 0 | 3 |
+| ff_hot | 1.32 | 1.599 | 2.691 | 8.97 | 0 | 2.5 |
+| ff_lowv | 1.08 | 1.345 | 2.197 | 6.92 | 0 | 2.5 |
+| ff_lowv | 1.32 | 1.303 | 2.206 | 6.74 | 0 | 3 |
+| ss_lv_hot_bcs | 1.08 | 1.799 | 2.700 | 10.54 | 0 | 2.5 |
+| ss_lv_cold_bcs | 1.08 | 1.807 | 2.603 | 8.21 | 0 | 3 |
+| ss_lv_cold_rb_cw | 1.08 | 1.790 | 2.569 | 8.38 | 0 | 3 |
+| ff_hv_hot_wcs | 1.32 | 1.293 | 2.177 | 6.63 | 0 | 3 |
+| ff_hv_cold_bcs | 1.32 | 1.577 | 2.669 | 8.07 | 0 | 3 |
+
+Five crossings had no dco_sweep run, only a scratch transient of words 0 and 255 (schematic):
+ss_lv_cold_rw_cb 1.540 to 2.180 GHz, tt_lv_cold 1.611 to 2.401, tt_lv_hot 1.594 to 2.431,
+tt_hv_cold 1.462 to 2.404, tt_hv_hot 1.472 to 2.415. At each run above the LO swings from within
+20 mV of vss to at least 1.037 V (ss_cold, 1.08 V) on the words between 1.92 and 1.98 GHz.
