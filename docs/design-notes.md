@@ -56,6 +56,12 @@ simulations unless a note says otherwise.
 - With the new branch the 1 us supply ramp at ss_hot starts within 2 ns, which prints as
   t_start_us = 0.002; the bench lists that figure as printed so that signoff reads it as microseconds.
 
+- The vbn_dco branch that fell with vdd and rose on slow devices could not cover the resistor
+  corner: its current went as 1/R of rppd, so at ff, 1.32 V, 85 C with wcs passives dco_sweep gave
+  1.084 to 1.570 GHz (schematic, crossings run before this change), with no word near 1.95 GHz.
+  kw_dco now sets its own ring current from R_1 and vh, and vbn_dco is a plain 2.5 uA copy (one
+  PMOS unit into one diode unit) that biases its amplifier. kw_bias falls from about 57 to 38 uA.
+
 ## kw_cal
 
 - The first window was short: div_en and the first window began on the same reference edge, and
@@ -125,6 +131,16 @@ simulations unless a note says otherwise.
   shows a singular matrix, which is how ngspice reports a node with no DC path, so a floating node
   cannot pass unseen; the gmin stepping itself stays listed in signoff/pending.
 
+- The cause is not the divider's topology. A plain chain of five minimum inverters (1u/0.5u,
+  input held at 0 V) needs gmin stepping too, and four converge directly (scratch .op at tt with
+  itl1=1000). Newton from the all-zero guess fails on five or more cascaded CMOS stages with the
+  kit's PSP models in ngspice, and every deck that holds the divider has more than that: the
+  ring, its LO buffers, the divider's NAND, four TSPC stages and the output buffer. A rest NMOS on
+  the one weakly held node of each stage (between the two series PMOS of the evaluate stage,
+  held only by leakage while disabled) and a 1 um hold-high PMOS on each output did not help in
+  the four-stage divider, though the NMOS alone made a single stage without its load converge. The divider is left
+  as it was and review R4 stays open in signoff/pending.
+
 ## kw_dco
 
 - A ring with its own starving devices in every stage was not current-controlled: the copies'
@@ -158,3 +174,75 @@ simulations unless a note says otherwise.
   different C-V shapes. Bit 6 is now 1.046 um wide instead of 1.03 um.
 - Benches start with div_en low: a running TSPC divider has no DC solution, and the operating point
   failed at ss_cold 1.08 V with div_en high.
+- The starving current from kw_bias (falling with vdd, rising on slow devices) left the ring's
+  spread over process, supply, temperature and rppd at about 1.77x against a bank of about 1.45x:
+  at ff, 1.32 V, 85 C with wcs passives dco_sweep gave 1.084 to 1.570 GHz (schematic, crossings
+  run). The ring now runs from vh to vss on 32 PMOS units, and an amplifier holds the drop of one
+  more unit into R_1 equal to vh, so I = 32 vh / R_1 and f = 32 / (3 R_1 C). The dco_sweep
+  runs at the end of this section cover 1.90 to 2.00 GHz at every condition they name.
+- The first loop put the amplifier's output on the gate of an NMOS that fed a PMOS diode, with vh
+  and a compared directly. With vh near vdd the NMOS pair's drains had no headroom, the amplifier
+  died and the start-up ran into a state with vh at vdd and 1.1 mA in the ring (tt, 1.32 V,
+  scratch transient). Both inputs are now tapped at 0.6 of vh and a, and the amplifier drives the
+  34 PMOS gates directly.
+- A start-up pull-down on the PMOS gates (0.15u/20u with its gate at vdd) drew about 0.5 uA, as
+  much as the amplifier's whole differential current, and pulled the loop into positive feedback:
+  vh and f kept rising for 200 ns (tt, 1.08 V, scratch). Its gate is now on vbn_dco (about 10 nA).
+- The loop first settled in more than 60 ns, because the ring's current rises with vh, so the
+  loop gain is the difference between the path through a and the one through vh, and a 0.6 pF
+  compensation capacitor on the gates made it slower still. With no added capacitor and a 5 uA
+  tail the word-0 frequency is within 0.1 % of its final value 25 ns after the ring starts (tt,
+  1.08 V, scratch).
+- With the bank's channels at vdd for a low bit, a bit is inverted only while the ring node is
+  below vdd - |Vtp|, so at 1.08 V and ss (vh near 1.0 V) the bank keeps about half its capacitance
+  and word 0 ran at 1.86 to 1.90 GHz with rppd bcs (ss, 1.08 V, -20 and 85 C, scratch). A bank
+  0.85x the old weights, against 0.7x, and R_1 3 % lower balance that end against the top of the
+  fast, hot, wcs crossing.
+- The bank's weights came from the old ring, whose bits were inverted over part of the swing. On
+  the new ring bits 6 and 7 were 1.5 to 2.8 LSB heavy against bits 0 to 5 and bit 3 light, so the
+  bit-6 carry at the top of the curve stepped 11.9 to 15.8 MHz (dco_sweep at tt 1.32 V, ff_hot
+  1.32 V, ss_hot 1.08 V and the ss, 1.08 V, 85 C, bcs crossing, schematic). Bits 0 to 5 were
+  re-sized from the carries of those runs (bit 0 0.29u long, bit 2 1.04u, bit 3 0.66u, bit 4
+  0.23u wide, bit 5 0.44u).
+- dco_sweep first held a word for 2.5 ns instead of 3.5 ns. At tt and 1.32 V every word read
+  within 1.3 MHz of the 3.5 ns run (0.27 MHz rms) and step_max moved from 7.72 to 7.94 MHz, but at
+  ff, 1.32 V, 85 C with wcs passives the curve starts near 1.29 GHz, and its 1.5 ns window held
+  fewer than two rising edges (post of dco_sweep failed at word 7). A word now holds 3 ns with a
+  1 ns settle, so the window holds two periods down to 1.0 GHz; the transient is 809 ns against
+  937 ns. The trim keeps its 5 ns trials: a search jumps across the curve, and after a large jump
+  vh moves a few millivolts and the frequency a few MHz over about 10 ns (scratch, word 0 read
+  again after 255, 128 and 127: +3 MHz at tt, +9 MHz at ff, 1.32 V, 85 C, wcs).
+- Under mismatch the frequency of one word moves by about 7 % rms (dco_mc, 8 samples at tt: word
+  15 at 1.348 to 1.659 GHz). The likely source is the one 6u/0.13u reference unit against the
+  32 in the ring (a few mV of threshold at gm/Id near 15); no run has separated it yet. The
+  steps are not affected (dco_mc_step 6.2 to 8.3 MHz, no reversal), but the coverage margins at
+  the worst conditions are 3 to 5 %, so more reference units (at 12.5 uA each) are the next step.
+
+dco_sweep with the supply loop, the 0.85x bank and the re-sized bits 0 to 5 (schematic, one run
+each; word time 2.5 ns for the runs marked so, 3 ns for the rest; the crossings from
+signoff/crossings.toml). Four crossings equal a locked corner at one supply end and are not
+repeated (ff_lv_hot_bcs is ff_hot at 1.08 V, ff_hv_hot_rw_cb is ff_lowv at 1.32 V, ss_hv_cold_wcs
+and ss_hv_hot_wcs are ss_cold and ss_hot at 1.32 V).
+
+| condition | vdd (V) | f_min (GHz) | f_max (GHz) | step_max (MHz) | reversals | word time (ns) |
+|---|---|---|---|---|---|---|
+| tt | 1.08 | 1.607 | 2.413 | 7.42 | 0 | 3 |
+| tt | 1.32 | 1.468 | 2.425 | 7.93 | 0 | 2.5 |
+| ss_cold | 1.08 | 1.525 | 2.173 | 7.74 | 0 | 2.5 |
+| ss_cold | 1.32 | 1.389 | 2.201 | 6.79 | 0 | 3 |
+| ss_hot | 1.08 | 1.526 | 2.218 | 7.48 | 0 | 2.5 |
+| ss_hot | 1.32 | 1.379 | 2.208 | 7.49 | 0 | 3 |
+| ff_hot | 1.08 | 1.671 | 2.682 | 9.26 | 0 | 3 |
+| ff_hot | 1.32 | 1.599 | 2.691 | 8.97 | 0 | 2.5 |
+| ff_lowv | 1.08 | 1.345 | 2.197 | 6.92 | 0 | 2.5 |
+| ff_lowv | 1.32 | 1.303 | 2.206 | 6.74 | 0 | 3 |
+| ss_lv_hot_bcs | 1.08 | 1.799 | 2.700 | 10.54 | 0 | 2.5 |
+| ss_lv_cold_bcs | 1.08 | 1.807 | 2.603 | 8.21 | 0 | 3 |
+| ss_lv_cold_rb_cw | 1.08 | 1.790 | 2.569 | 8.38 | 0 | 3 |
+| ff_hv_hot_wcs | 1.32 | 1.293 | 2.177 | 6.63 | 0 | 3 |
+| ff_hv_cold_bcs | 1.32 | 1.577 | 2.669 | 8.07 | 0 | 3 |
+
+Five crossings had no dco_sweep run, only a scratch transient of words 0 and 255 (schematic):
+ss_lv_cold_rw_cb 1.540 to 2.180 GHz, tt_lv_cold 1.611 to 2.401, tt_lv_hot 1.594 to 2.431,
+tt_hv_cold 1.462 to 2.404, tt_hv_hot 1.472 to 2.415. At each run above the LO swings from within
+20 mV of vss to at least 1.037 V (ss_cold, 1.08 V) on the words between 1.92 and 1.98 GHz.
