@@ -1,34 +1,39 @@
 #!/usr/bin/env python3
 """Conversion gain from the source EMF to the IF at the detector, LO from the DCO trimmed for an IF."""
 
+import math
 import os
 
 import receiver
 from receiver import EMF_60DBM, F_RF
 from meas.settle import drift, MAX_DRIFT
-from meas.spectrum import conversion_gain_db, tone
+from meas.spectrum import conversion_gain_db, fft_window, search_tolerance, tone
 from meas.trim import find_word
 from meas.tuning import frequency
 
 BURST_START = 0.3e-6
-WINDOW = (0.32e-6, 0.72e-6)
-STOP = 0.725e-6
+# the FFT starts 20 ns into the burst and holds 5.5 IF cycles, at least 0.15 us
+WINDOW_START = 0.32e-6
 STAGE1_GATE = "v(xrx.xcore.xifamp.g1p)"
+STAGE1_OUT = ("v(xrx.xcore.xifamp.d1p)", "v(xrx.xcore.xifamp.d1n)")
 
 
-def deck(header, netlist, word, vdd):
+def deck(header, netlist, word, vdd, stop):
     return receiver.receiver_deck(
         "konari-wake conversion gain, DCO + core, -60 dBm tone from 0.3 us", header, netlist,
         word, vdd, receiver.emf_source(EMF_60DBM, F_RF, BURST_START), receiver.settle_source(vdd),
-        "20p", STOP, ["v(bb_out)", "v(xrx.if_p)", "v(xrx.if_n)", "v(xrx.lo)", STAGE1_GATE],
-        "core_gain.raw")
+        "20p", stop, ["v(bb_out)", "v(xrx.if_p)", "v(xrx.if_n)", "v(xrx.lo)", STAGE1_GATE,
+                      *STAGE1_OUT], "core_gain.raw")
 
 def main():
     workdir, header, netlist, vdd = receiver.setup(__doc__)
     if_mhz = float(os.environ.get("SIGNOFF_IF_MHZ", "50"))
+    window = fft_window(WINDOW_START, if_mhz * 1e6)
+    tolerance = search_tolerance(*window)
     word, f_ghz = find_word(F_RF / 1e9 - if_mhz / 1e3, header, netlist, workdir, div_en=0)
     print(f"trim_word = {word}")
-    waves = receiver.simulate(deck(header, netlist, word, vdd), workdir, "core_gain")
+    waves = receiver.simulate(deck(header, netlist, word, vdd, window[1] + 5e-9), workdir,
+                              "core_gain")
     time = waves["time"]
 
     moved = drift(time, waves["v(bb_out)"], 0.2e-6, 0.3e-6)
@@ -37,13 +42,18 @@ def main():
         print("no gain figure: the chain had not settled before the FFT window")
         return 1
 
-    f_lo = frequency(time, waves["v(xrx.lo)"], *WINDOW)
+    f_lo = frequency(time, waves["v(xrx.lo)"], *window)
     print(f"lo_ghz = {f_lo / 1e9:.4f}")
     v_if = waves["v(xrx.if_p)"] - waves["v(xrx.if_n)"]
-    gain, f_if, _ = conversion_gain_db(time, v_if, EMF_60DBM, F_RF, f_lo, *WINDOW)
+    gain, f_if, _ = conversion_gain_db(time, v_if, EMF_60DBM, F_RF, f_lo, *window, tolerance)
     print(f"if_found_mhz = {f_if / 1e6:.2f}")
-    _, lo_at_gate = tone(time, waves[STAGE1_GATE.lower()], *WINDOW, f_lo, 20e6, require_peak=False)
+    gate = waves[STAGE1_GATE]
+    _, lo_at_gate = tone(time, gate, *window, f_lo, 20e6, require_peak=False)
     print(f"lo_if1_mv = {lo_at_gate * 1e3:.2f}")
+    # stage-1 IF gain with the LO at its gate, against if_ac's g1_db without it
+    _, if_at_gate = tone(time, gate, *window, f_if, tolerance)
+    _, if_stage1 = tone(time, waves[STAGE1_OUT[0]] - waves[STAGE1_OUT[1]], *window, f_if, tolerance)
+    print(f"stage1_gain_db = {20 * math.log10(if_stage1 / if_at_gate):.2f}")
     print(f"gain_db = {gain:.2f}")
     return 0
 

@@ -4,8 +4,10 @@
 
 import receiver
 from receiver import EMF_60DBM, F_RF
-from meas.settle import SettlingError, baseband_step, drift
+from meas.settle import BASELINE, SettlingError, baseband_step, drift
+from meas.spectrum import tone
 from meas.trim import find_word
+from meas.tuning import frequency
 
 BURST_START = 0.3e-6
 STOP = 1.0e-6
@@ -15,7 +17,8 @@ def deck(header, netlist, word, vdd):
     return receiver.receiver_deck(
         "konari-wake whole receiver, 1 us, burst at 0.3 us", header, netlist, word, vdd,
         receiver.emf_source(EMF_60DBM, F_RF, BURST_START), receiver.settle_source(vdd),
-        "20p", STOP, ["v(bb_out)", "v(bb_ref)", "v(xrx.if_p)", "v(xrx.if_n)", "i(vdd)"], "rx.raw")
+        "20p", STOP, ["v(bb_out)", "v(bb_ref)", "v(xrx.if_p)", "v(xrx.if_n)", "v(xrx.lo)", "i(vdd)"],
+        "rx.raw")
 
 def main():
     workdir, header, netlist, vdd = receiver.setup(__doc__)
@@ -24,7 +27,12 @@ def main():
     print(f"trim_f_ghz = {f_ghz:.4f}")
     waves = receiver.simulate(deck(header, netlist, word, vdd), workdir, "rx")
     time, bb = waves["time"], waves["v(bb_out)"]
-    print(f"baseline_drift_mv = {drift(time, bb, 0.2e-6, 0.3e-6) * 1e3:.3f}")
+    print(f"baseline_drift_mv = {drift(time, bb, *BASELINE) * 1e3:.3f}")
+    # LO left at the detector's input with no signal, peak differential
+    f_lo = frequency(time, waves["v(xrx.lo)"], *BASELINE)
+    _, lo_out = tone(time, waves["v(xrx.if_p)"] - waves["v(xrx.if_n)"], *BASELINE, f_lo, 20e6,
+                     require_peak=False)
+    print(f"lo_if_out_mv = {lo_out * 1e3:.2f}")
     try:
         step = baseband_step(time, bb)
     except SettlingError as error:

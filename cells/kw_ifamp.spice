@@ -2,6 +2,9 @@
 
 .subckt kw_ifamp vdd vss mix settle if_p if_n vbn_if
 
+* MIM bottom plates (Metal5, MINUS) that sit on a signal node carry a cparasitic of 7 aF/um^2
+* of their area until the core is drawn; the others sit on vss.
+
 * LO filter: 8 kohm into about 45 fF with the stage-1 gate, near 440 MHz; kept small against
 * R_b1 (100 kohm) so that its divider costs 0.7 dB
 xrf mix lof vss rppd w=0.5u l=15.4u b=0
@@ -9,8 +12,12 @@ xcf lof vss cap_cmim w=2.6u l=2.6u
 xwf lof vss cparasitic c=5f
 
 * stage 1: single-ended drive on g1p, g1n held by C_g; 1.8 pF x 100 kohm: 0.84 MHz at tt
-xcc1 lof g1p cap_cmim w=34.6u l=34.6u
-xcg1 g1n vss cap_cmim w=34.6u l=34.6u
+* two 24.45 um units each; bottom plates (Metal5, MINUS) on g1p, 8.4 fF there, and on vss
+xcc1a lof g1p cap_cmim w=24.45u l=24.45u
+xcc1b lof g1p cap_cmim w=24.45u l=24.45u
+xwc1 g1p vss cparasitic c=8.4f
+xcg1a g1n vss cap_cmim w=24.45u l=24.45u
+xcg1b g1n vss cap_cmim w=24.45u l=24.45u
 xrb1p g1p vcm vss rppd w=0.5u l=192u b=0
 xrb1n g1n vcm vss rppd w=0.5u l=192u b=0
 xs1p g1p vcm settle settle_b vdd vss kw_ifamp_tg
@@ -18,8 +25,17 @@ xs1n g1n vcm settle settle_b vdd vss kw_ifamp_tg
 xst1 vdd vss g1p g1n d1p d1n vbn_if kw_ifamp_stage
 
 * stage 2: 3.6 pF x 50 kohm (0.88 MHz); the shorter R_b halves its parasitic load on the gate
-xcc2p d1p g2p cap_cmim w=49u l=49u
-xcc2n d1n g2n cap_cmim w=49u l=49u
+* four 24.47 um units a side; bottom plates on the gates, 16.8 fF each
+xcc2pa d1p g2p cap_cmim w=24.47u l=24.47u
+xcc2pb d1p g2p cap_cmim w=24.47u l=24.47u
+xcc2pc d1p g2p cap_cmim w=24.47u l=24.47u
+xcc2pd d1p g2p cap_cmim w=24.47u l=24.47u
+xcc2na d1n g2n cap_cmim w=24.47u l=24.47u
+xcc2nb d1n g2n cap_cmim w=24.47u l=24.47u
+xcc2nc d1n g2n cap_cmim w=24.47u l=24.47u
+xcc2nd d1n g2n cap_cmim w=24.47u l=24.47u
+xwc2p g2p vss cparasitic c=16.8f
+xwc2n g2n vss cparasitic c=16.8f
 xrb2p g2p vcm vss rppd w=0.5u l=96u b=0
 xrb2n g2n vcm vss rppd w=0.5u l=96u b=0
 xs2p g2p vcm settle settle_b vdd vss kw_ifamp_tg
@@ -27,8 +43,17 @@ xs2n g2n vcm settle settle_b vdd vss kw_ifamp_tg
 xst2 vdd vss g2p g2n d2p d2n vbn_if kw_ifamp_stage
 
 * stage 3 drives the detector directly
-xcc3p d2p g3p cap_cmim w=49u l=49u
-xcc3n d2n g3n cap_cmim w=49u l=49u
+* four 24.47 um units a side; bottom plates on the gates, 16.8 fF each
+xcc3pa d2p g3p cap_cmim w=24.47u l=24.47u
+xcc3pb d2p g3p cap_cmim w=24.47u l=24.47u
+xcc3pc d2p g3p cap_cmim w=24.47u l=24.47u
+xcc3pd d2p g3p cap_cmim w=24.47u l=24.47u
+xcc3na d2n g3n cap_cmim w=24.47u l=24.47u
+xcc3nb d2n g3n cap_cmim w=24.47u l=24.47u
+xcc3nc d2n g3n cap_cmim w=24.47u l=24.47u
+xcc3nd d2n g3n cap_cmim w=24.47u l=24.47u
+xwc3p g3p vss cparasitic c=16.8f
+xwc3n g3n vss cparasitic c=16.8f
 xrb3p g3p vcm vss rppd w=0.5u l=96u b=0
 xrb3n g3n vcm vss rppd w=0.5u l=96u b=0
 xs3p g3p vcm settle settle_b vdd vss kw_ifamp_tg
@@ -48,14 +73,16 @@ xhn hold dly_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xbp hold_b hold vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xbn hold_b hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* gate bias vcm: pair replica (one finger at the pair's density) over 30 kohm,
+* gate bias vcm: pair replica (one finger near the pair's density) over 30 kohm,
 * so the tails keep about 0.3 V across them
 xmn pv vbn_if vss vss sg13_lv_nmos w=2u l=1u ng=1
 xmp1 pv pv vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 xmp2 vcm pv vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 xmr vcm vcm vt vss sg13_lv_nmos w=2u l=0.18u ng=1
 xrt vt vss vss rppd w=0.5u l=57.7u b=0
-xcvcm vcm vss cap_cmim w=36u l=36u
+* two 25.44 um units, bottom plates on vss
+xcvcma vcm vss cap_cmim w=25.44u l=25.44u
+xcvcmb vcm vss cap_cmim w=25.44u l=25.44u
 xwv vcm vss cparasitic c=10f
 
 * settle_b for the PMOS halves of the switches
@@ -64,15 +91,16 @@ xin settle_b settle vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xws settle_b vss cparasitic c=10f
 .ends kw_ifamp
 
-* one gain stage: 0.75 mS a side at 50 uA, 8 kohm loads in parallel with 22 kohm of rds: 12 dB
+* one gain stage: 0.9 mS a side at 64 uA, 6.75 kohm loads in parallel with rds: 12 dB. The same
+* drop as 8 kohm at 50 uA, with a quarter more bandwidth to carry the MIM bottom plates.
 .subckt kw_ifamp_stage vdd vss inp inn outp outn vbn_if
-* pair: 5 um fingers at 5 uA/um, gm/Id near 15; l=0.18u for rds
+* pair: 5 um fingers at 6.4 uA/um, gm/Id near 14; l=0.18u for rds
 xma outn inp tail vss sg13_lv_nmos w=10u l=0.18u ng=2
 xmb outp inn tail vss sg13_lv_nmos w=10u l=0.18u ng=2
-* tail: eleven units, 100 uA at tt
-xmt tail vbn_if vss vss sg13_lv_nmos w=2u l=1u ng=1 m=11
-xrla vdd outn vss rppd w=1u l=30.8u b=0
-xrlb vdd outp vss rppd w=1u l=30.8u b=0
+* tail: fourteen units, 127 uA at tt
+xmt tail vbn_if vss vss sg13_lv_nmos w=2u l=1u ng=1 m=14
+xrla vdd outn vss rppd w=1u l=26u b=0
+xrlb vdd outp vss rppd w=1u l=26u b=0
 xwa outn vss cparasitic c=10f
 xwb outp vss cparasitic c=10f
 xwi inp vss cparasitic c=5f

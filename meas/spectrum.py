@@ -54,6 +54,20 @@ def tone(time, signal, t_start, t_stop, f_expect, tolerance_hz, step=25e-12, req
     return freqs[peak], amplitude
 
 
+def fft_window(start, f_if, min_length=0.15e-6, periods=5.5):
+    """(start, stop) of a window that holds at least `periods` cycles of the IF and min_length."""
+    if f_if <= 0 or start < 0 or min_length <= 0:
+        raise ValueError("IF, start and minimum length must be positive")
+    return start, start + max(min_length, periods / f_if)
+
+
+def search_tolerance(t_start, t_stop, floor_hz=3e6):
+    """Half-width of the tone search band: wide enough to hold an FFT bin of the window."""
+    if t_stop <= t_start:
+        raise ValueError("empty window")
+    return max(floor_hz, 0.55 / (t_stop - t_start))
+
+
 def conversion_gain_db(time, v_if, emf_peak, f_rf, f_lo, t_start, t_stop, tolerance_hz=3e6):
     """Gain from the source EMF at f_rf to the IF tone at f_rf - f_lo (low-side LO)."""
     f_if = f_rf - f_lo

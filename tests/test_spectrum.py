@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from meas.spectrum import conversion_gain_db, tone
+from meas.spectrum import conversion_gain_db, fft_window, search_tolerance, tone
 
 
 def _if_wave(amplitude=0.1, f_if=50e6, lo=1.95e9, lo_amp=0.02, stop=0.75e-6, step=10e-12):
@@ -57,3 +57,32 @@ def test_upper_bound_of_a_small_leak():
     time, signal = _if_wave(0.1, 50e6, lo_amp=0.004)
     _, leak = tone(time, signal, 0.3e-6, 0.7e-6, 1.95e9, 20e6, require_peak=False)
     assert leak == pytest.approx(0.004, rel=0.02)
+
+
+def test_window_holds_the_if_cycles():
+    # 20 MHz needs 5.5 cycles (0.275 us); 80 MHz falls back to the 0.15 us floor
+    assert fft_window(0.32e-6, 20e6) == pytest.approx((0.32e-6, 0.595e-6))
+    assert fft_window(0.32e-6, 80e6) == pytest.approx((0.32e-6, 0.47e-6))
+
+
+def test_window_refuses_a_bad_if():
+    with pytest.raises(ValueError):
+        fft_window(0.32e-6, 0.0)
+    with pytest.raises(ValueError):
+        fft_window(0.32e-6, -50e6)
+
+
+def test_tolerance_covers_a_bin():
+    # a 0.15 us window has 6.7 MHz bins: the band must be wider than half a bin
+    assert search_tolerance(0.32e-6, 0.47e-6) == pytest.approx(3.667e6, rel=1e-3)
+    assert search_tolerance(0.32e-6, 0.72e-6) == pytest.approx(3e6)
+    with pytest.raises(ValueError):
+        search_tolerance(0.47e-6, 0.32e-6)
+
+
+def test_short_window_reads_a_tone_between_bins():
+    # 46.9 MHz lies between the 6.7 MHz bins of a 0.15 us window
+    time, signal = _if_wave(0.1, 46.9e6)
+    start, stop = fft_window(0.32e-6, 46.9e6)
+    _, amplitude = tone(time, signal, start, stop, 46.9e6, search_tolerance(start, stop))
+    assert amplitude == pytest.approx(0.1, rel=0.01)
