@@ -12,7 +12,7 @@ from meas.trim import find_word
 from meas.tuning import frequency
 
 BURST_START = 0.3e-6
-# the FFT starts 20 ns into the burst and holds 5.5 IF cycles, at least 0.15 us
+# the FFT starts 20 ns into the burst and holds 5.5 IF cycles, at least 0.2 us
 WINDOW_START = 0.32e-6
 STAGE1_GATE = "v(xrx.xcore.xifamp.g1p)"
 STAGE1_OUT = ("v(xrx.xcore.xifamp.d1p)", "v(xrx.xcore.xifamp.d1n)")

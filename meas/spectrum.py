@@ -54,7 +54,7 @@ def tone(time, signal, t_start, t_stop, f_expect, tolerance_hz, step=25e-12, req
     return freqs[peak], amplitude
 
 
-def fft_window(start, f_if, min_length=0.15e-6, periods=5.5):
+def fft_window(start, f_if, min_length=0.2e-6, periods=5.5):
     """(start, stop) of a window that holds at least `periods` cycles of the IF and min_length."""
     if f_if <= 0 or start < 0 or min_length <= 0:
         raise ValueError("IF, start and minimum length must be positive")

@@ -60,9 +60,9 @@ def test_upper_bound_of_a_small_leak():
 
 
 def test_window_holds_the_if_cycles():
-    # 20 MHz needs 5.5 cycles (0.275 us); 80 MHz falls back to the 0.15 us floor
+    # 20 MHz needs 5.5 cycles (0.275 us); 80 MHz falls back to the 0.2 us floor
     assert fft_window(0.32e-6, 20e6) == pytest.approx((0.32e-6, 0.595e-6))
-    assert fft_window(0.32e-6, 80e6) == pytest.approx((0.32e-6, 0.47e-6))
+    assert fft_window(0.32e-6, 80e6) == pytest.approx((0.32e-6, 0.52e-6))
 
 
 def test_window_refuses_a_bad_if():
@@ -81,7 +81,7 @@ def test_tolerance_covers_a_bin():
 
 
 def test_short_window_reads_a_tone_between_bins():
-    # 46.9 MHz lies between the 6.7 MHz bins of a 0.15 us window
+    # 46.9 MHz lies between the 5 MHz bins of a 0.2 us window
     time, signal = _if_wave(0.1, 46.9e6)
     start, stop = fft_window(0.32e-6, 46.9e6)
     _, amplitude = tone(time, signal, start, stop, 46.9e6, search_tolerance(start, stop))

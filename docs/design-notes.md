@@ -113,6 +113,43 @@ simulations unless a note says otherwise.
   with 8.8 pF the pole was 1.51 MHz at tt and 1.70 MHz at ff_hot. C_f is 10.6 pF.
 - The match first peaked at 1.955 GHz at tt, so the cap-wcs corners lost 1.6 dB at 2.00 GHz. C1 and
   C2 were scaled by 0.97, which centres the match about 1.5 % high.
+- The tank detuned with the MIM corner (review X2). rx at ss, 1.08 V, -20 C with both passives
+  bcs gave 4.23 mV, and a scratch run of the core_gain deck with saved inner nodes there read 38.8 dB
+  of conversion gain against 44.8 dB with both passives wcs: the gate lost 2.0 dB, the mixer 3.0 dB
+  (R_L 18 % lower, and the slow LO described below) and the IF amplifier 1.0 dB. The tank's
+  capacitance was about 80 % MIM, so MIM -10 % moved it about 4 %; at -60 dBm the detector sits in
+  its square law, so each dB lost at IF cost two at bb_out. Most of the tank capacitance is now a
+  PMOS in inversion from rf_tank to vdd (0.55 pF, whose oxide moves +-4 % with the MOS corner),
+  with C1 and C2 scaled to 0.41 of their area. The EMF-to-gate gain at 2.00 GHz (scratch .ac, LO
+  held high) is now 10.0 / 9.5 / 9.6 dB at tt with typical / bcs / wcs MIM, against 9.4 / 7.5 / 8.5
+  dB before, and 8.6 to 10.0 dB at ss and ff, -20 and 85 C, with either MIM corner.
+- Two routes to more gain at the gate failed in scratch .ac runs: a larger C2 (tap ratio up to
+  1.4x) left the peak at 10.2 dB, because the inductor's loss and R_b already set it; and M1 at 24
+  fingers for a higher gm/Id loaded the tank through C_blk and lost 2 dB at the gate.
+- A lower vcm (replica resistor 20 instead of 30 kohm) gave the IF stages 0.1 V more headroom at
+  ff, 1.08 V, 85 C, but put vcm into the settle switches' dead zone at ss, 1.08 V, -20 C (neither
+  half conducts near 0.65 V): with settle closed the stage-2 gates sat 15 mV apart, and bb_out drifted
+  2.36 mV over the baseline window (scratch run, ss, 1.08 V, -20 C, bcs). The resistor stays 30 kohm.
+- The MIM bottom-plate estimate (review L1, 7 aF/um^2 on the node of each MINUS terminal) took
+  if_ac at ss_cold from 2.51 to 3.00 dB (signoff if_ac run, before the stages changed). The stages
+  now carry 14 tail units with 6.75 kohm loads: the same drop as 11 units with 8 kohm, and a quarter
+  more bandwidth, for 81 uA more at tt. if_ac gives 2.74 dB at ss_cold and 2.80 dB at ss, 1.32 V,
+  -20 C, wcs.
+- The mixer load went from 2.5 to 3.5 kohm (+2.9 dB of conversion) with C_L cut from 96 to 59 fF to
+  hold the mix pole; the LO at mix grows with R_L in step with the IF.
+- The LO from the DCO has slow edges at ss and -20 C: at 1.08 V it spends 24 % of the period above
+  0.9 vdd, against 33 % at tt (rx-style scratch run at word 153), and the mixer converted 2.8 dB
+  less there than with a stand-in LO of two kit inverters. M2 widths of 5 to 20 um changed that by
+  less than 0.6 dB (mixer-only transient with the stand-in LO). It is the largest single loss left
+  at ss, 1.08 V, -20 C.
+- core_gain's FFT window was 0.4 us. It now holds 5.5 IF cycles and at least 0.2 us (0.275 us at
+  20 MHz), and the run stops 5 ns after it. On the same raw files at tt the gain moved by -0.01,
+  0.00 and +0.05 dB at IFs of 20, 50 and 80 MHz (scratch runs of the core_gain deck); a 0.15 us
+  floor moved the 80 MHz figure by +0.19 dB, because the IF amplitude still drifts slowly there.
+- The capacitors above 30 um a side (review R12) are built from separate units of 30 um or less:
+  C_f and C_r nine of 28 um, the stage-2 and stage-3 couplings four of 24.47 um a side, C_c1 and C_g1
+  two of 24.45 um, vcm's two of 25.44 um, C_blk two of 25.79 um. The units' sides are re-centred for
+  their added perimeter (40 aF/um in the kit's model), so the values hold.
 
 ## kw_div16
 
