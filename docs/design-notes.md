@@ -146,6 +146,14 @@ simulations unless a note says otherwise.
   20 MHz), and the run stops 5 ns after it. On the same raw files at tt the gain moved by -0.01,
   0.00 and +0.05 dB at IFs of 20, 50 and 80 MHz (scratch runs of the core_gain deck); a 0.15 us
   floor moved the 80 MHz figure by +0.19 dB, because the IF amplitude still drifts slowly there.
+- With R_L at 3.5 kohm the LO at the stage-1 gate rose to 19.1 mV at tt and 30.1 mV at ff_hot
+  (core_gain at IF 50 MHz, schematic), against the 15 mV target of review R2. At ff_hot the stage-1
+  IF gain read from that transient is 11.75 dB, against 11.82 dB from if_ac without the LO, so the
+  LO costs stage 1 about 0.07 dB there; the target stays open in signoff/pending.
+- The release drift at ss, 1.32 V, -20 C, wcs (review X3, 1.28 mV) did not recur after the stage
+  and mixer changes: rx there gives 0.081 mV. The stage outputs still carry differential offsets of
+  10 to 35 mV that decay through the baseline window (scratch run with saved stage nodes), so the
+  margin against the 1 mV check is not large.
 - The capacitors above 30 um a side (review R12) are built from separate units of 30 um or less:
   C_f and C_r nine of 28 um, the stage-2 and stage-3 couplings four of 24.47 um a side, C_c1 and C_g1
   two of 24.45 um, vcm's two of 25.44 um, C_blk two of 25.79 um. The units' sides are re-centred for
