@@ -154,6 +154,13 @@ simulations unless a note says otherwise.
   and mixer changes: rx there gives 0.081 mV. The stage outputs still carry differential offsets of
   10 to 35 mV that decay through the baseline window (scratch run with saved stage nodes), so the
   margin against the 1 mV check is not large.
+- rx at ss, 1.08 V, 85 C with bcs passives gives 8.97 mV (crossings rx, schematic), below the
+  10 mV limit. The conversion gain there is 43.6 dB (scratch run of the core_gain deck), the same as
+  at -20 C where rx gives 12.53 mV: at 85 C the detector's n U_T is about 40 mV against 28 mV, so
+  the same IF gives less step. Against wcs passives (15.54 mV at ss_hot) the bcs resistors cost the
+  stages and the mixer about 1.2 dB and the MIM corner the match about 1.1 dB. Open in
+  signoff/pending; a match centred slightly lower in frequency (C1, C2 at 0.44 of their first area)
+  would trade about 0.6 dB there against the same at ff with wcs MIM (scratch .ac).
 - The capacitors above 30 um a side (review R12) are built from separate units of 30 um or less:
   C_f and C_r nine of 28 um, the stage-2 and stage-3 couplings four of 24.47 um a side, C_c1 and C_g1
   two of 24.45 um, vcm's two of 25.44 um, C_blk two of 25.79 um. The units' sides are re-centred for
