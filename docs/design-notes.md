@@ -147,9 +147,10 @@ simulations unless a note says otherwise.
   0.00 and +0.05 dB at IFs of 20, 50 and 80 MHz (scratch runs of the core_gain deck); a 0.15 us
   floor moved the 80 MHz figure by +0.19 dB, because the IF amplitude still drifts slowly there.
 - With R_L at 3.5 kohm the LO at the stage-1 gate rose to 19.1 mV at tt and 30.1 mV at ff_hot
-  (core_gain at IF 50 MHz, schematic), against the 15 mV target of review R2. At ff_hot the stage-1
-  IF gain read from that transient is 11.75 dB, against 11.82 dB from if_ac without the LO, so the
-  LO costs stage 1 about 0.07 dB there; the target stays open in signoff/pending.
+  (core_gain at IF 50 MHz, schematic; 36.6 mV at ff_hot with the LO at 1.977 GHz for IF 20 MHz),
+  against the 15 mV target of review R2. At ff_hot the stage-1 IF gain read from those transients
+  is 11.75 and 11.79 dB, against 11.82 dB from if_ac without the LO, so the LO costs stage 1 less
+  than 0.1 dB there; the target stays open in signoff/pending.
 - The release drift at ss, 1.32 V, -20 C, wcs (review X3, 1.28 mV) did not recur after the stage
   and mixer changes: rx there gives 0.081 mV. The stage outputs still carry differential offsets of
   10 to 35 mV that decay through the baseline window (scratch run with saved stage nodes), so the
