@@ -3,8 +3,8 @@
 .subckt kw_dco vdd vss w7 w6 w5 w4 w3 w2 w1 w0 lo lo_div vbn_dco
 
 * ring supply: the ring runs between vh and vss, fed by 32 PMOS units. The amplifier holds a,
-* where one more unit feeds R_1, at vh, so the ring draws I = 32 vh / R_1. A starved ring draws
-* I = 3 C vh f, so f = 32 / (3 R_1 C): the supply and the thresholds drop out, and what is left
+* where four more units feed R_1, at vh, so the ring draws I = 8 vh / R_1. A starved ring draws
+* I = 3 C vh f, so f = 8 / (3 R_1 C): the supply and the thresholds drop out, and what is left
 * is rppd's +-10 % and the bank's C-V. Where the ring cannot reach that rate (ss at 1.08 V) the
 * loop saturates with vh near vdd and the devices set f.
 * 6u/0.13u units (w/l 46): moderate inversion at 8 to 12 uA, so they stay near saturation
@@ -19,15 +19,20 @@ xps5 vh o vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=4
 xps6 vh o vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=4
 xps7 vh o vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=4
 xps8 vh o vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=4
-xpr a o vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1
-* R_1 112 kohm (430 squares) sets f at tt; tapped and vh divided at 0.6 to keep the NMOS pair's
-* common mode between 0.45 V (ff, hot) and 0.6 V (ss, 1.08 V). The vh divider (480 squares)
-* draws a share proportional to vh, so it only scales R_1.
-xr1a a ah vss rppd w=0.5u l=86u b=0
-xr1b ah vss vss rppd w=0.5u l=129u b=0
+* reference: four separate units, so that their errors average against the eight source groups
+* (one unit alone moved the whole curve by about 7 % rms under mismatch)
+xpr1 a o vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1
+xpr2 a o vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1
+xpr3 a o vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1
+xpr4 a o vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1
+* R_1 28 kohm (107.5 squares, 2 um wide) into the four units sets f at tt; tapped and vh divided
+* at 0.6 to keep the NMOS pair's common mode between 0.45 V (ff, hot) and 0.6 V (ss, 1.08 V). The
+* vh divider (480 squares) draws a share proportional to vh, so it only scales R_1.
+xr1a a ah vss rppd w=2u l=86u b=0
+xr1b ah vss vss rppd w=2u l=129u b=0
 xrda vh vhh vss rppd w=0.5u l=96u b=0
 xrdb vhh vss vss rppd w=0.5u l=144u b=0
-* amplifier: a on the mirror side, vh on the output side, o the one slow node (34 gates, about
+* amplifier: a on the mirror side, vh on the output side, o the one slow node (37 gates, about
 * 0.5 pF). The ring's own current rises with vh (positive feedback through vh), so the loop
 * gain is the difference of the two paths: with a 2.5 uA tail and 0.6 pF on o the loop took
 * over 60 ns to settle, with 5 uA and no added capacitance it settles within 25 ns.
