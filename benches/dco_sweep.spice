@@ -1,15 +1,17 @@
 * dco_sweep: kw_dco tuning curve, all 256 words in one transient, real loads
 
-* word: a binary count, one word every 3 ns from 40 ns (bit k toggles every 2^k words), each
-* bit through 1 kohm with 100 ps edges; the first 40 ns let the bias and the ring settle
-vw0 w0s 0 pulse(0 {vdd} 42.95n 100p 100p 2.9n 6n)
-vw1 w1s 0 pulse(0 {vdd} 45.95n 100p 100p 5.9n 12n)
-vw2 w2s 0 pulse(0 {vdd} 51.95n 100p 100p 11.9n 24n)
-vw3 w3s 0 pulse(0 {vdd} 63.95n 100p 100p 23.9n 48n)
-vw4 w4s 0 pulse(0 {vdd} 87.95n 100p 100p 47.9n 96n)
-vw5 w5s 0 pulse(0 {vdd} 135.95n 100p 100p 95.9n 192n)
-vw6 w6s 0 pulse(0 {vdd} 231.95n 100p 100p 191.9n 384n)
-vw7 w7s 0 pulse(0 {vdd} 423.95n 100p 100p 383.9n 768n)
+* word: a binary count, one word every 3 ns from 300 ns (bit k toggles every 2^k words), each
+* bit through 1 kohm with 100 ps edges. The first 300 ns let the bias and the ring's supply loop
+* settle: where the loop runs near its limit (ss at 1.08 V) its start from the operating point
+* creeps for a few hundred ns, and a 40 ns start read word 0 up to 100 MHz low
+vw0 w0s 0 pulse(0 {vdd} 302.95n 100p 100p 2.9n 6n)
+vw1 w1s 0 pulse(0 {vdd} 305.95n 100p 100p 5.9n 12n)
+vw2 w2s 0 pulse(0 {vdd} 311.95n 100p 100p 11.9n 24n)
+vw3 w3s 0 pulse(0 {vdd} 323.95n 100p 100p 23.9n 48n)
+vw4 w4s 0 pulse(0 {vdd} 347.95n 100p 100p 47.9n 96n)
+vw5 w5s 0 pulse(0 {vdd} 395.95n 100p 100p 95.9n 192n)
+vw6 w6s 0 pulse(0 {vdd} 491.95n 100p 100p 191.9n 384n)
+vw7 w7s 0 pulse(0 {vdd} 683.95n 100p 100p 383.9n 768n)
 rw0 w0s w0 1k
 rw1 w1s w1 1k
 rw2 w2s w2 1k
@@ -48,7 +50,7 @@ xcvbn_mix vbn_mix 0 cparasitic c=10f
 .save v(lo) v(vdd)
 
 .control
-tran 10p 809n 0 10p
+tran 10p 1069n 0 10p
 write dco_sweep.raw v(lo)
 let vword = v(vdd)[0]
 

@@ -12,7 +12,7 @@ import numpy as np
 from meas.raw import read_raw
 
 # sweep timing, shared with benches/dco_sweep.spice and benches/dco_mc.spice
-SWEEP_START = 40e-9
+SWEEP_START = 300e-9
 CODE_TIME = 3.0e-9
 SETTLE_TIME = 1.0e-9
 MIN_CYCLES = 1
@@ -123,11 +123,13 @@ def carry_figures(folder):
     freqs = segment_frequencies(waves["time"], waves[LO], len(CARRY_CODES), CARRY_START,
                                 CARRY_CODE_TIME, CARRY_SETTLE)
     step, bad = pair_figures(freqs, CARRY_PAIRS)
-    return {"step_max_mhz": step / 1e6, "reversals": bad}
+    # word 128 is printed for the datasheet's spread under mismatch; no row reads it
+    return {"step_max_mhz": step / 1e6, "reversals": bad,
+            "f_128_ghz": freqs[CARRY_CODES.index(128)] / 1e9}
 
 
 FORMATS = {"f_min_ghz": "{:.4f}", "f_max_ghz": "{:.4f}", "step_max_mhz": "{:.3f}",
-           "reversals": "{:d}", "div_shift_mhz": "{:.3f}"}
+           "reversals": "{:d}", "div_shift_mhz": "{:.3f}", "f_128_ghz": "{:.4f}"}
 
 
 def main(argv):

@@ -153,6 +153,7 @@ def test_carries_known_curve(tmp_path, monkeypatch, capsys):
     out = capsys.readouterr().out
     assert "reversals = 1" in out
     assert "step_max_mhz = 4.0" in out
+    assert f"f_128_ghz = {freqs[7] / 1e9:.4f}" in out
 
 
 def test_sweep_deck_matches_timing():
