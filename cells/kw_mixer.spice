@@ -6,9 +6,11 @@
 * the EMF to the gate at the centre, loaded Q near 7. Most of the tank capacitance is M_C, a PMOS
 * in inversion (tox +-4 % with the MOS corner), so the MIM corner (+-10 %) moves the tank by about
 * 2 % instead of 5 %: 8.9 to 10.2 dB over the MIM and MOS corners (scratch .ac, LO held high).
-xc1 rf_in rf_tank cap_cmim w=11.27u l=11.27u
-xc2a rf_in vss cap_cmim w=13.77u l=13.77u
-xc2b rf_in vss cap_cmim w=13.77u l=13.77u
+* C1 and C2 at 0.44 of their first area centre it a little low, which helps ss and bcs, where the
+* chain's gain is least, and costs as much at ff with wcs MIM, where it is greatest.
+xc1 rf_in rf_tank cap_cmim w=11.68u l=11.68u
+xc2a rf_in vss cap_cmim w=14.26u l=14.26u
+xc2b rf_in vss cap_cmim w=14.26u l=14.26u
 * M_C: about 0.55 pF; l=0.25u and 3 um fingers keep its channel and gate resistance near 3 ohm
 * (Q near 70 at 2 GHz). Its channel sits on vdd, so vdd's pad decoupling closes the tank.
 xmc vdd rf_tank vdd vdd sg13_lv_pmos w=180u l=0.25u ng=60

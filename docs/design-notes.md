@@ -270,6 +270,19 @@ simulations unless a note says otherwise.
   32 in the ring (a few mV of threshold at gm/Id near 15); no run has separated it yet. The
   steps are not affected (dco_mc_step 6.2 to 8.3 MHz, no reversal), but the coverage margins at
   the worst conditions are 3 to 5 %, so more reference units (at 12.5 uA each) are the next step.
+  The reference is now four separate units into a quarter of R_1 (2 um wide, the same squares):
+  word 128 under the same 8 seeds moved from 1.629 to 1.990 GHz (7.2 % rms) to 1.727 to 1.855 GHz
+  (2.4 % rms), for about 18 uA more (dco_mc at tt, schematic, before and after). The nominal curve
+  came out about 2 % lower (dco_sweep at ss_cold 1.08 V: f_max 2.135 GHz against 2.173).
+- Where the loop runs near its limit its start is slow. At ss, 1.08 V, 85 C with bcs passives
+  the ring asks for vh within 35 mV of vdd, the 32 sources and the reference unit are both in
+  triode and move together, so the loop gain nearly vanishes and the gates' node creeps: word 48
+  ran 1.879 GHz 20 ns after the operating point, 1.968 GHz at 100 ns and 1.998 GHz at 470 ns
+  (scratch transient of the trim circuit, schematic). The trim, which read its trials between 40
+  and 95 ns, picked a word that settled near 2.0 GHz, so the receiver there had an IF of about
+  1 MHz and rx read -58 mV. The calibration logic counts over 2 us windows and is not hurt by this;
+  the trim and dco_sweep now start 300 ns after the operating point (word 33 trimmed to 1.951 GHz
+  there). Making the loop fast near its limit is left open in signoff/pending.
 
 dco_sweep with the supply loop, the 0.85x bank and the re-sized bits 0 to 5 (schematic, one run
 each; word time 2.5 ns for the runs marked so, 3 ns for the rest; the crossings from

@@ -15,7 +15,7 @@ needs is not there yet, listed in signoff/pending).
 | R3 | transients read a chain still recovering from its operating point | high | settle switches across each IF bias resistor, held closed to 0.15 us; ring kicked by .ic; a run whose bb_out baseline moves more than 1 mV over 0.2 to 0.3 us gives no figure | rx, rx_typ, core_gain; pytest tests/test_settle.py (drifting baseline refused) | shown: rx at every corner gives its figure with the baseline within 1 mV; the pytest case refuses a drifting baseline |
 | R4 | rf_in and the BAW's inner node float at DC | high | 50 kohm or more of rppd from rf_in to vss in kw_mixer; M1 gate biased through R_b; no rshunt | every front-end deck's operating point is read: meas/spice.py fails a run whose log shows a singular matrix (a node with no DC path); if_ac converges with no gmin stepping | open: no log shows a singular matrix, but decks that hold the divider still reach their operating point through gmin stepping (listed) |
 | R5 | .noise at the IF never sees the RF noise at the mixer gate | medium | N_IF adds the gate-side noise at 2.00 GHz and at the image, scaled by the conversion gain | pytest of the sensitivity code | not built (mds) |
-| R6 | an I ~ T/R ring spreads 0.70 to 1.47 and no 8-bit bank covers it | high | planned: a starving current that follows vdd. Built: the ring turned out starved at 1.32 V and limited by its own devices at 1.08 V, so vbn_dco now falls with vdd and rises on slow devices, the ring is 6u/3u over a shared 32-unit cascoded sink, and the bank is trimmed for positive carries at every corner | dco_low, dco_high, dco_step, dco_monotonic at vdd 1.08 and 1.32, every corner | shown at the corners that CI runs (dco rows at vdd 1.08 and 1.32); crossings not run |
+| R6 | an I ~ T/R ring spreads 0.70 to 1.47 and no 8-bit bank covers it | high | planned: a starving current that follows vdd. Built first: vbn_dco falling with vdd, which failed at the crossings (X1). Now: the ring's own supply loop sets I = 8 vh / R_1, so f ~ 1/(R_1 C) and the supply and thresholds drop out | dco_low, dco_high, dco_step, dco_monotonic at vdd 1.08 and 1.32, every corner; make crossings | see X1 |
 | R7 | an 8-bit counter wraps at the fastest corner and sends the search the wrong way | high | 10-bit saturating counter | tb/kw_cal_tb.sv, case at the top of the fast curve | shown in the logic bench (fast curve, 362 counts; over-range ring saturates); cal bench not built |
 | R8 | the MSB decision is taken while the bias still settles | high | the MSB window repeats until two counts agree | tb/kw_cal_tb.sv, drifting-frequency case | shown in the logic bench (drifting curves); the cal bench on the model is not built |
 | R9 | CI minutes exceed the 30-minute aim | medium | multiplied-out CPU table, short trims and windows | CI wall time printed by .ci/run; bench times in the README | shown: CI wall time printed; bench times in the README |
@@ -27,3 +27,22 @@ needs is not there yet, listed in signoff/pending).
 | S1 | at ff_hot the bias starts late, the first two windows count 0, the counts agree and the search keeps the fast half: the LO ends 250 MHz high with done asserted | high | the MSB window repeats, with no cap, until two successive counts agree within one count and both exceed 128 | tb/kw_cal_tb.sv, late-starting DCO case | shown in the logic bench (ring dead for 5 us, dead bias, ring that stops) |
 | S2 | a bias whose start-up fails settles on its own leakage, and bias_start passes | high | the final value is the live operating point's current at the same corner; a ramp that does not end within 5 % of it gives no figure | bias_start at every corner and both ramps | shown: bias_start checks the live point at every corner and both ramps |
 | S3 | the tuning curve is taken without the mixer and divider, so the LO shift between calibration (divider on) and reception (divider off) is unseen | medium | dco_sweep loads the DCO with the real mixer and divider and prints the shift (div_shift_mhz); the trims run with the same loads in the reception state | dco_sweep.div_shift_mhz at every corner; cal_lo once built | partly shown: dco_sweep runs with the mixer and divider attached and prints div_shift_mhz (-0.025 to +0.028 MHz at every corner and both supply ends); trims run with div_en low; cal_lo not built |
+
+## Second round: crossings of the first receiver, and the plan of the drawn core and the model
+
+| id | failing case | severity | fix | shown by | status |
+|---|---|---|---|---|---|
+| X1 | dco_sweep at ff, 1.32 V, 85 C, wcs: 1.084 to 1.570 GHz, no word reaches 1.95 GHz; the starving current went as x / R of rppd | high | kw_dco sets its own ring current with a supply loop, I = 8 vh / R_1 (32 PMOS sources against four reference units into R_1), so f ~ 1/(R_1 C); the bank re-trimmed for the new ring; trim and sweep start 300 ns after the operating point, where the loop near its limit has stopped creeping | dco rows at ff_lowv and every locked corner at both supply ends; dco_sweep at every crossing (make crossings) | CRESULT_X1 |
+| X2 | rx 4.23 mV at ss, 1.08 V, -20 C, bcs; 4.88 mV at ff, 1.08 V, 85 C, bcs; 7.08 mV at ff_lowv: the match detuned with the MIM corner, and the detector is square-law at -60 dBm | high | most of the tank capacitance on a PMOS in inversion (its oxide moves +-4 %, against the MIM's +-10 %), C1 and C2 smaller; R_L 3.5 kohm; IF stages with 14 tail units and 6.75 kohm loads | rx at every locked corner at both supply ends; rx at every crossing (make crossings) | CRESULT_X2 |
+| X3 | rx at ss, 1.32 V, -20 C, wcs: bb_out rose 3 to 5 mV after settle opened, baseline moved 1.28 mV, no figure | high | no new part: the stage and mixer changes removed it | rx at ss_cold 1.32 V (the locked row) and at ss_hv_cold_wcs (crossings) | CRESULT_X3 |
+| L1 | the extraction adds MIM bottom plates (Metal5, about 7 aF/um^2) that the schematic lacks: if_ac 3.12 dB at ss_cold with them | medium | a cparasitic for each cap_cmim's bottom plate (MINUS, Metal5) on its node, kept until the core is drawn; stages re-centred with it | if_flat at every corner and crossing with the estimate | CRESULT_L1 |
+| R10 | the receiver benches list leaf cells and include kw_core themselves, so a drawn kw_core never reaches them, and inner probes break on the flat extracted names | high | kw_core in every receiver bench's cell, probes by extracted names or top-cell labels, each bench names the kw_core it ran | core_gain, rx, idd on the extracted core | not built yet (the core is not drawn) |
+| R11 | no bench holds kw_core alone for the kind-analog row, and LVS lacks the children's files | high | if_ac includes the bias schematic itself; kw_core's schematic entry names its children | signoff run on kw_core.toml | not built yet |
+| R12 | capacitors above 30 um a side can't be drawn by the kit's MIM generator (84.1 um C_f and C_r, 49 um couplings) | high | every cap_cmim above 30 um written as separate units of 30 um or less, sides re-centred for the added perimeter | DRC and LVS of kw_core | schematic written in units (no cap_cmim above 30 um in cells/); DRC and LVS not built yet |
+| R13 | OpenVAF can't hold a 256-point tuning table | medium | the DCO model by its equation with a few scalar parameters a corner, fitted to about 16 transistor codes | model residual printed by the cal bench; cal_lo | not built yet |
+| R14 | five corners and rx at both supply ends take about 35 minutes of CI | medium | core_gain's FFT window cut to 5.5 IF cycles and at least 0.2 us; dco_sweep at 3 ns a word | the wall time that .ci/run prints; bench times in the README | CRESULT_R14 |
+| D1 | under mismatch the whole DCO curve moved 7.2 % rms (word 128 from 1.629 to 1.990 GHz over 8 samples at tt), because one reference unit set the current of 32 | medium | four separate reference units: 2.4 % rms | dco_mc prints f_128_ghz for each sample | CRESULT_D1 |
+| D2 | near its limit (ss, 1.08 V, 85 C, bcs) the DCO's supply loop creeps for about 400 ns after its operating point, so a trim that read its trials at 40 to 95 ns picked a word that settled near 2.0 GHz and rx read -58 mV | high | trim and dco_sweep start 300 ns after the operating point; calibration counts over 2 us windows and is not affected | rx and dco_sweep at ss_lv_hot_bcs (make crossings) | CRESULT_D2 |
+
+X1 to X3 and L1 come from the crossings of the first receiver, R10 to R14 from a reading of the
+plan, and D1 and D2 from runs made while mending X1.
