@@ -18,8 +18,9 @@ FRONT_END = os.path.join(spice.ROOT, "benches", "front_end.spice")
 
 # one transient: the bias and ring settle, then each trial word holds for TRIAL_TIME and its
 # frequency is read over the last MEASURE_TIME. The warm-up is long because the ring's supply loop
-# creeps for a few hundred ns after its operating point where it runs near its limit (ss at 1.08 V)
-WARM_UP = 300e-9
+# creeps for a few hundred ns after its operating point where it runs near its limit (ss at 1.08 V);
+# 150 ns leaves at most about 20 MHz of creep there, which moves the IF but keeps it in its band
+WARM_UP = 150e-9
 TRIAL_TIME = 5e-9
 MEASURE_TIME = 3e-9
 EDGES = 3

@@ -62,7 +62,7 @@ def test_parse_trials_without_trials_fails():
 def test_deck_runs_ten_trials_after_the_warm_up():
     text = trim.deck(1.95, "header.spice", "cells.spice", 0)
     assert text.count("resume") == 10
-    assert "stop when time > 3e-07" in text
+    assert "stop when time > 1.5e-07" in text
     assert "if fghz > 1.95" in text
     assert "vdiv_en div_ens 0 0" in text
     assert "vdiv_en div_ens 0 pwl(0 0 5n 0 5.1n {vdd})" in trim.deck(1.95, "h", "n", 1)

@@ -63,19 +63,26 @@ exists yet; signoff/pending lists each of them.
 ## How it works
 
 The BAW and the on-chip capacitive transformer (C1, C2) with the 6 nH off-chip inductor give about
-9 dB of passive voltage gain from the source EMF to the gate of M1. M1 converts the RF to current,
-and M2, switched by the LO on its gate, chops that current at 1.95 GHz into R_L, so the IF appears at
-mix with a conversion gain of (1/pi) gm0 R_L. An RC section removes most of the LO before the first
-IF stage. The three IF stages (about 12 dB each, poles near 450 MHz, coupling corners below 1 MHz)
-bring the IF to a few hundred millivolts, and the weak-inversion source-follower pair of the detector
+10 dB of passive voltage gain from the source EMF to the gate of M1. Most of the tank's on-chip
+capacitance is a PMOS in inversion rather than MIM, because the MIM corner (+-10 %) would detune the
+tank against the fixed inductor while the gate oxide moves only about +-4 %. M1 converts the RF to
+current, and M2, switched by the LO on its gate, chops that current at 1.95 GHz into R_L, so the IF
+appears at mix with a conversion gain of (1/pi) gm0 R_L. An RC section removes most of the LO before
+the first IF stage. The three IF stages (about 12 dB each, coupling corners below 1 MHz) bring the
+IF to a few hundred millivolts, and the weak-inversion source-follower pair of the detector
 rectifies it onto a 10.6 pF filter capacitor (about 1.3 MHz). bb_ref comes from an identical pair
 fed with the IF common mode only, so a comparator can sit between bb_out and bb_ref.
 
 Because the IF may lie anywhere from 20 to 80 MHz, the ring DCO needs no PLL. It is calibrated once:
 kw_cal counts the divided DCO against the 16 MHz reference over 2 us windows and searches the 8-bit
-word by successive approximation. The DCO's starving current comes from kw_bias's vbn_dco branch,
-which falls with vdd and rises on slow devices, because the ring is current-starved at high supply
-and limited by its own devices at low supply.
+word by successive approximation. The ring sets its own current: it runs from a node vh fed by 32
+PMOS sources, and a small amplifier holds the drop of four more units into R_1 equal to vh. The ring
+then draws I = 8 vh / R_1, and since a starved ring draws I = 3 C vh f, its frequency is
+f = 8 / (3 R_1 C): the supply and the thresholds drop out, and what is left for the bank to cover is
+the resistor corner (+-10 %) and the bank's own C-V. Where the ring cannot reach that rate (slow
+devices at 1.08 V) the loop runs near its limit, and there its start from the operating point
+creeps for a few hundred nanoseconds; calibration counts over 2 us windows and does not see it,
+and the trims and the tuning sweep start 300 ns after the operating point.
 
 During a transient start-up the settle input closes transmission gates across every IF bias
 resistor and clamps the IF output, so the AC couplings charge in nanoseconds. The output clamp opens
@@ -94,6 +101,14 @@ trimmed for 1.95 GHz at that corner, settle is held to 0.15 us, and a -60 dBm bu
 
 `make logic` runs the calibration logic's self-checking bench and its reset test in Icarus.
 
+Two longer runs stay outside CI, and their results are recorded. `make crossings` runs
+signoff/crossings.toml, the crossings of process, passives, supply and temperature that the five
+locked corners leave out (if_ac, dco_sweep, rx, bias_start at the 1 us ramp, bias_loop and the
+detector offset at each), and writes docs/crossings.md from that run's spec/values.csv with
+meas/crossings.py. `make mc` runs rx at tt under 8 fixed-seed mismatch samples
+(signoff/rx_mismatch.toml) and writes docs/rx-mismatch.md the same way. Both take about half an
+hour on 8 cores. A run that misses a row still writes its page, and make then ends with an error.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on these machines (`signoff help`).
@@ -109,8 +124,8 @@ that is not built yet.
 |---|---|
 | cells/ | one block a file: kw_bias, kw_mixer, kw_ifamp, kw_envdet, kw_dco, kw_div16, and the parents kw_core, kw_rx |
 | benches/ | ngspice decks and the command benches (front_end.spice holds the source, BAW, inductor and pads) |
-| meas/ | measurement code: raw reader, FFT conversion gain, settling check, tuning curve, trim |
+| meas/ | measurement code: raw reader, FFT conversion gain, settling check, tuning curve, trim, and the tables of a run's values.csv |
 | rtl/, tb/ | kw_cal.sv, its self-checking bench and its reset test |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configuration, the locked limits, the pending list, and the two configurations run outside CI (crossings.toml, rx_mismatch.toml) |
 | tests/ | pytest cases; cases/ holds inputs written here |
-| docs/ | review.md (design review and its status), design-notes.md (design failures, cause and fix) |
+| docs/ | review.md (design review and its status), design-notes.md (design failures, cause and fix), crossings.md and rx-mismatch.md (made by meas/crossings.py) |

@@ -281,8 +281,11 @@ simulations unless a note says otherwise.
   (scratch transient of the trim circuit, schematic). The trim, which read its trials between 40
   and 95 ns, picked a word that settled near 2.0 GHz, so the receiver there had an IF of about
   1 MHz and rx read -58 mV. The calibration logic counts over 2 us windows and is not hurt by this;
-  the trim and dco_sweep now start 300 ns after the operating point (word 33 trimmed to 1.951 GHz
-  there). Making the loop fast near its limit is left open in signoff/pending.
+  dco_sweep now starts 300 ns after the operating point (word 0 read 1.873 GHz there, against
+  1.772 GHz at 40 ns), and the trim 150 ns after it, which leaves at most about 20 MHz of creep
+  (with 300 ns the trim picked word 33 at 1.951 GHz, which settled at 1.954 GHz by 570 ns). In rx
+  the creep still pumps the IF chain there, and the baseline moved 1.06 to 1.29 mV, so that
+  crossing gives no figure; it is listed in signoff/pending with its attempts.
 
 dco_sweep with the supply loop, the 0.85x bank and the re-sized bits 0 to 5 (schematic, one run
 each; word time 2.5 ns for the runs marked so, 3 ns for the rest; the crossings from
