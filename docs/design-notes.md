@@ -165,9 +165,11 @@ simulations unless a note says otherwise.
   10 mV limit. The conversion gain there is 43.6 dB (scratch run of the core_gain deck), the same as
   at -20 C where rx gives 12.53 mV: at 85 C the detector's n U_T is about 40 mV against 28 mV, so
   the same IF gives less step. Against wcs passives (15.54 mV at ss_hot) the bcs resistors cost the
-  stages and the mixer about 1.2 dB and the MIM corner the match about 1.1 dB. Open in
-  signoff/pending; a match centred slightly lower in frequency (C1, C2 at 0.44 of their first area)
-  would trade about 0.6 dB there against the same at ff with wcs MIM (scratch .ac).
+  stages and the mixer about 1.2 dB and the MIM corner the match about 1.1 dB. A match centred
+  slightly lower in frequency (C1, C2 at 0.44 of their first area, against 0.41) trades about
+  0.6 dB there against the same at ff with wcs MIM (scratch .ac), and is now in kw_mixer. With the
+  new DCO that crossing has a second problem, its supply loop's slow start (kw_dco notes below), and
+  rx there gives no figure; it stays open in signoff/pending.
 - The capacitors above 30 um a side (review R12) are built from separate units of 30 um or less:
   C_f and C_r nine of 28 um, the stage-2 and stage-3 couplings four of 24.47 um a side, C_c1 and C_g1
   two of 24.45 um, vcm's two of 25.44 um, C_blk two of 25.79 um. The units' sides are re-centred for
