@@ -14,6 +14,7 @@ from meas.tuning import frequency
 BURST_START = 0.3e-6
 # the FFT starts 20 ns into the burst and holds 5.5 IF cycles, at least 0.2 us
 WINDOW_START = 0.32e-6
+IF_MARGIN = 5e6
 STAGE1_GATE = "v(xrx.xcore.xifamp.g1p)"
 STAGE1_OUT = ("v(xrx.xcore.xifamp.d1p)", "v(xrx.xcore.xifamp.d1n)")
 
@@ -28,10 +29,12 @@ def deck(header, netlist, word, vdd, stop):
 def main():
     workdir, header, netlist, vdd = receiver.setup(__doc__)
     if_mhz = float(os.environ.get("SIGNOFF_IF_MHZ", "50"))
-    window = fft_window(WINDOW_START, if_mhz * 1e6)
-    tolerance = search_tolerance(*window)
     word, f_ghz = find_word(F_RF / 1e9 - if_mhz / 1e3, header, netlist, workdir, div_en=0)
     print(f"trim_word = {word}")
+    # the window is sized for the IF that the trim landed on, less a margin for the DCO's settling
+    # after the trim's reading: at ss_cold the 20 MHz trim read 1.98 GHz and ran at 1.9824
+    window = fft_window(WINDOW_START, min(if_mhz * 1e6, F_RF - f_ghz * 1e9) - IF_MARGIN)
+    tolerance = search_tolerance(*window)
     waves = receiver.simulate(deck(header, netlist, word, vdd, window[1] + 5e-9), workdir,
                               "core_gain")
     time = waves["time"]
