@@ -23,42 +23,73 @@ the 1 MHz baseband. The target is -60 dBm sensitivity in 1 MHz.
 
 ## Results
 
-Every figure below comes from the schematic (kit models, junction areas, `cparasitic` wire loads;
-no block is drawn yet) in one clean-clone run of `.ci/run` on commit ada24bd (`make test`, then
-`signoff run signoff/konari_wake.toml`) on an 8-core machine; no figure here comes from a model or
-an extracted layout. That run ended SIGNOFF OPEN: every transistor row
-was met at every corner it names, and what failed are only the rows whose benches are not built yet,
-which stand in signoff/pending. Its wall time was 1004 s. Bench time is the wall time of one run
-under that run's parallel load.
+Every figure below comes from the schematic (kit models, junction areas, `cparasitic` wire loads and
+an estimate of each MIM's bottom plate; no block is drawn yet) in one clean-clone run of `.ci/run`
+on commit 4f062c3 (`make test`, then `signoff run signoff/konari_wake.toml`) on an 8-core
+machine; no figure here comes from a model or an extracted layout. That run ended SIGNOFF FAIL: four of the ten dco_sweep runs (among them tt at 1.32 V) ran past their 15-minute limit while an unrelated crossings run shared the machine at low priority, so the dco rows have six of ten figures (the limit is now 30 minutes), and rx at ss_cold and 1.32 V gave no figure (its baseline moved 1.42 mV; listed in signoff/pending). Every other transistor row was met at every corner it names. Its wall time was
+3076 s (51 minutes, against the 30-minute aim). The table was made by `python3 -m meas.crossings signoff/konari_wake.toml
+build/signoff/konari_wake/spec/values.csv --by row` from that run; the margin is the worst figure's
+distance inside its limit.
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot | bench, runs x min |
-|---|---|---|---|---|---|---|
-| conv_gain (dB, IF 20 / 50 / 80 MHz) | >= 34 | 48.6 / 48.3 / 46.3 | 44.6 / 44.8 / 43.9 | 45.1 / 45.2 / 44.2 | 47.0 / 45.9 / 45.0 | core_gain, 12 x 4 |
-| if_flat (dB) | <= 3 | 1.85 | 2.51 | 2.14 | 1.28 | if_ac, 4 x 0.1 |
-| dco_low (GHz, 1.08 / 1.32 V) | <= 1.90 | 1.677 / 1.428 | 1.508 / 1.507 | 1.444 / 1.565 | 1.855 / 1.498 | dco_sweep, 8 x 7.5 |
-| dco_high (GHz, 1.08 / 1.32 V) | >= 2.00 | 2.432 / 2.066 | 2.131 / 2.151 | 2.071 / 2.274 | 2.773 / 2.231 | dco_sweep |
-| dco_step (MHz, 1.08 / 1.32 V) | <= 12 | 9.64 / 7.19 | 9.89 / 9.55 | 10.56 / 10.36 | 6.49 / 5.52 | dco_sweep |
-| dco_monotonic (codes) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | dco_sweep |
-| dco_mc_step (MHz, 8 samples) | <= 12 | 6.23 to 10.90 | | | | dco_mc, 8 x 0.8 |
-| dco_mc_monotonic (codes) | 0 | 0 in all 8 | | | | dco_mc |
-| idd (mA) | <= 1.3 | 1.022 | | | | idd, 1 x 1.3 |
-| rx_typ (mV) | >= 20 | 29.67 | | | | rx, 4 x 5 |
-| rx (mV) | >= 10 | 29.67 | 17.92 | 13.44 | 16.39 | rx |
-| bias_start (us, ramp 1 / 100 us) | <= 5 | 0.07 / 0 | 0.24 / 0 | 0.002 / 0 | 0.05 / 0 | bias_start, 8 x 0.1 |
-| bias_loop | <= 0.8 | 0.345 | 0.348 | 0.353 | 0.348 | bias_loop, 4 x 0.1 |
-| logic_reset (unknown outputs) | 0 | 0 | | | | logic_reset (Icarus), 1 x 0.1 |
+| row | limit | tt | ss_cold | ss_hot | ff_hot | ff_lowv | margin | status |
+|---|---|---|---|---|---|---|---|---|
+| det_offset (mV) | >= -5, <= 5 | **-4.754 to 9.767 (8 samples), 1 missed** |  |  |  |  | -4.767 | stretch, gates nothing: **missed at 1 of 8** |
+| conv_gain (dB; if_mhz 20 / 50 / 80) | >= 34 | 52.6 / 50.86 / 48.7 | 48.74 / 46.76 / 43.96 | 48.94 / 46.59 / 44.52 | 51.06 / 50.47 / 49.39 | 48.15 / 46.79 / 45.15 | 9.96 | met |
+| if_flat (dB) | <= 3 | 2.011 | 2.735 | 2.386 | 1.303 | 1.681 | 0.265 | met |
+| dco_low (GHz; vdd 1.08 / 1.32) | <= 1.9 | **no figure** / **no figure** | **no figure** / **no figure** | **no figure** / **no figure** | **no figure** / **no figure** | **no figure** / **no figure** |  | **no figure at 10 of 10** |
+| dco_high (GHz; vdd 1.08 / 1.32) | >= 2 | **no figure** / **no figure** | **no figure** / **no figure** | **no figure** / **no figure** | **no figure** / **no figure** | **no figure** / **no figure** |  | **no figure at 10 of 10** |
+| dco_step (MHz; vdd 1.08 / 1.32) | <= 12 | **no figure** / **no figure** | **no figure** / **no figure** | **no figure** / **no figure** | **no figure** / **no figure** | **no figure** / **no figure** |  | **no figure at 10 of 10** |
+| dco_monotonic (codes; vdd 1.08 / 1.32) | <= 0 | **no figure** / **no figure** | **no figure** / **no figure** | **no figure** / **no figure** | **no figure** / **no figure** | **no figure** / **no figure** |  | **no figure at 10 of 10** |
+| cal_lo (MHz) | <= 30 | **no figure** | **no figure** | **no figure** | **no figure** | **no figure** |  | **no figure at 5 of 5** |
+| cal_time (us) | <= 25 | **no figure** | **no figure** | **no figure** | **no figure** | **no figure** |  | **no figure at 5 of 5** |
+| idd (mA) | <= 1.3 | 1.074 |  |  |  |  | 0.2263 | met |
+| mds (dBm) | <= -60 | **no figure** | **no figure** | **no figure** | **no figure** | **no figure** |  | **no figure at 5 of 5** |
+| mds_stretch (dBm) | <= -66 | **no figure** | **no figure** | **no figure** | **no figure** | **no figure** |  | stretch, gates nothing: **no figure at 5 of 5** |
+| rx_typ (mV) | >= 20 | 47.49 |  |  |  |  | 27.49 | met |
+| rx (mV; vdd 1.08 / 1.32) | >= 10 | **no figure** / **no figure** | **no figure** / **no figure** | **no figure** / **no figure** | **no figure** / **no figure** | **no figure** / **no figure** |  | **no figure at 10 of 10** |
+| dco_mc_step (MHz) | <= 12 | 6.062 to 9.573 (8 samples) |  |  |  |  | 2.427 | met |
+| dco_mc_monotonic (codes) | <= 0 | 0 to 0 (8 samples) |  |  |  |  | 0 | met |
+| bias_start (us; ramp_us 1 / 100) | <= 5 | 0.05 / 0 | 0.25 / 0 | 0.002 / 0 | 0 / 0 | 0.002 / 0 | 4.75 | met |
+| bias_loop | <= 0.8 | 0.3454 | 0.3478 | 0.3533 | 0.3481 | 0.3414 | 0.4467 | met |
+| model_match (dB) | <= 1.5 | **no figure** | **no figure** | **no figure** | **no figure** | **no figure** |  | **no figure at 5 of 5** |
+| logic_bench | <= 0 | **no figure** |  |  |  |  |  | **no figure at 1 of 1** |
+| logic_reset | <= 0 | 0 |  |  |  |  | 0 | met |
+| flow_setup (ns) | >= 0 | **no figure** |  |  |  |  |  | **no figure at 1 of 1** |
+| flow_hold (ns) | >= 0 | **no figure** |  |  |  |  |  | **no figure at 1 of 1** |
+| flow_violations | <= 0 | **no figure** |  |  |  |  |  | **no figure at 1 of 1** |
 
-The same run printed, outside the rows: the LO amplitude at the stage-1 gate (core_gain.lo_if1_mv)
-of 15.7 to 16.9 mV at tt, 7.7 to 8.9 mV at ss_cold, 9.9 to 11.4 mV at ss_hot and 24.1 to 26.0 mV at
-ff_hot, against a 15 mV target; and the LO shift between calibration and reception
-(dco_sweep.div_shift_mhz) of -0.025 to +0.028 MHz. The planted fault (stage-2 IF coupling
-capacitors entered in fF) was caught by if_flat.
+signoff leaves a row out of values.csv whole when any of its runs printed no figure, so the rx and
+dco rows show none above. Their figures, read from the same run's logs: rx (mV, 1.08 / 1.32 V) tt
+29.18 / 65.31 (47.49 at 1.2 V), ss_cold 26.53 / no figure, ss_hot 16.35 / 52.04, ff_hot 12.42 /
+40.36, ff_lowv 18.72 / 49.17; dco_sweep (f_min to f_max GHz, step_max MHz, reversals) ss_cold
+1.08 V 1.498 to 2.136, 7.53, 0; ss_hot 1.08 V 1.502 to 2.175, 7.28, 0; ss_hot 1.32 V 1.353 to
+2.169, 7.50, 0; ff_hot 1.08 V 1.639 to 2.636, 8.88, 0; ff_lowv 1.08 V 1.320 to 2.158, 7.11, 0;
+tt 1.08 V 1.575 to 2.370, 7.46, 0; the other four ran out of time.
+
+Bench times in that run, each the wall time of one run under the run's own parallel load:
+- bias_loop: 5 runs, 0.0 to 0.0 min, mean 0.0
+- bias_start: 10 runs, 0.0 to 0.1 min, mean 0.0
+- core_gain: 15 runs, 6.3 to 9.8 min, mean 7.8
+- dco_mc: 8 runs, 1.3 to 1.5 min, mean 1.4
+- dco_sweep: 10 runs, 0.0 to 15.0 min, mean 8.2
+- det_offset: 8 runs, 0.0 to 0.0 min, mean 0.0
+- idd: 1 runs, 3.5 to 3.5 min, mean 3.5
+- if_ac: 5 runs, 0.0 to 0.0 min, mean 0.0
+- logic_reset: 1 runs, 0.0 to 0.0 min, mean 0.0
+- rx: 11 runs, 9.7 to 10.8 min, mean 10.3
+
+The same run printed, outside the rows: the LO at the stage-1 gate (core_gain.lo_if1_mv) of 17.04 to 23.97 mV at tt and 28.41 to 39.36 mV at ff_hot, against a 15 mV target; stage 1's gain with the LO running (core_gain.stage1_gain_db) of 11.68 to 11.78 dB at ff_hot against 11.82 dB from if_ac without it; the LO at the IF output before the burst (rx.lo_if_out_mv) of 8.26 to 84.53 mV peak differential; and nothing else that this page needs.
+
+The crossings of process, passives, supply and temperature that the locked corners leave out are
+in docs/crossings.md (`make crossings`, outside CI). That run had not finished when this work stopped, so
+docs/crossings.md is not written yet (signoff/pending: crossings). The receiver under mismatch at
+tt (`make mc`) has not run in full on these circuits either (signoff/pending: make_mc).
 
 Not built yet, and so not measured: cal_lo and cal_time (the cal bench on the Verilog-A DCO model),
 mds and its stretch row (the sensitivity model), model_match, logic_bench (on the DCO model), and
 the flow rows of kw_cal. The calibration logic is meanwhile checked by its own Icarus bench
-(`make logic`: 11 cases on typed tuning curves, 0 failures). No layout, model or crossing run
-exists yet; signoff/pending lists each of them.
+(`make logic`: 11 cases on typed tuning curves, 0 failures). No layout or model exists yet;
+signoff/pending lists each of them.
 
 ## How it works
 
