@@ -174,6 +174,11 @@ simulations unless a note says otherwise.
   C_f and C_r nine of 28 um, the stage-2 and stage-3 couplings four of 24.47 um a side, C_c1 and C_g1
   two of 24.45 um, vcm's two of 25.44 um, C_blk two of 25.79 um. The units' sides are re-centred for
   their added perimeter (40 aF/um in the kit's model), so the values hold.
+- rx at ss_cold and 1.32 V (the review X3 case) gave 75.98 mV with 0.081 mV of baseline drift
+  with the first DCO, but no figure in the CI run of 4f062c3 with the new one: the baseline moved
+  1.42 mV over 0.2 to 0.3 us. The suspect is the new DCO's start from its operating point (its
+  supply loop settling moves the mixer's DC level, which the AC-coupled stages pass on); no run has
+  separated it yet. Open in signoff/pending as konari_wake:spec:rx.
 
 ## kw_div16
 
