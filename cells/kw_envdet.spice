@@ -4,18 +4,38 @@
 
 * every MIM has its bottom plate (Metal5, MINUS) on vss
 
+* AC coupling: the pair rectifies any difference of if_p and if_n, so stage 3's output offset
+* (sigma about 24 mV under mismatch) and the slow differential tail that opening settle leaves in
+* the chain (30 to 35 mV over 0.2 to 0.3 us at ss, 1.32 V, -20 C) would both move bb_out. C_ac
+* 500 fF with R_h 127 kohm to vref puts a 2.5 MHz corner ahead of the pair (0.07 dB at 20 MHz);
+* bb_out's baseline drift there fell from 1.42 to 0.35 mV (scratch transient, schematic). R_h is
+* the larger part of the cost, about 0.3 dB of load on stage 3; C_ac against about 20 fF behind it
+* another 0.3 dB. Bottom plates (Metal5, MINUS) on ap and an, 2.3 fF each.
+xacp if_p ap cap_cmim w=18.26u l=18.26u
+xacn if_n an cap_cmim w=18.26u l=18.26u
+xwap ap vss cparasitic c=2.3f
+xwan an vss cparasitic c=2.3f
+xrhp ap vref vss rppd w=0.5u l=245u b=0
+xrhn an vref vss rppd w=0.5u l=245u b=0
+
 * LO filter ahead of the pair: 30 kohm into 15 fF and the pair's gate, near 210 MHz. The pair
 * rectifies whatever LO leaks through the IF stages (their gain at 1.95 GHz is near 0 dB); 19 dB
 * less of it keeps that out of bb_out's baseline. The high R keeps the load on if_p and if_n to
 * about 10 fF more at 100 MHz: 10 kohm into 50 fF cost 1.2 dB of IF flatness at ss_cold
-xflp if_p gp vss rppd w=0.5u l=57.7u b=0
-xfln if_n gn vss rppd w=0.5u l=57.7u b=0
-xfcp gp vss cap_cmim w=3.2u l=3.2u
-xfcn gn vss cap_cmim w=3.2u l=3.2u
+xflp ap gp vss rppd w=0.5u l=57.7u b=0
+xfln an gn vss rppd w=0.5u l=57.7u b=0
+* 4 fF of MIM plus about 19 fF of the follower's gate (Cgb and the drain overlap; Cgs is
+* bootstrapped by the source). Less cap here is less load on if_p through C_ac: with 15 fF and
+* 6u/0.3u followers if_ac gave 2.77 dB at ss_cold, with 4 fF and 12u/0.6u 2.76 dB
+xfcp gp vss cap_cmim w=1.6u l=1.6u
+xfcn gn vss cap_cmim w=1.6u l=1.6u
 
-* detector: W/L 20 at 1.25 uA a side keeps the pair at inversion level near 0.1 (n about 1.35)
-xmp vdd gp bb_out vss sg13_lv_nmos w=6u l=0.3u ng=1
-xmn vdd gn bb_out vss sg13_lv_nmos w=6u l=0.3u ng=1
+* detector: W/L 20 at 1.25 uA a side keeps the pair at inversion level near 0.1 (n about 1.35).
+* 12u/0.6u: the offset bb_out - bb_ref is the four followers' threshold mismatch; at 6u/0.3u
+* it spread with sigma 2.9 mV (det_offset, 8 samples a corner, schematic), four times the area
+* halves it
+xmp vdd gp bb_out vss sg13_lv_nmos w=12u l=0.6u ng=2
+xmn vdd gn bb_out vss sg13_lv_nmos w=12u l=0.6u ng=2
 * tail: one long unit, about 2.7 uA; a stack of four units left the operating point to gmin stepping
 xt bb_out vbn_det vss vss sg13_lv_nmos w=2u l=6u ng=1
 * C_f 10.6 pF: the output pole is I/(UT 2 pi C_f) in weak inversion (gm + gmb of the pair), 1.3 MHz at tt;
@@ -31,14 +51,15 @@ xcfh bb_out vss cap_cmim w=28.0u l=28.0u
 xcfi bb_out vss cap_cmim w=28.0u l=28.0u
 xwo bb_out vss cparasitic c=10f
 
-* reference gates at the IF common mode: 2 x 200 kohm from if_p and if_n, 1 pF
+* reference gates at the IF common mode: 2 x 200 kohm from if_p and if_n, 1 pF; ap and an take
+* their DC from this node through R_h, so both halves sit at the same gate voltage
 xrcp if_p vref vss rppd w=0.5u l=385u b=0
 xrcn if_n vref vss rppd w=0.5u l=385u b=0
 xcref vref vss cap_cmim w=26u l=26u
 
 * reference half, identical to the detector
-xrp vdd vref bb_ref vss sg13_lv_nmos w=6u l=0.3u ng=1
-xrn vdd vref bb_ref vss sg13_lv_nmos w=6u l=0.3u ng=1
+xrp vdd vref bb_ref vss sg13_lv_nmos w=12u l=0.6u ng=2
+xrn vdd vref bb_ref vss sg13_lv_nmos w=12u l=0.6u ng=2
 xu bb_ref vbn_det vss vss sg13_lv_nmos w=2u l=6u ng=1
 * C_r as C_f, nine 28 um units
 xcra bb_ref vss cap_cmim w=28.0u l=28.0u

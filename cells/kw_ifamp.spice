@@ -73,13 +73,17 @@ xhn hold dly_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xbp hold_b hold vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xbn hold_b hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* gate bias vcm: pair replica (one finger near the pair's density) over 30 kohm,
-* so the tails keep about 0.3 V across them
+* gate bias vcm: pair replica (one finger near the pair's density) over 27 kohm, so the tails
+* keep about 0.21 V (ss_cold) to 0.30 V (ff_hot) across them at 1.08 V. With 30 kohm at ff,
+* 1.08 V, 85 C the loads' drop left the pairs 0.2 V (rds 7 kohm against the 6.75 kohm load): the
+* chain gave 29.8 dB at 50 MHz there, 31.6 dB with 27 kohm and 32.6 dB with 24 kohm (if_ac at
+* 1.08 V, schematic). 24 kohm put vcm near the settle switches' dead zone at ss, 1.08 V, -20 C
+* with bcs passives (baseline drift -1.24 mV in rx there; -0.87 mV with 27 kohm)
 xmn pv vbn_if vss vss sg13_lv_nmos w=2u l=1u ng=1
 xmp1 pv pv vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 xmp2 vcm pv vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 xmr vcm vcm vt vss sg13_lv_nmos w=2u l=0.18u ng=1
-xrt vt vss vss rppd w=0.5u l=57.7u b=0
+xrt vt vss vss rppd w=0.5u l=51.9u b=0
 * two 25.44 um units, bottom plates on vss
 xcvcma vcm vss cap_cmim w=25.44u l=25.44u
 xcvcmb vcm vss cap_cmim w=25.44u l=25.44u
@@ -116,5 +120,5 @@ xp a en_b b vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * output clamp: about 1 kohm against the 16 kohm differential load
 .subckt kw_ifamp_clamp a b en en_b vdd vss
 xn a en b vss sg13_lv_nmos w=2u l=0.13u ng=1
-xp a en_b b vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xp a en_b b vdd sg13_lv_pmos w=2u l=0.13u ng=1
 .ends kw_ifamp_clamp

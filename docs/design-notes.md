@@ -176,9 +176,42 @@ simulations unless a note says otherwise.
   their added perimeter (40 aF/um in the kit's model), so the values hold.
 - rx at ss_cold and 1.32 V (the review X3 case) gave 75.98 mV with 0.081 mV of baseline drift
   with the first DCO, but no figure in the CI run of 4f062c3 with the new one: the baseline moved
-  1.42 mV over 0.2 to 0.3 us. The suspect is the new DCO's start from its operating point (its
-  supply loop settling moves the mixer's DC level, which the AC-coupled stages pass on); no run has
-  separated it yet. Open in signoff/pending as konari_wake:spec:rx.
+  1.42 mV over 0.2 to 0.3 us. The DCO was not the cause: the rx run there (signoff sim, then the
+  same deck to 0.32 us with the inner nodes saved) read the LO at 1.9521 GHz from 50 ns on. At the
+  operating point the LO sits at its buffer's trip point (0.45 V), the mixer is nearly off and mix
+  sits at 1.30 V; when the LO starts, mix falls to 0.96 V, the stage-1 coupling capacitor follows
+  through the LO filter and the stage-1 switch with about 30 ns, and M1's drain rises by 0.37 V
+  and kicks the RF gate by about 1.5 mV through Cgd, which relaxes through R_b and C_blk (84 ns).
+  At the release the stage-1 gates were still 2.7 mV apart and lof crept a further 1.3 mV over the
+  baseline window; the stages made that 30 to 35 mV of differential DC at if_p - if_n over 0.2 to
+  0.3 us, and the detector rectified it. A model of the detector (n U_T ln cosh of the differential
+  through the output pole) on the saved if_p - if_n gave 1.41 mV (the run: 1.42 mV), and 0.62,
+  0.29 and 0.12 mV behind a high-pass of 1, 2 and 3 MHz. Scratch runs of that deck (ss_cold,
+  1.32 V, schematic), bb_out's drift over the window:
+  - a transmission gate across R_b on the RF gate: worse, the gate's LO ripple rectified in the
+    switch held the gate 3.6 mV off, and mix stepped 20 mV at the release;
+  - a transmission gate across the LO filter resistor: -3.04 mV (mix's LO ripple rectified in it);
+  - 5 kohm and 100 fF ahead of each stage-1 switch, against the LO ripple there: 6.40 mV, because
+    C_c1 then settled more slowly;
+  - C_c1 and C_g1 halved and R_b1 doubled (the same corner, C_c1 settling twice as fast): 0.51 mV;
+  - the detector's inputs AC-coupled at 2.5 MHz: 0.35 mV, most of it common to bb_out and bb_ref;
+  - both: -0.45 mV.
+  The detector is now AC-coupled (C_ac 500 fF, R_h 127 kohm to vref). That also takes stage 3's
+  output offset (sigma about 24 mV under mismatch) out of bb_out - bb_ref: det_offset went from
+  -4.75 to 9.77 mV to -4.76 to 4.08 mV at tt. It costs about 0.6 dB of IF at the pair, so 1.1 to
+  1.6 dB of step: rx at ff_hot and 1.08 V fell from 12.42 to 10.34 mV (signoff sim rx, schematic).
+- That loss was taken back at ff, 1.08 V, 85 C, where the IF stages were weakest: the loads' drop
+  there left the pairs 0.2 V of Vds (rds 7.3 kohm, stage gain 10.3 dB against 12 at tt). The vcm
+  replica's resistor went from 30 to 27 kohm (if_ac at ff_hot and 1.08 V: 29.8 to 31.6 dB at
+  50 MHz). 24 kohm gave 32.6 dB and rx 18.49 mV there, but at ss, 1.08 V, -20 C with bcs passives
+  it put vcm near the settle switches' dead zone (the earlier note on 20 kohm) and the baseline
+  moved -1.24 mV (crossings rx, no figure); 27 kohm gave -0.87 mV and 10.87 mV there. A 4 um PMOS
+  in each settle switch also cured the dead zone with 24 kohm (-0.57 mV), but its junctions on the
+  gates took if_ac at ss_cold from 2.80 to 2.92 dB, too close to the 3 dB limit.
+- With the stage-3 offset gone, det_offset's spread (sigma 2.9 mV at every corner, 8 samples) was
+  the four followers' threshold mismatch. They are now 12u/0.6u (four times the area, the same
+  W/L): sigma 1.1 mV, -0.78 to 2.17 mV over the five corners (det_offset, 8 samples a corner,
+  schematic). Their larger gates replace most of the LO filter's MIM (now 4 fF).
 
 ## kw_div16
 
