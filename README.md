@@ -18,7 +18,8 @@ the 1 MHz baseband. The target is -60 dBm sensitivity in 1 MHz.
           '-- lo_div --> kw_div16 (TSPC /16, div_en) -- div_out --> kw_cal (SystemVerilog)
                                           clk_ref 16 MHz -->  |--> w[7:0], div_en, settle, done
  mix --> kw_ifamp: LO filter, stage 1 single-ended in, stages 2-3 differential, AC coupled,
-         settle switches -- if_p/if_n --> kw_envdet: weak-inversion pair, C_f --> bb_out; replica --> bb_ref
+         settle switches -- if_p/if_n --> kw_envdet: 2.5 MHz high-pass, weak-inversion pair, C_f --> bb_out;
+                                                  replica --> bb_ref
 ```
 
 ## Results
@@ -100,9 +101,11 @@ tank against the fixed inductor while the gate oxide moves only about +-4 %. M1 
 current, and M2, switched by the LO on its gate, chops that current at 1.95 GHz into R_L, so the IF
 appears at mix with a conversion gain of (1/pi) gm0 R_L. An RC section removes most of the LO before
 the first IF stage. The three IF stages (about 12 dB each, coupling corners below 1 MHz) bring the
-IF to a few hundred millivolts, and the weak-inversion source-follower pair of the detector
-rectifies it onto a 10.6 pF filter capacitor (about 1.3 MHz). bb_ref comes from an identical pair
-fed with the IF common mode only, so a comparator can sit between bb_out and bb_ref.
+IF to a few hundred millivolts. The detector takes it through a 2.5 MHz high-pass (500 fF into
+127 kohm), so neither stage 3's output offset nor the slow tail that opening settle leaves in the
+stages reaches it, and its weak-inversion source-follower pair rectifies the IF onto a 10.6 pF
+filter capacitor (about 1.3 MHz). bb_ref comes from an identical pair whose gates sit at the IF
+common mode, so a comparator can sit between bb_out and bb_ref.
 
 Because the IF may lie anywhere from 20 to 80 MHz, the ring DCO needs no PLL. It is calibrated once:
 kw_cal counts the divided DCO against the 16 MHz reference over 2 us windows and searches the 8-bit
