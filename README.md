@@ -25,29 +25,32 @@ the 1 MHz baseband. The target is -60 dBm sensitivity in 1 MHz.
 ## Results
 
 Every figure below comes from the schematic (kit models, junction areas, `cparasitic` wire loads and
-an estimate of each MIM's bottom plate; no block is drawn yet) in one clean-clone run of `.ci/run`
-on commit 4f062c3 (`make test`, then `signoff run signoff/konari_wake.toml`) on an 8-core
-machine; no figure here comes from a model or an extracted layout. That run ended SIGNOFF FAIL: four of the ten dco_sweep runs (among them tt at 1.32 V) ran past their 15-minute limit while an unrelated crossings run shared the machine at low priority, so the dco rows have six of ten figures (the limit is now 30 minutes), and rx at ss_cold and 1.32 V gave no figure (its baseline moved 1.42 mV; listed in signoff/pending). Every other transistor row was met at every corner it names. Its wall time was
-3076 s (51 minutes, against the 30-minute aim). The table was made by `python3 -m meas.crossings signoff/konari_wake.toml
+an estimate of each MIM's bottom plate; no block is drawn into these runs yet) in one clean-clone run
+of `.ci/run` on commit a88daab (`make test`, then `signoff run signoff/konari_wake.toml`) on an
+8-core machine; no figure here comes from a model or an extracted layout. That run ended SIGNOFF
+OPEN: every transistor row was met at every corner it names, and what failed is on the pending list
+(the rows whose model, calibration bench or flow is not built yet). Its wall time was 2701 s (45
+minutes, against the 30-minute aim; three layout helpers' scripts, Magic and KLayout in short runs,
+shared the machine). The table was made by `python3 -m meas.crossings signoff/konari_wake.toml
 build/signoff/konari_wake/spec/values.csv --by row` from that run; the margin is the worst figure's
 distance inside its limit.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | ff_lowv | margin | status |
 |---|---|---|---|---|---|---|---|---|
-| det_offset (mV) | >= -5, <= 5 | **-4.754 to 9.767 (8 samples), 1 missed** |  |  |  |  | -4.767 | stretch, gates nothing: **missed at 1 of 8** |
-| conv_gain (dB; if_mhz 20 / 50 / 80) | >= 34 | 52.6 / 50.86 / 48.7 | 48.74 / 46.76 / 43.96 | 48.94 / 46.59 / 44.52 | 51.06 / 50.47 / 49.39 | 48.15 / 46.79 / 45.15 | 9.96 | met |
-| if_flat (dB) | <= 3 | 2.011 | 2.735 | 2.386 | 1.303 | 1.681 | 0.265 | met |
-| dco_low (GHz; vdd 1.08 / 1.32) | <= 1.9 | **no figure** / **no figure** | **no figure** / **no figure** | **no figure** / **no figure** | **no figure** / **no figure** | **no figure** / **no figure** |  | **no figure at 10 of 10** |
-| dco_high (GHz; vdd 1.08 / 1.32) | >= 2 | **no figure** / **no figure** | **no figure** / **no figure** | **no figure** / **no figure** | **no figure** / **no figure** | **no figure** / **no figure** |  | **no figure at 10 of 10** |
-| dco_step (MHz; vdd 1.08 / 1.32) | <= 12 | **no figure** / **no figure** | **no figure** / **no figure** | **no figure** / **no figure** | **no figure** / **no figure** | **no figure** / **no figure** |  | **no figure at 10 of 10** |
-| dco_monotonic (codes; vdd 1.08 / 1.32) | <= 0 | **no figure** / **no figure** | **no figure** / **no figure** | **no figure** / **no figure** | **no figure** / **no figure** | **no figure** / **no figure** |  | **no figure at 10 of 10** |
+| det_offset (mV) | >= -5, <= 5 | -0.7656 to 2.131 (8 samples) |  |  |  |  | 2.869 | stretch, gates nothing: met |
+| conv_gain (dB; if_mhz 20 / 50 / 80) | >= 34 | 52.42 / 50.68 / 48.51 | 48.44 / 46.47 / 43.66 | 48.97 / 46.6 / 44.51 | 51.32 / 50.73 / 49.61 | 49.4 / 48.04 / 46.36 | 9.66 | met |
+| if_flat (dB) | <= 3 | 2.054 | 2.76 | 2.432 | 1.369 | 1.821 | 0.2398 | met |
+| dco_low (GHz; vdd 1.08 / 1.32) | <= 1.9 | 1.575 / 1.44 | 1.498 / 1.362 | 1.502 / 1.353 | 1.639 / 1.571 | 1.32 / 1.279 | 0.2614 | met |
+| dco_high (GHz; vdd 1.08 / 1.32) | >= 2 | 2.37 / 2.382 | 2.136 / 2.162 | 2.175 / 2.169 | 2.635 / 2.644 | 2.158 / 2.168 | 0.1357 | met |
+| dco_step (MHz; vdd 1.08 / 1.32) | <= 12 | 7.455 / 7.772 | 7.532 / 6.797 | 7.278 / 7.503 | 8.877 / 8.996 | 7.107 / 6.266 | 3.004 | met |
+| dco_monotonic (codes; vdd 1.08 / 1.32) | <= 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 | met |
 | cal_lo (MHz) | <= 30 | **no figure** | **no figure** | **no figure** | **no figure** | **no figure** |  | **no figure at 5 of 5** |
 | cal_time (us) | <= 25 | **no figure** | **no figure** | **no figure** | **no figure** | **no figure** |  | **no figure at 5 of 5** |
-| idd (mA) | <= 1.3 | 1.074 |  |  |  |  | 0.2263 | met |
+| idd (mA) | <= 1.3 | 1.058 |  |  |  |  | 0.242 | met |
 | mds (dBm) | <= -60 | **no figure** | **no figure** | **no figure** | **no figure** | **no figure** |  | **no figure at 5 of 5** |
 | mds_stretch (dBm) | <= -66 | **no figure** | **no figure** | **no figure** | **no figure** | **no figure** |  | stretch, gates nothing: **no figure at 5 of 5** |
-| rx_typ (mV) | >= 20 | 47.49 |  |  |  |  | 27.49 | met |
-| rx (mV; vdd 1.08 / 1.32) | >= 10 | **no figure** / **no figure** | **no figure** / **no figure** | **no figure** / **no figure** | **no figure** / **no figure** | **no figure** / **no figure** |  | **no figure at 10 of 10** |
+| rx_typ (mV) | >= 20 | 41.14 |  |  |  |  | 21.14 | met |
+| rx (mV; vdd 1.08 / 1.32) | >= 10 | 24.84 / 57.24 | 20.22 / 63.24 | 14.63 / 46.35 | 14.98 / 36.96 | 21.4 / 44.95 | 4.63 | met |
 | dco_mc_step (MHz) | <= 12 | 6.062 to 9.573 (8 samples) |  |  |  |  | 2.427 | met |
 | dco_mc_monotonic (codes) | <= 0 | 0 to 0 (8 samples) |  |  |  |  | 0 | met |
 | bias_start (us; ramp_us 1 / 100) | <= 5 | 0.05 / 0 | 0.25 / 0 | 0.002 / 0 | 0 / 0 | 0.002 / 0 | 4.75 | met |
@@ -59,27 +62,24 @@ distance inside its limit.
 | flow_hold (ns) | >= 0 | **no figure** |  |  |  |  |  | **no figure at 1 of 1** |
 | flow_violations | <= 0 | **no figure** |  |  |  |  |  | **no figure at 1 of 1** |
 
-signoff leaves a row out of values.csv whole when any of its runs printed no figure, so the rx and
-dco rows show none above. Their figures, read from the same run's logs: rx (mV, 1.08 / 1.32 V) tt
-29.18 / 65.31 (47.49 at 1.2 V), ss_cold 26.53 / no figure, ss_hot 16.35 / 52.04, ff_hot 12.42 /
-40.36, ff_lowv 18.72 / 49.17; dco_sweep (f_min to f_max GHz, step_max MHz, reversals) ss_cold
-1.08 V 1.498 to 2.136, 7.53, 0; ss_hot 1.08 V 1.502 to 2.175, 7.28, 0; ss_hot 1.32 V 1.353 to
-2.169, 7.50, 0; ff_hot 1.08 V 1.639 to 2.636, 8.88, 0; ff_lowv 1.08 V 1.320 to 2.158, 7.11, 0;
-tt 1.08 V 1.575 to 2.370, 7.46, 0; the other four ran out of time.
-
 Bench times in that run, each the wall time of one run under the run's own parallel load:
 - bias_loop: 5 runs, 0.0 to 0.0 min, mean 0.0
 - bias_start: 10 runs, 0.0 to 0.1 min, mean 0.0
-- core_gain: 15 runs, 6.3 to 9.8 min, mean 7.8
-- dco_mc: 8 runs, 1.3 to 1.5 min, mean 1.4
-- dco_sweep: 10 runs, 0.0 to 15.0 min, mean 8.2
+- core_gain: 15 runs, 4.7 to 8.2 min, mean 6.3
+- dco_mc: 8 runs, 0.8 to 1.5 min, mean 1.1
+- dco_sweep: 10 runs, 9.7 to 17.3 min, mean 14.7
 - det_offset: 8 runs, 0.0 to 0.0 min, mean 0.0
-- idd: 1 runs, 3.5 to 3.5 min, mean 3.5
+- idd: 1 run, 2.1 min
 - if_ac: 5 runs, 0.0 to 0.0 min, mean 0.0
-- logic_reset: 1 runs, 0.0 to 0.0 min, mean 0.0
-- rx: 11 runs, 9.7 to 10.8 min, mean 10.3
+- logic_reset: 1 run, 0.0 min
+- rx: 11 runs, 7.6 to 9.3 min, mean 8.4
 
-The same run printed, outside the rows: the LO at the stage-1 gate (core_gain.lo_if1_mv) of 17.04 to 23.97 mV at tt and 28.41 to 39.36 mV at ff_hot, against a 15 mV target; stage 1's gain with the LO running (core_gain.stage1_gain_db) of 11.68 to 11.78 dB at ff_hot against 11.82 dB from if_ac without it; the LO at the IF output before the burst (rx.lo_if_out_mv) of 8.26 to 84.53 mV peak differential; and nothing else that this page needs.
+The same run printed, outside the rows: the baseline drift of bb_out over 0.2 to 0.3 us (the
+settling check; a run over 1 mV gives no figure) of -0.730 to 0.122 mV in rx and -0.797 to 0.173 mV
+in core_gain, the largest at ss_hot; the LO at the stage-1 gate (core_gain.lo_if1_mv) of 17.06 to
+24.00 mV at tt and 28.49 to 39.46 mV at ff_hot, against a 15 mV target; stage 1's gain with the LO
+running (core_gain.stage1_gain_db) of 11.83 to 11.92 dB at ff_hot; and the LO at the IF output
+before the burst (rx.lo_if_out_mv) of 6.83 to 72.02 mV peak differential.
 
 The crossings of process, passives, supply and temperature that the locked corners leave out are
 in docs/crossings.md (`make crossings`, outside CI). That run had not finished when this work stopped, so

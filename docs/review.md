@@ -10,7 +10,7 @@ needs is not there yet, listed in signoff/pending).
 
 | id | failing case | severity | fix | shown by | status |
 |---|---|---|---|---|---|
-| R1 | three 200 MHz stage poles and four 1.5 MHz couplings give 2.9 dB of IF ripple at tt and up to 4.1 dB at ss_hot | high | every low-pass pole from mix on at 400 MHz or more, coupling corners at 1 MHz or less, 2 dB target | if_flat at every corner; if_ac prints each stage's gain | shown: if_flat met at every corner (1.28 to 2.51 dB in the last CI run) |
+| R1 | three 200 MHz stage poles and four 1.5 MHz couplings give 2.9 dB of IF ripple at tt and up to 4.1 dB at ss_hot | high | every low-pass pole from mix on at 400 MHz or more, coupling corners at 1 MHz or less, 2 dB target | if_flat at every corner; if_ac prints each stage's gain | shown: if_flat met at every corner, 1.37 to 2.76 dB in the CI run of a88daab (schematic with the bottom-plate estimate); the 2 dB aim is missed at the slow corners (listed) |
 | R2 | the LO at mix (43 to 75 mV) compresses IF stage 1; an AC bench can't see it | high | RC LO filter ahead of the stage-1 coupling capacitor; LO at the stage-1 gate 15 mV peak or less | core_gain prints lo_if1_mv at every corner | closed on the CI run of 4f062c3: the LO at the stage-1 gate is 17.0 to 24.0 mV at tt and 28.4 to 39.4 mV at ff_hot (the 15 mV target is missed), but stage 1's gain with it running is 11.68 to 11.78 dB at ff_hot against 11.82 dB from if_ac without it, a cost under 0.2 dB against the 0.5 dB allowed; rx prints the LO at the IF output (rx.lo_if_out_mv, 8.3 to 84.5 mV) |
 | R3 | transients read a chain still recovering from its operating point | high | settle switches across each IF bias resistor, held closed to 0.15 us; ring kicked by .ic; a run whose bb_out baseline moves more than 1 mV over 0.2 to 0.3 us gives no figure | rx, rx_typ, core_gain; pytest tests/test_settle.py (drifting baseline refused) | shown: rx at every corner gives its figure with the baseline within 1 mV; the pytest case refuses a drifting baseline |
 | R4 | rf_in and the BAW's inner node float at DC | high | 50 kohm or more of rppd from rf_in to vss in kw_mixer; M1 gate biased through R_b; no rshunt | every front-end deck's operating point is read: meas/spice.py fails a run whose log shows a singular matrix (a node with no DC path); if_ac converges with no gmin stepping | open: no log shows a singular matrix, but decks that hold the divider still reach their operating point through gmin stepping. Cause found: Newton from the all-zero guess fails on five or more cascaded CMOS stages with the kit's PSP models (a plain chain of five inverters needs gmin stepping too); three rest-device fixes did not help (design notes); listed |
@@ -33,14 +33,14 @@ needs is not there yet, listed in signoff/pending).
 | id | failing case | severity | fix | shown by | status |
 |---|---|---|---|---|---|
 | X1 | dco_sweep at ff, 1.32 V, 85 C, wcs: 1.084 to 1.570 GHz, no word reaches 1.95 GHz; the starving current went as x / R of rppd | high | kw_dco sets its own ring current with a supply loop, I = 8 vh / R_1 (32 PMOS sources against four reference units into R_1), so f ~ 1/(R_1 C); the bank re-trimmed for the new ring; trim and sweep start 300 ns after the operating point, where the loop near its limit has stopped creeping | dco rows at ff_lowv and every locked corner at both supply ends; dco_sweep at every crossing (make crossings) | shown at the locked corners that finished in the CI run of 4f062c3 (ss_cold, ss_hot, ff_hot, ff_lowv and tt at 1.08 V, ss_hot at 1.32 V: 1.320 to 2.636 GHz, steps 8.88 MHz or less, no reversal) and in single dco_sweep runs at eleven crossings (design notes); four locked runs timed out in that CI run and the crossings run has not finished (listed); f_min 1.873 GHz at ss, 1.08 V, 85 C, bcs misses the 1.85 aim (listed) |
-| X2 | rx 4.23 mV at ss, 1.08 V, -20 C, bcs; 4.88 mV at ff, 1.08 V, 85 C, bcs; 7.08 mV at ff_lowv: the match detuned with the MIM corner, and the detector is square-law at -60 dBm | high | most of the tank capacitance on a PMOS in inversion (its oxide moves +-4 %, against the MIM's +-10 %), C1 and C2 smaller; R_L 3.5 kohm; IF stages with 14 tail units and 6.75 kohm loads | rx at every locked corner at both supply ends; rx at every crossing (make crossings) | shown at every locked corner and supply end but one in the CI run of 4f062c3 (rx 12.42 to 65.31 mV; was 4.23 to 7.08 mV at the failing crossings); ss, 1.08 V, 85 C, bcs gives no figure (listed with three attempts); the 15 mV aim is missed at ff_hot 1.08 V (12.42 mV, listed) |
+| X2 | rx 4.23 mV at ss, 1.08 V, -20 C, bcs; 4.88 mV at ff, 1.08 V, 85 C, bcs; 7.08 mV at ff_lowv: the match detuned with the MIM corner, and the detector is square-law at -60 dBm | high | most of the tank capacitance on a PMOS in inversion (its oxide moves +-4 %, against the MIM's +-10 %), C1 and C2 smaller; R_L 3.5 kohm; IF stages with 14 tail units and 6.75 kohm loads | rx at every locked corner at both supply ends; rx at every crossing (make crossings) | shown at every locked corner and supply end in the CI run of a88daab (rx 14.63 to 63.24 mV; was 4.23 to 7.08 mV at the failing crossings); ss, 1.08 V, 85 C, bcs gives 9.04 mV (listed with four attempts); the 15 mV aim is missed at ss_hot and ff_hot at 1.08 V (14.63, 14.98 mV, listed) |
 | X3 | rx at ss, 1.32 V, -20 C, wcs: bb_out rose 3 to 5 mV after settle opened, baseline moved 1.28 mV, no figure | high | the detector's inputs AC-coupled at 2.5 MHz (C_ac 500 fF, R_h 127 kohm to vref): the slow differential tail that the release leaves in the stages (30 to 35 mV at if_p - if_n over 0.2 to 0.3 us, from the mixer's DC step when the LO starts) no longer reaches the pair | rx at ss_cold 1.32 V (the locked row) and at ss_hv_cold_wcs (crossings) | shown in the CI run of a88daab: rx at ss_cold and 1.32 V gives 63.24 mV with a baseline drift of -0.150 mV (was no figure, 1.42 mV); the largest drift left at a locked point is -0.730 mV (ss_hot, 1.08 V); the crossing ss_hv_cold_wcs is in docs/crossings.md once that run ends |
-| L1 | the extraction adds MIM bottom plates (Metal5, about 7 aF/um^2) that the schematic lacks: if_ac 3.12 dB at ss_cold with them | medium | a cparasitic for each cap_cmim's bottom plate (MINUS, Metal5) on its node, kept until the core is drawn; stages re-centred with it | if_flat at every corner and crossing with the estimate | shown: if_flat 1.30 to 2.74 dB at the locked corners with the estimate (CI run of 4f062c3); the 2 dB aim is missed at ss_cold (2.74 dB, listed) |
+| L1 | the extraction adds MIM bottom plates (Metal5, about 7 aF/um^2) that the schematic lacks: if_ac 3.12 dB at ss_cold with them | medium | a cparasitic for each cap_cmim's bottom plate (MINUS, Metal5) on its node, kept until the core is drawn; stages re-centred with it | if_flat at every corner and crossing with the estimate | shown: if_flat 1.37 to 2.76 dB at the locked corners with the estimate (CI run of a88daab); the drawn core replaces it with the extraction |
 | R10 | the receiver benches list leaf cells and include kw_core themselves, so a drawn kw_core never reaches them, and inner probes break on the flat extracted names | high | kw_core in every receiver bench's cell, probes by extracted names or top-cell labels, each bench names the kw_core it ran | core_gain, rx, idd on the extracted core | not built yet (the core is not drawn) |
 | R11 | no bench holds kw_core alone for the kind-analog row, and LVS lacks the children's files | high | if_ac includes the bias schematic itself; kw_core's schematic entry names its children | signoff run on kw_core.toml | not built yet |
 | R12 | capacitors above 30 um a side can't be drawn by the kit's MIM generator (84.1 um C_f and C_r, 49 um couplings) | high | every cap_cmim above 30 um written as separate units of 30 um or less, sides re-centred for the added perimeter | DRC and LVS of kw_core | schematic written in units (no cap_cmim above 30 um in cells/); DRC and LVS not built yet |
 | R13 | OpenVAF can't hold a 256-point tuning table | medium | the DCO model by its equation with a few scalar parameters a corner, fitted to about 16 transistor codes | model residual printed by the cal bench; cal_lo | not built yet |
-| R14 | five corners and rx at both supply ends take about 35 minutes of CI | medium | core_gain's FFT window cut to 5.5 IF cycles and at least 0.2 us; dco_sweep at 3 ns a word | the wall time that .ci/run prints; bench times in the README | open: the CI run of 4f062c3 took 3076 s with a crossings run sharing the machine at low priority; the trims and dco_sweep now wait for the DCO loop to settle (150 and 300 ns), which costs more than the shorter FFT window saved (listed) |
+| R14 | five corners and rx at both supply ends take about 35 minutes of CI | medium | core_gain's FFT window cut to 5.5 IF cycles and at least 0.2 us; dco_sweep at 3 ns a word | the wall time that .ci/run prints; bench times in the README | open: the CI run of a88daab took 2701 s (three layout helpers shared the machine); dco_sweep is the longest bench (9.7 to 17.3 min a run); four attempts on the simulator settings (listed) moved figures or gave wrong waveforms and were not taken |
 | D1 | under mismatch the whole DCO curve moved 7.2 % rms (word 128 from 1.629 to 1.990 GHz over 8 samples at tt), because one reference unit set the current of 32 | medium | four separate reference units: 2.4 % rms | dco_mc prints f_128_ghz for each sample | shown: dco_mc 8 samples at tt, word 128 at 1.727 to 1.855 GHz (scratch run of dco_mc, schematic), steps 6.06 to 9.57 MHz in the CI run |
 | D2 | near its limit (ss, 1.08 V, 85 C, bcs) the DCO's supply loop creeps for about 400 ns after its operating point, so a trim that read its trials at 40 to 95 ns picked a word that settled near 2.0 GHz and rx read -58 mV | high | trim and dco_sweep start 300 ns after the operating point; calibration counts over 2 us windows and is not affected | rx and dco_sweep at ss_lv_hot_bcs (make crossings) | open at ss, 1.08 V, 85 C, bcs (listed); the trim and sweep starts are in place |
 | D3 | the detector rectified stage 3's output offset (sigma about 24 mV under mismatch): det_offset reached 9.77 mV against the +-5 mV stretch bound | medium | the detector AC-coupled (X3), so only its four followers' mismatch is left; followers 12u/0.6u (four times the area) | det_offset, 8 samples at every corner | shown: det_offset -0.77 to 2.13 mV at tt in the CI run of a88daab (8 samples); -0.78 to 2.17 mV over the five corners (signoff sim det_offset, 8 samples a corner, schematic, before the LO filter's MIM went from 8 to 4 fF) |
