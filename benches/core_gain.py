@@ -8,7 +8,6 @@ import receiver
 from receiver import EMF_60DBM, F_RF
 from meas.settle import drift, MAX_DRIFT
 from meas.spectrum import conversion_gain_db, fft_window, search_tolerance, tone
-from meas.trim import find_word
 from meas.tuning import frequency
 
 BURST_START = 0.3e-6
@@ -29,7 +28,7 @@ def deck(header, netlist, word, vdd, stop):
 def main():
     workdir, header, netlist, vdd = receiver.setup(__doc__)
     if_mhz = float(os.environ.get("SIGNOFF_IF_MHZ", "50"))
-    word, f_ghz = find_word(F_RF / 1e9 - if_mhz / 1e3, header, netlist, workdir, div_en=0)
+    word, f_ghz = receiver.trim_word(F_RF / 1e9 - if_mhz / 1e3, header, netlist, workdir, vdd)
     print(f"trim_word = {word}")
     # the window is sized for the IF that the trim landed on, less a margin for the DCO's settling
     # after the trim's reading: at ss_cold the 20 MHz trim read 1.98 GHz and ran at 1.9824

@@ -6,7 +6,6 @@ import numpy as np
 
 import receiver
 from meas.settle import mean_over
-from meas.trim import find_word
 
 WINDOW = (30e-9, 80e-9)
 
@@ -19,7 +18,7 @@ def deck(header, netlist, word, vdd):
 
 def main():
     workdir, header, netlist, vdd = receiver.setup(__doc__)
-    word, _ = find_word(1.95, header, netlist, workdir, div_en=0)
+    word, _ = receiver.trim_word(1.95, header, netlist, workdir, vdd)
     print(f"trim_word = {word}")
     waves = receiver.simulate(deck(header, netlist, word, vdd), workdir, "idd")
     lo = waves["v(xrx.lo)"]

@@ -9,6 +9,7 @@ sys.path.insert(0, ROOT)
 
 from meas import spice  # noqa: E402
 from meas.raw import read_raw  # noqa: E402
+from meas.trim import find_word  # noqa: E402
 
 STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                         "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
@@ -80,11 +81,9 @@ def settle_low():
     return "vsettle settle_src 0 0\nrsettle settle_src settle 1k"
 
 
-def receiver_deck(title, header, netlist, word, vdd, emf, settle, step, stop, probes, raw):
+def receiver_circuit(header, netlist, word, vdd, emf, settle):
     """kw_rx in its bench: front end, word, divider off, settle, loads and the ring's kick."""
-    saved = " ".join(probes)
-    return f"""* {title}
-{includes(header, netlist)}
+    return f"""{includes(header, netlist)}
 vdd vdd 0 {vdd:g}
 xfe emf rf_in rf_tank 0 kw_front_end
 {emf}
@@ -97,7 +96,14 @@ xrx vdd 0 rf_in rf_tank w7 w6 w5 w4 w3 w2 w1 w0 div_en settle div_out bb_out bb_
 xload div_out_b div_out vdd 0 sg13g2_inv_1
 xcbb bb_out 0 cparasitic c=20f
 xcbr bb_ref 0 cparasitic c=20f
-.ic {KICK}=0
+.ic {KICK}=0"""
+
+
+def receiver_deck(title, header, netlist, word, vdd, emf, settle, step, stop, probes, raw):
+    """The receiver's circuit, a transient from its operating point, and the probes written."""
+    saved = " ".join(probes)
+    return f"""* {title}
+{receiver_circuit(header, netlist, word, vdd, emf, settle)}
 .save {saved}
 .tran {step} {stop:g}
 .control
@@ -106,6 +112,16 @@ write {raw} {saved}
 .endc
 .end
 """
+
+
+def trim_word(target_ghz, header, netlist, workdir, vdd):
+    """Word nearest target_ghz, trimmed on the receiver's own circuit (no signal, settle as in the
+    benches): under mismatch each ngspice run draws its devices in netlist order, so only the same
+    circuit holds the same DCO as the receiver run that follows."""
+    bench = receiver_circuit(header, netlist, 0, vdd, "vemf emf 0 0",
+                             settle_source(vdd)).splitlines()
+    bench.append(".save v(xrx.lo) v(vdd)")
+    return find_word(target_ghz, header, netlist, workdir, div_en=0, bench=bench, lo="v(xrx.lo)")
 
 
 def simulate(text, workdir, name):

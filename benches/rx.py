@@ -6,7 +6,6 @@ import receiver
 from receiver import EMF_60DBM, F_RF
 from meas.settle import BASELINE, SettlingError, baseband_step, drift
 from meas.spectrum import tone
-from meas.trim import find_word
 from meas.tuning import frequency
 
 BURST_START = 0.3e-6
@@ -22,7 +21,7 @@ def deck(header, netlist, word, vdd):
 
 def main():
     workdir, header, netlist, vdd = receiver.setup(__doc__)
-    word, f_ghz = find_word(1.95, header, netlist, workdir, div_en=0)
+    word, f_ghz = receiver.trim_word(1.95, header, netlist, workdir, vdd)
     print(f"trim_word = {word}")
     print(f"trim_f_ghz = {f_ghz:.4f}")
     waves = receiver.simulate(deck(header, netlist, word, vdd), workdir, "rx")

@@ -57,7 +57,7 @@ def circuit(header, netlist, div_en):
     return lines
 
 
-def trial_block(end):
+def trial_block(end, lo="v(lo)"):
     """Run on to time end, then print the frequency of the last MEASURE_TIME as a trial line.
 
     A failed measure leaves its old value, so both are preset to -1 and checked."""
@@ -68,8 +68,8 @@ def trial_block(end):
         "resume",
         "let ta = -1",
         "let tb = -1",
-        f"meas tran ta when v(lo)=$&vmid rise=1 from={start:.4g}",
-        f"meas tran tb when v(lo)=$&vmid rise={EDGES} from={start:.4g}",
+        f"meas tran ta when {lo}=$&vmid rise=1 from={start:.4g}",
+        f"meas tran tb when {lo}=$&vmid rise={EDGES} from={start:.4g}",
         "if ta < 0 or tb <= ta",
         "  echo trim_error = no oscillation",
         "  quit 1",
@@ -79,7 +79,7 @@ def trial_block(end):
     ]
 
 
-def control(target_ghz):
+def control(target_ghz, lo="v(lo)"):
     """Successive approximation, MSB first, on a curve rising with the word; then word + 1."""
     end = WARM_UP
     lines = [".control",
@@ -94,14 +94,14 @@ def control(target_ghz):
         end += TRIAL_TIME
         lines += [f"let b{bit} = 1", f"let word = word + {1 << bit}",
                   f"alter vw{bit} dc = $&vv"]
-        lines += trial_block(end)
+        lines += trial_block(end, lo)
         lines += [f"if fghz > {target_ghz:.6g}",
                   f"  let b{bit} = 0", f"  let word = word - {1 << bit}",
                   f"  alter vw{bit} dc = 0",
                   "end"]
     # the word itself (its last trial may have been rejected), then word + 1 unless at the top
     end += TRIAL_TIME
-    lines += trial_block(end)
+    lines += trial_block(end, lo)
     lines += ["if word < 255", "  let carry = 1"]
     for bit in range(8):
         lines += [
@@ -118,15 +118,21 @@ def control(target_ghz):
         ]
     end += TRIAL_TIME
     lines += ["  let word = word + 1"]
-    lines += ["  " + line for line in trial_block(end)]
+    lines += ["  " + line for line in trial_block(end, lo)]
     lines += ["end", "quit 0", ".endc", ".end"]
     return lines
 
 
-def deck(target_ghz, header, netlist, div_en):
+def deck(target_ghz, header, netlist, div_en, bench=None, lo="v(lo)"):
+    """The trim's deck: the DCO-alone circuit, or a bench's own circuit (bench: its netlist lines,
+    with word sources vw0 to vw7 at 0 V and the ring's kick) whose LO is the node lo.
+
+    Under mismatch every ngspice run draws its own devices in netlist order, so a trim on another
+    circuit than the receiver's finds the word of another DCO: a bench that trims for its own run
+    passes its own circuit here."""
     lines = [f"* DCO trim to {target_ghz:g} GHz, div_en {int(bool(div_en))}"]
-    lines += circuit(header, netlist, div_en)
-    lines += control(target_ghz)
+    lines += bench if bench is not None else circuit(header, netlist, div_en)
+    lines += control(target_ghz, lo)
     return "\n".join(lines) + "\n"
 
 
@@ -166,12 +172,12 @@ def pick(trials, target_ghz):
     return min(candidates, key=lambda item: (abs(item[1] - target_ghz), item[0]))
 
 
-def find_word(target_ghz, header, netlist, workdir, div_en=0):
+def find_word(target_ghz, header, netlist, workdir, div_en=0, bench=None, lo="v(lo)"):
     """Word nearest target_ghz on the transistors and its frequency in GHz."""
     name = f"trim_{int(bool(div_en))}"
     path = os.path.join(workdir, name + ".spice")
     with open(path, "w") as out:
-        out.write(deck(target_ghz, header, netlist, div_en))
+        out.write(deck(target_ghz, header, netlist, div_en, bench, lo))
     log = spice.run(path, workdir)
     return pick(parse_trials(log), target_ghz)
 

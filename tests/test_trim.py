@@ -72,3 +72,12 @@ def test_cli_without_environment_fails(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
     assert trim.main(["--target-ghz", "1.95"]) != 0
+
+
+def test_deck_on_a_benchs_own_circuit_reads_its_lo():
+    bench = ["xrx vdd 0 kw_rx", "vw0 w0_src 0 0", ".save v(xrx.lo) v(vdd)"]
+    text = trim.deck(1.95, "h", "n", 0, bench=bench, lo="v(xrx.lo)")
+    assert "xrx vdd 0 kw_rx" in text
+    assert "xdco vdd 0" not in text
+    assert text.count("when v(xrx.lo)=$&vmid") == 20
+    assert "when v(lo)=" not in text

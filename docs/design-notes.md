@@ -213,6 +213,17 @@ simulations unless a note says otherwise.
   W/L): sigma 1.1 mV, -0.78 to 2.17 mV over the five corners (det_offset, 8 samples a corner,
   schematic). Their larger gates replace most of the LO filter's MIM (now 4 fF).
 
+- make mc (rx at tt under 8 mismatch samples, commit 090a148) gave 7.72 to 57.76 mV, one sample
+  under 10 mV. That sample's receiver ran its LO at 2.168 GHz (IF 168 MHz, outside the IF band)
+  although its trim had read 1.950 GHz at the same word. The trim ran in its own ngspice run on
+  the DCO-alone circuit, and under mismatch each run draws its devices in netlist order, so the
+  trim had measured another DCO than the receiver's: the trim deck rebuilt on the receiver's own
+  circuit read 1.925 GHz at word 128 against 1.725 GHz in the DCO-alone trim (scratch runs of
+  sample 7). The receiver benches (rx, core_gain, idd) now trim on the receiver's own circuit
+  (benches/receiver.py trim_word), with its no-signal stimulus, so the draws are the same as in
+  the run that follows; without mismatch nothing changes but the trim's cost (about 3.5 minutes
+  against 1 at tt).
+
 ## kw_div16
 
 - With div_en low, Newton from the all-zero guess does not converge on the divider's operating
