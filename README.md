@@ -82,9 +82,25 @@ running (core_gain.stage1_gain_db) of 11.83 to 11.92 dB at ff_hot; and the LO at
 before the burst (rx.lo_if_out_mv) of 6.83 to 72.02 mV peak differential.
 
 The crossings of process, passives, supply and temperature that the locked corners leave out are
-in docs/crossings.md (`make crossings`, outside CI). That run had not finished when this work stopped, so
-docs/crossings.md is not written yet (signoff/pending: crossings). The receiver under mismatch at
-tt (`make mc`) has not run in full on these circuits either (signoff/pending: make_mc).
+in docs/crossings.md, made by `make crossings` (outside CI; signoff/crossings.toml, 16 crossings,
+schematic) on commit 2e9b46f, which holds the same circuits as the CI run above. That run ended
+SIGNOFF FAIL. if_flat holds at every crossing (1.30 to 2.83 dB), and so do dco_low, dco_high,
+dco_step (at most 10.97 MHz), bias_start and bias_loop; dco_monotonic fails at ff, 1.08 V, -20 C
+with bcs passives (one step of -1.85 MHz at the MSB carry). signoff leaves the rx row out of the
+page because two of its runs printed no figure; the figures from the same run's logs (mV):
+ff_lv_hot_bcs 14.98, ff_lv_cold_bcs 32.63, ff_lv_hot_wcs 23.09, ff_hv_hot_wcs 44.94,
+ff_hv_hot_rw_cb 44.95, ff_hv_cold_bcs 58.68, ss_hv_cold_wcs 63.24, ss_hv_hot_wcs 46.35,
+ss_lv_cold_rw_cb 13.99, ss_lv_hot_bcs **9.26** (below 10), tt_lv_cold 25.49, tt_lv_hot 18.18,
+tt_hv_cold 60.53, tt_hv_hot 40.93; ss_lv_cold_bcs and ss_lv_cold_rb_cw gave **no figure** (their
+baselines moved -1.22 and -3.46 mV). Each miss is listed in signoff/pending with its attempts.
+
+The receiver under mismatch at tt (signoff/rx_mismatch.toml: rx under 8 mismatch samples with
+fixed seeds, outside CI) is in docs/rx-mismatch.md: the baseband step ranges from 29.69 to 52.15 mV
+(nominal 41.14 mV in the CI run), with baselines within 0.51 mV, from `signoff sim
+signoff/rx_mismatch.toml rx --samples 8 -j 3` on commit 4c85ce0 (schematic); `make mc` runs the
+same through `signoff run`. An earlier run, before the receiver benches trimmed on their own
+circuit, read 7.72 mV at one sample, whose LO ran at 2.168 GHz instead of the trimmed 1.950 GHz
+(docs/review.md, D5).
 
 Not built yet, and so not measured: cal_lo and cal_time (the cal bench on the Verilog-A DCO model),
 mds and its stretch row (the sensitivity model), model_match, logic_bench (on the DCO model), and

@@ -224,6 +224,14 @@ simulations unless a note says otherwise.
   the run that follows; without mismatch nothing changes but the trim's cost (about 3.5 minutes
   against 1 at tt).
 
+- make crossings on 2e9b46f (schematic): rx at ss, 1.08 V, -20 C with bcs resistors gave no figure,
+  the baseline moving -1.22 mV with bcs MIM and -3.46 mV with wcs MIM; with wcs resistors it gave
+  13.99 mV (-0.50 mV). With bcs resistors the replica's 27 kohm and its current put vcm lowest
+  there, where neither half of the 1u/2u settle switches conducts well, so the gates are held
+  loosely while settle is closed. Open (three attempts are in the D4 note above and in
+  signoff/pending); the next step is a settle switch that conducts at that vcm without more
+  junction on the gates, or a vcm replica that sits higher where the devices are slow and cold.
+
 ## kw_div16
 
 - With div_en low, Newton from the all-zero guess does not converge on the divider's operating
@@ -366,3 +374,9 @@ Five crossings had no dco_sweep run, only a scratch transient of words 0 and 255
 ss_lv_cold_rw_cb 1.540 to 2.180 GHz, tt_lv_cold 1.611 to 2.401, tt_lv_hot 1.594 to 2.431,
 tt_hv_cold 1.462 to 2.404, tt_hv_hot 1.472 to 2.415. At each run above the LO swings from within
 20 mV of vss to at least 1.037 V (ss_cold, 1.08 V) on the words between 1.92 and 1.98 GHz.
+
+make crossings on 2e9b46f (schematic) ran dco_sweep at all 16 crossings: every one reaches 1.90 and
+2.00 GHz with steps of 10.97 MHz or less, but ff, 1.08 V, -20 C with bcs passives has one reversed
+step at the MSB carry (word 127 2.0253 GHz, word 128 2.0234 GHz). Bit 7's weight falls just short of
+bits 0 to 6 together there; a slightly larger bit 7 (super-binary at the carry, as the plan has it)
+is the next step. Open in signoff/pending.
