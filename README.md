@@ -26,19 +26,21 @@ the 1 MHz baseband. The target is -60 dBm sensitivity in 1 MHz.
 
 Every figure below comes from the schematic (kit models, junction areas, `cparasitic` wire loads and
 an estimate of each MIM's bottom plate; no block is drawn into these runs yet) in one clean-clone run
-of `.ci/run` on commit a88daab (`make test`, then `signoff run signoff/konari_wake.toml`) on an
+of `.ci/run` on commit 3824617 (`make test`, then `signoff run signoff/konari_wake.toml`) on an
 8-core machine; no figure here comes from a model or an extracted layout. That run ended SIGNOFF
 OPEN: every transistor row was met at every corner it names, and what failed is on the pending list
-(the rows whose model, calibration bench or flow is not built yet). Its wall time was 2701 s (45
-minutes, against the 30-minute aim; three layout helpers' scripts, Magic and KLayout in short runs,
-shared the machine). The table was made by `python3 -m meas.crossings signoff/konari_wake.toml
-build/signoff/konari_wake/spec/values.csv --by row` from that run; the margin is the worst figure's
-distance inside its limit.
+(the rows whose model, calibration bench or flow is not built yet). Its wall time was 2887 s (48
+minutes, against the 30-minute aim); for its first 21 minutes a mismatch run of rx (three ngspice
+processes) shared the machine, and the receiver benches now trim on the whole receiver's circuit,
+about two minutes a run more than the DCO-alone trim. The table was made by `python3 -m
+meas.crossings signoff/konari_wake.toml build/signoff/konari_wake/spec/values.csv --by row` from that
+run; the margin is the worst figure's distance inside its limit. The run before it, on a88daab with
+the DCO-alone trim, gave the same figures within 4.5 mV of rx (ss_cold at 1.32 V: 63.24 against 58.77 mV; 1.2 mV or less elsewhere) and 0.4 dB of conv_gain.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | ff_lowv | margin | status |
 |---|---|---|---|---|---|---|---|---|
 | det_offset (mV) | >= -5, <= 5 | -0.7656 to 2.131 (8 samples) |  |  |  |  | 2.869 | stretch, gates nothing: met |
-| conv_gain (dB; if_mhz 20 / 50 / 80) | >= 34 | 52.42 / 50.68 / 48.51 | 48.44 / 46.47 / 43.66 | 48.97 / 46.6 / 44.51 | 51.32 / 50.73 / 49.61 | 49.4 / 48.04 / 46.36 | 9.66 | met |
+| conv_gain (dB; if_mhz 20 / 50 / 80) | >= 34 | 52.42 / 50.68 / 48.13 | 48.35 / 46.2 / 43.44 | 48.81 / 46.35 / 44.34 | 51.3 / 50.58 / 49.61 | 49.27 / 47.8 / 46.15 | 9.44 | met |
 | if_flat (dB) | <= 3 | 2.054 | 2.76 | 2.432 | 1.369 | 1.821 | 0.2398 | met |
 | dco_low (GHz; vdd 1.08 / 1.32) | <= 1.9 | 1.575 / 1.44 | 1.498 / 1.362 | 1.502 / 1.353 | 1.639 / 1.571 | 1.32 / 1.279 | 0.2614 | met |
 | dco_high (GHz; vdd 1.08 / 1.32) | >= 2 | 2.37 / 2.382 | 2.136 / 2.162 | 2.175 / 2.169 | 2.635 / 2.644 | 2.158 / 2.168 | 0.1357 | met |
@@ -50,7 +52,7 @@ distance inside its limit.
 | mds (dBm) | <= -60 | **no figure** | **no figure** | **no figure** | **no figure** | **no figure** |  | **no figure at 5 of 5** |
 | mds_stretch (dBm) | <= -66 | **no figure** | **no figure** | **no figure** | **no figure** | **no figure** |  | stretch, gates nothing: **no figure at 5 of 5** |
 | rx_typ (mV) | >= 20 | 41.14 |  |  |  |  | 21.14 | met |
-| rx (mV; vdd 1.08 / 1.32) | >= 10 | 24.84 / 57.24 | 20.22 / 63.24 | 14.63 / 46.35 | 14.98 / 36.96 | 21.4 / 44.95 | 4.63 | met |
+| rx (mV; vdd 1.08 / 1.32) | >= 10 | 24.84 / 57.24 | 19.01 / 58.77 | 13.7 / 46.35 | 14.98 / 35.88 | 20.19 / 44.95 | 3.7 | met |
 | dco_mc_step (MHz) | <= 12 | 6.062 to 9.573 (8 samples) |  |  |  |  | 2.427 | met |
 | dco_mc_monotonic (codes) | <= 0 | 0 to 0 (8 samples) |  |  |  |  | 0 | met |
 | bias_start (us; ramp_us 1 / 100) | <= 5 | 0.05 / 0 | 0.25 / 0 | 0.002 / 0 | 0 / 0 | 0.002 / 0 | 4.75 | met |
@@ -65,21 +67,21 @@ distance inside its limit.
 Bench times in that run, each the wall time of one run under the run's own parallel load:
 - bias_loop: 5 runs, 0.0 to 0.0 min, mean 0.0
 - bias_start: 10 runs, 0.0 to 0.1 min, mean 0.0
-- core_gain: 15 runs, 4.7 to 8.2 min, mean 6.3
-- dco_mc: 8 runs, 0.8 to 1.5 min, mean 1.1
-- dco_sweep: 10 runs, 9.7 to 17.3 min, mean 14.7
+- core_gain: 15 runs, 7.2 to 9.2 min, mean 8.0
+- dco_mc: 8 runs, 0.9 to 1.3 min, mean 1.1
+- dco_sweep: 10 runs, 10.0 to 15.1 min, mean 12.8
 - det_offset: 8 runs, 0.0 to 0.0 min, mean 0.0
-- idd: 1 run, 2.1 min
+- idd: 1 run, 3.6 min
 - if_ac: 5 runs, 0.0 to 0.0 min, mean 0.0
 - logic_reset: 1 run, 0.0 min
-- rx: 11 runs, 7.6 to 9.3 min, mean 8.4
+- rx: 11 runs, 8.4 to 10.0 min, mean 9.3
 
 The same run printed, outside the rows: the baseline drift of bb_out over 0.2 to 0.3 us (the
-settling check; a run over 1 mV gives no figure) of -0.730 to 0.122 mV in rx and -0.797 to 0.173 mV
-in core_gain, the largest at ss_hot; the LO at the stage-1 gate (core_gain.lo_if1_mv) of 17.06 to
-24.00 mV at tt and 28.49 to 39.46 mV at ff_hot, against a 15 mV target; stage 1's gain with the LO
+settling check; a run over 1 mV gives no figure) of -0.736 to 0.102 mV in rx and -0.809 to 0.171 mV
+in core_gain, the largest at ss_hot; the LO at the stage-1 gate (core_gain.lo_if1_mv) of 16.83 to
+24.00 mV at tt and 28.49 to 38.80 mV at ff_hot, against a 15 mV target; stage 1's gain with the LO
 running (core_gain.stage1_gain_db) of 11.83 to 11.92 dB at ff_hot; and the LO at the IF output
-before the burst (rx.lo_if_out_mv) of 6.83 to 72.02 mV peak differential.
+before the burst (rx.lo_if_out_mv) of 6.78 to 70.48 mV peak differential.
 
 The crossings of process, passives, supply and temperature that the locked corners leave out are
 in docs/crossings.md, made by `make crossings` (outside CI; signoff/crossings.toml, 16 crossings,
@@ -96,7 +98,7 @@ baselines moved -1.22 and -3.46 mV). Each miss is listed in signoff/pending with
 
 The receiver under mismatch at tt (signoff/rx_mismatch.toml: rx under 8 mismatch samples with
 fixed seeds, outside CI) is in docs/rx-mismatch.md: the baseband step ranges from 29.69 to 52.15 mV
-(nominal 41.14 mV in the CI run), with baselines within 0.51 mV, from `signoff sim
+(nominal 41.14 mV in the CI run of 3824617), with baselines within 0.51 mV, from `signoff sim
 signoff/rx_mismatch.toml rx --samples 8 -j 3` on commit 4c85ce0 (schematic); `make mc` runs the
 same through `signoff run`. An earlier run, before the receiver benches trimmed on their own
 circuit, read 7.72 mV at one sample, whose LO ran at 2.168 GHz instead of the trimmed 1.950 GHz
