@@ -3,11 +3,15 @@ CORNER ?= tt
 TEMP ?= 27
 PYTHON ?= python3
 CONFIG := signoff/konari_wake.toml
+CORE_CONFIG := signoff/kw_core.toml
+PYTHON_EXE ?= python3
+# make sim runs the extracted kw_core; CORE=schematic runs its schematic
+CORE ?= extracted
 JOBS ?= 8
 CROSSINGS := signoff/crossings.toml
 MISMATCH := signoff/rx_mismatch.toml
 
-.PHONY: test build pytest logic signoff pending sim crossings mc clean
+.PHONY: test build pytest logic layout extract picture signoff pending sim crossings mc clean
 
 test:
 	@start=$$(date +%s); \
@@ -19,7 +23,19 @@ test:
 	echo "wall time: $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 
-build: logic
+build: logic layout
+
+# kw_core drawn in Magic from layout/kw_core.tcl and the block scripts: build/layout/kw_core.gds
+layout:
+	bash layout/build.sh
+
+# kw_core's extracted netlist for runs outside signoff (make sim): build/extracted/kw_core.spice
+extract: layout
+	signoff extract $(CORE_CONFIG) kw_core
+
+# docs/kw_core_layout.png from the GDS (KLayout's Python module)
+picture: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/kw_core.gds docs/kw_core_layout.png
 
 logic:
 	bash tb/run.sh tb
@@ -28,15 +44,24 @@ logic:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# both configurations: the drawn core alone (DRC, LVS, extraction, if_flat), then the receiver
 signoff:
-	signoff run $(CONFIG)
+	@status=0; \
+	signoff run $(CORE_CONFIG) || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending (figures not met and parts not built yet):"
 	@cat signoff/pending
 
 sim:
-	$(PYTHON) benches/rx.py --corner $(CORNER) --temp $(TEMP)
+ifeq ($(CORE),schematic)
+	$(PYTHON) benches/rx.py --corner $(CORNER) --temp $(TEMP) --core schematic
+else
+	$(MAKE) --no-print-directory extract
+	$(PYTHON) benches/rx.py --corner $(CORNER) --temp $(TEMP) --core build/extracted/kw_core.spice
+endif
 
 # Outside CI. A run that ends SIGNOFF FAIL still writes its page, then make stops with an error.
 crossings:

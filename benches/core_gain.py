@@ -6,6 +6,7 @@ import os
 
 import receiver
 from receiver import EMF_60DBM, F_RF
+from meas.corenet import net
 from meas.settle import drift, MAX_DRIFT
 from meas.spectrum import conversion_gain_db, fft_window, search_tolerance, tone
 from meas.trim import find_word
@@ -15,19 +16,24 @@ BURST_START = 0.3e-6
 # the FFT starts 20 ns into the burst and holds 5.5 IF cycles, at least 0.2 us
 WINDOW_START = 0.32e-6
 IF_MARGIN = 5e6
-STAGE1_GATE = "v(xrx.xcore.xifamp.g1p)"
-STAGE1_OUT = ("v(xrx.xcore.xifamp.d1p)", "v(xrx.xcore.xifamp.d1n)")
 
 
-def deck(header, netlist, word, vdd, stop):
+def stage1_probes(kind):
+    """Stage 1's gate and outputs inside kw_core, named as the netlist of that kind has them."""
+    return tuple(f"v({net('xrx.xcore', path, kind)})"
+                 for path in ("xifamp.g1p", "xifamp.d1p", "xifamp.d1n"))
+
+
+def deck(header, netlist, word, vdd, stop, probes):
     return receiver.receiver_deck(
         "konari-wake conversion gain, DCO + core, -60 dBm tone from 0.3 us", header, netlist,
         word, vdd, receiver.emf_source(EMF_60DBM, F_RF, BURST_START), receiver.settle_source(vdd),
-        "20p", stop, ["v(bb_out)", "v(xrx.if_p)", "v(xrx.if_n)", "v(xrx.lo)", STAGE1_GATE,
-                      *STAGE1_OUT], "core_gain.raw")
+        "20p", stop, ["v(bb_out)", "v(xrx.if_p)", "v(xrx.if_n)", "v(xrx.lo)", *probes],
+        "core_gain.raw")
 
 def main():
     workdir, header, netlist, vdd = receiver.setup(__doc__)
+    gate, out_p, out_n = probes = stage1_probes(receiver.core(netlist))
     if_mhz = float(os.environ.get("SIGNOFF_IF_MHZ", "50"))
     word, f_ghz = find_word(F_RF / 1e9 - if_mhz / 1e3, header, netlist, workdir, div_en=0)
     print(f"trim_word = {word}")
@@ -35,8 +41,8 @@ def main():
     # after the trim's reading: at ss_cold the 20 MHz trim read 1.98 GHz and ran at 1.9824
     window = fft_window(WINDOW_START, min(if_mhz * 1e6, F_RF - f_ghz * 1e9) - IF_MARGIN)
     tolerance = search_tolerance(*window)
-    waves = receiver.simulate(deck(header, netlist, word, vdd, window[1] + 5e-9), workdir,
-                              "core_gain")
+    waves = receiver.simulate(deck(header, netlist, word, vdd, window[1] + 5e-9, probes),
+                              workdir, "core_gain")
     time = waves["time"]
 
     moved = drift(time, waves["v(bb_out)"], 0.2e-6, 0.3e-6)
@@ -50,12 +56,12 @@ def main():
     v_if = waves["v(xrx.if_p)"] - waves["v(xrx.if_n)"]
     gain, f_if, _ = conversion_gain_db(time, v_if, EMF_60DBM, F_RF, f_lo, *window, tolerance)
     print(f"if_found_mhz = {f_if / 1e6:.2f}")
-    gate = waves[STAGE1_GATE]
-    _, lo_at_gate = tone(time, gate, *window, f_lo, 20e6, require_peak=False)
+    v_gate = waves[gate]
+    _, lo_at_gate = tone(time, v_gate, *window, f_lo, 20e6, require_peak=False)
     print(f"lo_if1_mv = {lo_at_gate * 1e3:.2f}")
     # stage-1 IF gain with the LO at its gate, against if_ac's g1_db without it
-    _, if_at_gate = tone(time, gate, *window, f_if, tolerance)
-    _, if_stage1 = tone(time, waves[STAGE1_OUT[0]] - waves[STAGE1_OUT[1]], *window, f_if, tolerance)
+    _, if_at_gate = tone(time, v_gate, *window, f_if, tolerance)
+    _, if_stage1 = tone(time, waves[out_p] - waves[out_n], *window, f_if, tolerance)
     print(f"stage1_gain_db = {20 * math.log10(if_stage1 / if_at_gate):.2f}")
     print(f"gain_db = {gain:.2f}")
     return 0

@@ -29,7 +29,9 @@ xdco vdd 0 w7 w6 w5 w4 w3 w2 w1 w0 lo lo_div vbn_dco kw_dco
 xdiv vdd 0 lo_div div_en div_out kw_div16
 xload div_outb div_out vdd 0 sg13g2_inv_1
 
-* LO load: the real mixer, its RF ports through the bench front end with the EMF at zero
+* LO load: the mixer's schematic, its RF ports through the bench front end with the EMF at zero
+* (the drawn core is a listed cell, so the deck brings the mixer's own file; the trims of the
+* receiver benches drive the extracted kw_core)
 xmix vdd 0 rf_in rf_tank lo mix vbn_mix kw_mixer
 xfe emf rf_in rf_tank 0 kw_front_end
 vemf emf 0 0
@@ -41,6 +43,7 @@ xcvbn_dco vbn_dco 0 cparasitic c=10f
 xcvbn_mix vbn_mix 0 cparasitic c=10f
 
 .include benches/front_end.spice
+.include cells/kw_mixer.spice
 .include sg13g2_stdcell.spice
 
 .ic v(xdco.ring1)=0

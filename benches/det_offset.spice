@@ -1,5 +1,6 @@
 * det_offset: bb_out - bb_ref with no signal, kw_core as if_ac holds it
 .include benches/front_end.spice
+.include cells/kw_bias.spice
 .include cells/kw_core.spice
 
 vdd vdd 0 {vdd}

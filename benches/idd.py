@@ -19,6 +19,7 @@ def deck(header, netlist, word, vdd):
 
 def main():
     workdir, header, netlist, vdd = receiver.setup(__doc__)
+    receiver.core(netlist)
     word, _ = find_word(1.95, header, netlist, workdir, div_en=0)
     print(f"trim_word = {word}")
     waves = receiver.simulate(deck(header, netlist, word, vdd), workdir, "idd")

@@ -1,5 +1,10 @@
 * if_ac: IF gain from an AC current into mix to if_p - if_n, mixer attached, lo held high
+* kw_core alone is a listed cell in signoff/kw_core.toml: the deck brings the bias schematic itself
+* (signoff drops that copy where kw_bias is listed), and the core's own file for a configuration
+* that lists its blocks instead. Stage gains come from the 50 MHz point's raw file through
+* meas.corenet, which names the inner nets as the netlist has them (flat once extracted).
 .include benches/front_end.spice
+.include cells/kw_bias.spice
 .include cells/kw_core.spice
 
 vdd vdd 0 {vdd}
@@ -40,17 +45,10 @@ if length(frequency) = 301
   echo "ripple_db = $&ripple"
 end
 
-* stage gains at 50 MHz
+* every node at 50 MHz, for the stage gains (g1_db ... gain_50_db, printed by the post script)
 ac lin 1 50meg 50meg
 if length(frequency) = 1
-  let g1 = db((v(xcore.xifamp.d1p) - v(xcore.xifamp.d1n)) / v(xcore.xifamp.g1p))
-  let g2 = db((v(xcore.xifamp.d2p) - v(xcore.xifamp.d2n)) / (v(xcore.xifamp.g2p) - v(xcore.xifamp.g2n)))
-  let g3 = db((v(if_p) - v(if_n)) / (v(xcore.xifamp.g3p) - v(xcore.xifamp.g3n)))
-  let g50 = db((v(if_p) - v(if_n)) / v(mix))
-  echo "g1_db = $&g1"
-  echo "g2_db = $&g2"
-  echo "g3_db = $&g3"
-  echo "gain_50_db = $&g50"
+  write if_ac_50.raw all
 end
 .endc
 .end

@@ -7,7 +7,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from meas import spice  # noqa: E402
+from meas import corenet, spice  # noqa: E402
 from meas.raw import read_raw  # noqa: E402
 
 STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
@@ -15,6 +15,8 @@ STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
 F_RF = 2.0e9
 EMF_60DBM = 632e-6  # peak EMF of -60 dBm available from 50 ohm
 KICK = "v(xrx.xdco.ring1)"
+CORE_SCHEMATIC = os.path.join(ROOT, "cells", "kw_core.spice")
+CORE_EXTRACTED = os.path.join(ROOT, "build", "extracted", "kw_core.spice")
 
 
 def setup(description):
@@ -23,11 +25,19 @@ def setup(description):
     parser.add_argument("--corner", help="process corner (tt, ss, ff) for a run outside signoff")
     parser.add_argument("--temp", type=float, default=27.0)
     parser.add_argument("--vdd", type=float, default=1.2)
+    parser.add_argument("--core", default=CORE_EXTRACTED,
+                        help="kw_core for a run outside signoff: an extracted netlist (default: "
+                             "signoff extract's) or 'schematic'")
     args = parser.parse_args()
     if args.corner:
         workdir = os.path.join(ROOT, "build", "sim", f"{args.corner}_{args.temp:g}C_{args.vdd:g}V")
         os.makedirs(workdir, exist_ok=True)
-        header, netlist = spice.standalone_setup(workdir, args.corner, args.temp, args.vdd)
+        extracted = None if args.core == "schematic" else args.core
+        if extracted and not os.path.isfile(extracted):
+            sys.exit(f"no extracted kw_core at {extracted}: `make extract` writes it "
+                     "(or run the schematic core with --core schematic)")
+        header, netlist = spice.standalone_setup(workdir, args.corner, args.temp, args.vdd,
+                                                 extracted)
         vdd = args.vdd
     else:
         try:
@@ -64,11 +74,22 @@ def emf_source(amplitude, frequency, start_s=0.0, edge_s=2e-9):
             f" * min(max((time - {start_s:g}) / {edge_s:g}, 0), 1)")
 
 
+def core(netlist):
+    """Which kw_core the run holds: the netlist's (extracted once drawn), else the schematic that
+    includes() adds. Prints it, as each receiver bench must say which core it ran."""
+    kind, path = corenet.find([netlist, CORE_SCHEMATIC])
+    for line in corenet.report(kind, path):
+        print(line)
+    return kind
+
+
 def includes(header, netlist):
+    """Header, cells, the schematic kw_core where the netlist has none, kw_rx, bench parts."""
+    core_file = [] if corenet.defines_core(netlist) else [f".include {CORE_SCHEMATIC}"]
     return "\n".join([
         f".include {header}",
         f".include {netlist}",
-        f".include {os.path.join(ROOT, 'cells', 'kw_core.spice')}",
+        *core_file,
         f".include {os.path.join(ROOT, 'cells', 'kw_rx.spice')}",
         f".include {os.path.join(ROOT, 'benches', 'front_end.spice')}",
         f".include {STDCELLS}",

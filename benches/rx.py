@@ -22,6 +22,7 @@ def deck(header, netlist, word, vdd):
 
 def main():
     workdir, header, netlist, vdd = receiver.setup(__doc__)
+    receiver.core(netlist)
     word, f_ghz = find_word(1.95, header, netlist, workdir, div_en=0)
     print(f"trim_word = {word}")
     print(f"trim_f_ghz = {f_ghz:.4f}")

@@ -6,6 +6,7 @@ import subprocess
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LEAF_CELLS = ["kw_bias", "kw_mixer", "kw_ifamp", "kw_envdet", "kw_dco", "kw_div16"]
+CORE_BLOCKS = ["kw_mixer", "kw_ifamp", "kw_envdet"]
 MODELS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
 
 CORNERS = {
@@ -26,8 +27,11 @@ class SimulationError(RuntimeError):
     pass
 
 
-def standalone_setup(workdir, process, temp, vdd):
-    """Header and cell netlist for a run outside signoff, with the kit's models and OSDI devices."""
+def standalone_setup(workdir, process, temp, vdd, core_netlist=None):
+    """Header and cell netlist for a run outside signoff, with the kit's models and OSDI devices.
+
+    With core_netlist (an extracted kw_core, as `signoff extract` writes it) the netlist holds
+    that kw_core in place of the schematic blocks kw_mixer, kw_ifamp and kw_envdet."""
     if process not in CORNERS:
         raise ValueError(f"unknown process corner {process}")
     mos, passive = CORNERS[process]
@@ -43,9 +47,13 @@ def standalone_setup(workdir, process, temp, vdd):
         out.write(f".lib {models}/cornerDIO.lib dio_{mos}\n")
         out.write(f".option itl1=1000\n.temp {temp}\n.param vdd={vdd}\n")
     netlist = os.path.join(workdir, "cells.spice")
+    cells = [c for c in LEAF_CELLS if not (core_netlist and c in CORE_BLOCKS)]
     with open(netlist, "w") as out:
-        for cell in LEAF_CELLS:
+        for cell in cells:
             with open(os.path.join(ROOT, "cells", cell + ".spice")) as source:
+                out.write(source.read() + "\n")
+        if core_netlist:
+            with open(core_netlist) as source:
                 out.write(source.read() + "\n")
     init = os.path.join(workdir, ".spiceinit")
     with open(init, "w") as out:
