@@ -59,13 +59,34 @@ def test_parse_trials_without_trials_fails():
         trim.parse_trials("ngspice stopped\n")
 
 
-def test_deck_runs_ten_trials_after_the_warm_up():
-    text = trim.deck(1.95, "header.spice", "cells.spice", 0)
+def test_deck_runs_ten_trials_after_the_warm_up(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt kw_dco a b\n.ends\n")
+    text = trim.deck(1.95, "header.spice", str(cells), 0)
     assert text.count("resume") == 10
     assert "stop when time > 1.5e-07" in text
     assert "if fghz > 1.95" in text
     assert "vdiv_en div_ens 0 0" in text
-    assert "vdiv_en div_ens 0 pwl(0 0 5n 0 5.1n {vdd})" in trim.deck(1.95, "h", "n", 1)
+    assert "vdiv_en div_ens 0 pwl(0 0 5n 0 5.1n {vdd})" in trim.deck(1.95, "h", str(cells), 1)
+
+
+def test_deck_drives_the_netlists_core(tmp_path):
+    # the schematic core is added only where the netlist has no kw_core of its own
+    leaf = tmp_path / "leaf.spice"
+    leaf.write_text(".subckt kw_mixer a b\n.ends\n")
+    drawn = tmp_path / "drawn.spice"
+    drawn.write_text(".subckt kw_core vdd vss\nX0 a b vss vss sg13_lv_nmos w=1u l=0.13u\n.ends\n")
+    with_leaf = trim.deck(1.95, "h", str(leaf), 0)
+    with_drawn = trim.deck(1.95, "h", str(drawn), 0)
+    assert trim.CORE_SCHEMATIC in with_leaf
+    assert trim.CORE_SCHEMATIC not in with_drawn
+    for text in (with_leaf, with_drawn):
+        assert " kw_core\n" in text and "kw_mixer" not in text
+
+
+def test_deck_with_missing_netlist_fails(tmp_path):
+    with pytest.raises(OSError):
+        trim.deck(1.95, "h", str(tmp_path / "none.spice"), 0)
 
 
 def test_cli_without_environment_fails(monkeypatch):
