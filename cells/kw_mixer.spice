@@ -14,22 +14,25 @@ xc2b rf_in vss cap_cmim w=14.26u l=14.26u
 * M_C: about 0.55 pF; l=0.25u and 3 um fingers keep its channel and gate resistance near 3 ohm
 * (Q near 70 at 2 GHz). Its channel sits on vdd, so vdd's pad decoupling closes the tank.
 xmc vdd rf_tank vdd vdd sg13_lv_pmos w=180u l=0.25u ng=60
-* DC path for rf_in and the BAW's inner node, 52 kohm: 0.1 % of the source power
-xr4 rf_in vss vss rppd w=0.5u l=100u b=0
-xwin rf_in vss cparasitic c=20f
+* DC path for rf_in and the BAW's inner node, 52 kohm: 0.1 % of the source power; drawn as five
+* 20 um units in series (the layout's fingers)
+xr4a rf_in r4n1 vss rppd w=0.5u l=20u b=0
+xr4b r4n1 r4n2 vss rppd w=0.5u l=20u b=0
+xr4c r4n2 r4n3 vss rppd w=0.5u l=20u b=0
+xr4d r4n3 r4n4 vss rppd w=0.5u l=20u b=0
+xr4e r4n4 vss vss rppd w=0.5u l=20u b=0
 
 * gate feed: C_blk 2 pF against about 80 fF of gate; R_b 40 kohm loads the 3 kohm tank by 7 %
 xcblka gate rf_tank cap_cmim w=25.79u l=25.79u
 xcblkb gate rf_tank cap_cmim w=25.79u l=25.79u
-xrb gate vg1 vss rppd w=0.5u l=77u b=0
-xwg gate vss cparasitic c=20f
-* MIM bottom plates (Metal5, MINUS) on rf_tank: C1 and C_blk, 7 aF/um^2; C2's sit on vss
-xwbp rf_tank vss cparasitic c=10.2f
+* (three 25.667 um units in series, as drawn)
+xrba gate rbn1 vss rppd w=0.5u l=25.667u b=0
+xrbb rbn1 rbn2 vss rppd w=0.5u l=25.667u b=0
+xrbc rbn2 vg1 vss rppd w=0.5u l=25.667u b=0
 
 * RF gm: 12 fingers of 2.5 um at about 4.5 uA/um, gm/Id near 16: 140 uA and 2.2 mS with lo high.
 * The low density keeps gm/Id up at ss and -20 C, where the bias gives only 60 % of its current.
 xm1 mid gate vss vss sg13_lv_nmos w=30u l=0.13u ng=12
-xwm mid vss cparasitic c=5f
 * LO cascode: 10 um keeps mid near vdd - 0.6 V at ss and -20 C; a wider one couples more LO
 xm2 mix lo mid vss sg13_lv_nmos w=10u l=0.13u ng=4
 
@@ -37,7 +40,6 @@ xm2 mix lo mid vss sg13_lv_nmos w=10u l=0.13u ng=4
 * with the IF; C_L (59 fF, bottom plate on vdd) holds the mix pole near 500 MHz.
 xrl vdd mix vss rppd w=1u l=13.5u b=0
 xcl mix vdd cap_cmim w=6.27u l=6.27u
-xwx mix vss cparasitic c=10f
 
 * M1 replica: one unit from vbn_mix turned round by a PMOS mirror, 10 uA into one M1 finger
 xmn pd vbn_mix vss vss sg13_lv_nmos w=2u l=1u ng=1
