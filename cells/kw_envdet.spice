@@ -10,20 +10,36 @@
 * 500 fF with R_h 127 kohm to vref puts a 2.5 MHz corner ahead of the pair (0.07 dB at 20 MHz);
 * bb_out's baseline drift there fell from 1.42 to 0.35 mV (scratch transient, schematic). R_h is
 * the larger part of the cost, about 0.3 dB of load on stage 3; C_ac against about 20 fF behind it
-* another 0.3 dB. Bottom plates (Metal5, MINUS) on ap and an, 2.3 fF each.
+* another 0.3 dB. Bottom plates (Metal5, MINUS) on ap and an (in the extraction).
 xacp if_p ap cap_cmim w=18.26u l=18.26u
 xacn if_n an cap_cmim w=18.26u l=18.26u
-xwap ap vss cparasitic c=2.3f
-xwan an vss cparasitic c=2.3f
-xrhp ap vref vss rppd w=0.5u l=245u b=0
-xrhn an vref vss rppd w=0.5u l=245u b=0
+* R_h as seven 35 um units in series, as drawn
+xrhpa ap rhpn1 vss rppd w=0.5u l=35u b=0
+xrhpb rhpn1 rhpn2 vss rppd w=0.5u l=35u b=0
+xrhpc rhpn2 rhpn3 vss rppd w=0.5u l=35u b=0
+xrhpd rhpn3 rhpn4 vss rppd w=0.5u l=35u b=0
+xrhpe rhpn4 rhpn5 vss rppd w=0.5u l=35u b=0
+xrhpf rhpn5 rhpn6 vss rppd w=0.5u l=35u b=0
+xrhpg rhpn6 vref vss rppd w=0.5u l=35u b=0
+xrhna an rhnn1 vss rppd w=0.5u l=35u b=0
+xrhnb rhnn1 rhnn2 vss rppd w=0.5u l=35u b=0
+xrhnc rhnn2 rhnn3 vss rppd w=0.5u l=35u b=0
+xrhnd rhnn3 rhnn4 vss rppd w=0.5u l=35u b=0
+xrhne rhnn4 rhnn5 vss rppd w=0.5u l=35u b=0
+xrhnf rhnn5 rhnn6 vss rppd w=0.5u l=35u b=0
+xrhng rhnn6 vref vss rppd w=0.5u l=35u b=0
 
 * LO filter ahead of the pair: 30 kohm into 15 fF and the pair's gate, near 210 MHz. The pair
 * rectifies whatever LO leaks through the IF stages (their gain at 1.95 GHz is near 0 dB); 19 dB
 * less of it keeps that out of bb_out's baseline. The high R keeps the load on if_p and if_n to
 * about 10 fF more at 100 MHz: 10 kohm into 50 fF cost 1.2 dB of IF flatness at ss_cold
-xflp ap gp vss rppd w=0.5u l=57.7u b=0
-xfln an gn vss rppd w=0.5u l=57.7u b=0
+* (three 19.2333 um units in series, as drawn)
+xflpa ap flpn1 vss rppd w=0.5u l=19.2333u b=0
+xflpb flpn1 flpn2 vss rppd w=0.5u l=19.2333u b=0
+xflpc flpn2 gp vss rppd w=0.5u l=19.2333u b=0
+xflna an flnn1 vss rppd w=0.5u l=19.2333u b=0
+xflnb flnn1 flnn2 vss rppd w=0.5u l=19.2333u b=0
+xflnc flnn2 gn vss rppd w=0.5u l=19.2333u b=0
 * 4 fF of MIM plus about 19 fF of the follower's gate (Cgb and the drain overlap; Cgs is
 * bootstrapped by the source). Less cap here is less load on if_p through C_ac: with 15 fF and
 * 6u/0.3u followers if_ac gave 2.77 dB at ss_cold, with 4 fF and 12u/0.6u 2.76 dB
@@ -49,12 +65,32 @@ xcff bb_out vss cap_cmim w=28.0u l=28.0u
 xcfg bb_out vss cap_cmim w=28.0u l=28.0u
 xcfh bb_out vss cap_cmim w=28.0u l=28.0u
 xcfi bb_out vss cap_cmim w=28.0u l=28.0u
-xwo bb_out vss cparasitic c=10f
 
 * reference gates at the IF common mode: 2 x 200 kohm from if_p and if_n, 1 pF; ap and an take
 * their DC from this node through R_h, so both halves sit at the same gate voltage
-xrcp if_p vref vss rppd w=0.5u l=385u b=0
-xrcn if_n vref vss rppd w=0.5u l=385u b=0
+* (eleven 35 um units in series, as drawn)
+xrcpa if_p rcpn1 vss rppd w=0.5u l=35u b=0
+xrcpb rcpn1 rcpn2 vss rppd w=0.5u l=35u b=0
+xrcpc rcpn2 rcpn3 vss rppd w=0.5u l=35u b=0
+xrcpd rcpn3 rcpn4 vss rppd w=0.5u l=35u b=0
+xrcpe rcpn4 rcpn5 vss rppd w=0.5u l=35u b=0
+xrcpf rcpn5 rcpn6 vss rppd w=0.5u l=35u b=0
+xrcpg rcpn6 rcpn7 vss rppd w=0.5u l=35u b=0
+xrcph rcpn7 rcpn8 vss rppd w=0.5u l=35u b=0
+xrcpi rcpn8 rcpn9 vss rppd w=0.5u l=35u b=0
+xrcpj rcpn9 rcpn10 vss rppd w=0.5u l=35u b=0
+xrcpk rcpn10 vref vss rppd w=0.5u l=35u b=0
+xrcna if_n rcnn1 vss rppd w=0.5u l=35u b=0
+xrcnb rcnn1 rcnn2 vss rppd w=0.5u l=35u b=0
+xrcnc rcnn2 rcnn3 vss rppd w=0.5u l=35u b=0
+xrcnd rcnn3 rcnn4 vss rppd w=0.5u l=35u b=0
+xrcne rcnn4 rcnn5 vss rppd w=0.5u l=35u b=0
+xrcnf rcnn5 rcnn6 vss rppd w=0.5u l=35u b=0
+xrcng rcnn6 rcnn7 vss rppd w=0.5u l=35u b=0
+xrcnh rcnn7 rcnn8 vss rppd w=0.5u l=35u b=0
+xrcni rcnn8 rcnn9 vss rppd w=0.5u l=35u b=0
+xrcnj rcnn9 rcnn10 vss rppd w=0.5u l=35u b=0
+xrcnk rcnn10 vref vss rppd w=0.5u l=35u b=0
 xcref vref vss cap_cmim w=26u l=26u
 
 * reference half, identical to the detector
@@ -71,5 +107,4 @@ xcrf bb_ref vss cap_cmim w=28.0u l=28.0u
 xcrg bb_ref vss cap_cmim w=28.0u l=28.0u
 xcrh bb_ref vss cap_cmim w=28.0u l=28.0u
 xcri bb_ref vss cap_cmim w=28.0u l=28.0u
-xwr bb_ref vss cparasitic c=10f
 .ends kw_envdet

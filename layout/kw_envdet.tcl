@@ -1,0 +1,423 @@
+# kw_envdet layout: Meyer envelope detector with its matched reference half.
+# Sourced by Magic (IHP SG13G2 tech) with the working directory build/layout/. Draws the cell
+# kw_envdet from the kit's device generators and the local procedures below, labels its ports in
+# the subckt's order (vdd vss if_p if_n bb_out bb_ref vbn_det) and saves it.
+#
+# Floor plan: the IF inputs on the left edge with the coupling capacitors C_ac and the long bias
+# resistors (R_c to vref, R_h from ap/an to vref) in mirrored p/n pairs; the LO filters and the
+# four source followers with their tails top left, under the vdd strap; C_f and C_r, 18 units of
+# 28 um, fill the right side as six columns of three, alternately C_f and C_r, and bb_out and
+# bb_ref leave from their top buses on the right edge. vdd runs along the top edge and vss along
+# the bottom on Metal2; inner wires use Metal1 to Metal3 (Metal4 and Metal5 only as via landings
+# to the MIM plates). Coordinates are microns; each generator cell is placed by its lower-left.
+
+if {[file exists kw_envdet.mag]} {file delete kw_envdet.mag}
+load kw_envdet -force
+units microns
+box values 0 0 0 0
+
+# ---- local procedures -------------------------------------------------------------------------
+
+# place a kit generator device; returns its bounding box {llx lly urx ury}
+proc kw_envdet_dev {name type x y params} {
+    box values $x $y $x $y
+    magic::gencell $type $name {*}$params
+    select cell $name
+    set bb [box values]
+    select clear
+    return $bb
+}
+
+# paint one rectangle
+proc kw_envdet_rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
+    paint $layer
+}
+
+# a straight wire of width w from (x1,y1) to (x2,y2), horizontal or vertical
+proc kw_envdet_wire {layer x1 y1 x2 y2 w} {
+    set h [expr {$w / 2.0}]
+    if {$y1 == $y2} {
+        kw_envdet_rect $layer [expr {min($x1,$x2) - $h}] [expr {$y1 - $h}] [expr {max($x1,$x2) + $h}] [expr {$y1 + $h}]
+    } else {
+        kw_envdet_rect $layer [expr {$x1 - $h}] [expr {min($y1,$y2) - $h}] [expr {$x1 + $h}] [expr {max($y1,$y2) + $h}]
+    }
+}
+
+# one via centred on (x,y) with landing pads; kind v1 (M1-M2), v2 (M2-M3), v3 (M3-M4),
+# v4 (M4-M5), v5 (M5-TopMetal1, the MIM top plate)
+proc kw_envdet_via {kind x y} {
+    switch $kind {
+        v1 {set lo metal1; set hi metal2; set c via1; set a 0.1; set p 0.2}
+        v2 {set lo metal2; set hi metal3; set c via2; set a 0.1; set p 0.2}
+        v3 {set lo metal3; set hi metal4; set c via3; set a 0.1; set p 0.2}
+        v4 {set lo metal4; set hi metal5; set c via4; set a 0.1; set p 0.2}
+        v5 {set lo metal5; set hi metal6; set c via5; set a 0.31; set p 0.5}
+    }
+    kw_envdet_rect $lo [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+    if {$kind eq "v5"} {set p 0.9}
+    kw_envdet_rect $hi [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+    kw_envdet_rect $c [expr {$x - $a}] [expr {$y - $a}] [expr {$x + $a}] [expr {$y + $a}]
+}
+
+# a stack of vias from Metal3 up to lay at (x,y): lay metal5 (bottom plate) or metal6 (top plate)
+proc kw_envdet_stack {x y lay} {
+    kw_envdet_via v3 $x $y
+    kw_envdet_via v4 $x $y
+    if {$lay eq "metal6"} {kw_envdet_via v5 $x $y}
+}
+
+# via from a gate bar (Metal1, bar edge at y, facing dir up or down) to a Metal2 pad
+proc kw_envdet_gvia {x y dir} {
+    if {$dir eq "up"} {set s 1} else {set s -1}
+    kw_envdet_rect metal1 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$y + $s * 0.6}]
+    kw_envdet_rect metal2 [expr {$x - 0.2}] [expr {$y + $s * 0.18}] [expr {$x + 0.2}] [expr {$y + $s * 0.6}]
+    kw_envdet_rect via1 [expr {$x - 0.1}] [expr {$y + $s * 0.29}] [expr {$x + 0.1}] [expr {$y + $s * 0.49}]
+}
+
+# a MOS placed by its generator; returns {cx yd pitch nf w bbox}: the centre x, the diffusion's
+# centre y, the finger pitch (strips at cx + (k - nf/2) pitch, k = 0 .. nf)
+proc kw_envdet_mos {name type x y w l nf params} {
+    set bb [kw_envdet_dev $name $type $x $y [concat [list w $w l $l nf $nf] $params \
+        {guard 0 viasrc 0 viadrn 0 viagate 0}]]
+    set cx [expr {([lindex $bb 0] + [lindex $bb 2]) / 2.0}]
+    set cy [expr {([lindex $bb 1] + [lindex $bb 3]) / 2.0}]
+    set yd $cy
+    if {[dict exists $params botc] && [dict get $params botc] == 0} {set yd [expr {$cy - 0.095}]}
+    if {[dict exists $params topc] && [dict get $params topc] == 0} {set yd [expr {$cy + 0.095}]}
+    return [list $cx $yd [expr {$l + 0.38}] $nf $w $bb]
+}
+
+# x of strip k of a MOS record
+proc kw_envdet_sx {m k} {
+    lassign $m cx yd p nf
+    return [expr {$cx + ($k - $nf / 2.0) * $p}]
+}
+
+# Metal2 strap at y across the strips ks of MOS m, with a Via1 on each; returns {xmin xmax}
+proc kw_envdet_strap {m ks y} {
+    set xs {}
+    foreach k $ks {
+        set x [kw_envdet_sx $m $k]
+        lappend xs $x
+        kw_envdet_rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+    kw_envdet_rect metal2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    return [list $x1 $x2]
+}
+
+# a row of substrate ties (ptap with its contacts under Metal1)
+proc kw_envdet_ptap {x1 y1 x2 y2} {
+    kw_envdet_rect metal1 $x1 $y1 $x2 $y2
+    kw_envdet_rect ptap [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
+    kw_envdet_rect ptapc [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+}
+
+# a row of n-well ties (ntap with its contacts under Metal1), in an n-well painted by the caller
+proc kw_envdet_ntap {x1 y1 x2 y2} {
+    kw_envdet_rect metal1 $x1 $y1 $x2 $y2
+    kw_envdet_rect ntap [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
+    kw_envdet_rect ntapc [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+}
+
+# a port: paint the metal, label it and make it port number idx
+proc kw_envdet_pin {name idx layer x1 y1 x2 y2} {
+    kw_envdet_rect $layer $x1 $y1 $x2 $y2
+    box values $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $idx
+}
+
+# an rppd of n series units of length l (the generator's nx fingers, 0.98 um pitch, joined
+# alternately at the top and the bottom on Metal1); returns {x_first_end y_first_end
+# x_last_end y_last_end}: the first unit's top end and the last unit's free end
+proc kw_envdet_res {name x y w l n} {
+    set bb [kw_envdet_dev $name sg13g2::rppd $x $y [list w $w l $l nx $n bar 0 guard 0]]
+    lassign $bb x1 y1 x2 y2
+    set p [expr {$w + 0.48}]
+    set cx0 [expr {($x1 + $x2) / 2.0 - ($n - 1) * $p / 2.0}]
+    # contact pad centres: 0.37 um in from the cell's ends (pads 0.29 tall)
+    set yt [expr {$y2 - 0.37}]
+    set yb [expr {$y1 + 0.37}]
+    # the generator's Metal2 end pads are under M2.d's minimum area: enlarge each
+    for {set k 0} {$k < $n} {incr k} {
+        set xa [expr {$cx0 + $k * $p}]
+        foreach yy [list $yt $yb] {
+            kw_envdet_rect metal2 [expr {$xa - 0.2}] [expr {$yy - 0.23}] [expr {$xa + 0.2}] [expr {$yy + 0.23}]
+        }
+    }
+    for {set k 0} {$k < $n - 1} {incr k} {
+        set xa [expr {$cx0 + $k * $p}]
+        set xb [expr {$xa + $p}]
+        if {$k % 2 == 0} {set yy $yb} else {set yy $yt}
+        kw_envdet_rect metal1 [expr {$xa - 0.23}] [expr {$yy - 0.145}] [expr {$xb + 0.23}] [expr {$yy + 0.145}]
+    }
+    set xl [expr {$cx0 + ($n - 1) * $p}]
+    if {($n - 1) % 2 == 0} {set yl $yb} else {set yl $yt}
+    return [list $cx0 $yt $xl $yl]
+}
+
+# a MIM from the generator; returns {cx cy half_of_top_plate half_of_cell}
+proc kw_envdet_cap {name x y w} {
+    # wmin/lmin at MIM.a (1.14 um): the generator clamps anything below its 2 um default
+    set bb [kw_envdet_dev $name sg13g2::cap_cmim $x $y [list w $w l $w wmin 1.14 lmin 1.14]]
+    set cx [expr {([lindex $bb 0] + [lindex $bb 2]) / 2.0}]
+    set cy [expr {([lindex $bb 1] + [lindex $bb 3]) / 2.0}]
+    return [list $cx $cy [expr {$w / 2.0 - 0.2}] [expr {$w / 2.0 + 0.6}]]
+}
+
+# top-plate tab: TopMetal1 from the plate out to a via stack down to Metal3, 2 um outside the
+# cell on side (l r b t), at offset along that side; returns the Metal3 landing {x y}
+proc kw_envdet_captop {c side {off 0}} {
+    lassign $c cx cy hp hc
+    switch $side {
+        l {set x [expr {$cx - $hc - 2.0}]; set y [expr {$cy + $off}]}
+        r {set x [expr {$cx + $hc + 2.0}]; set y [expr {$cy + $off}]}
+        b {set x [expr {$cx + $off}]; set y [expr {$cy - $hc - 2.0}]}
+        t {set x [expr {$cx + $off}]; set y [expr {$cy + $hc + 2.0}]}
+    }
+    if {$side eq "l" || $side eq "r"} {
+        kw_envdet_rect metal6 $x [expr {$y - 0.9}] $cx [expr {$y + 0.9}]
+    } else {
+        kw_envdet_rect metal6 [expr {$x - 0.9}] $y [expr {$x + 0.9}] $cy
+    }
+    kw_envdet_stack $x $y metal6
+    return [list $x $y]
+}
+
+# bottom-plate tab: Metal5 from the plate out to a via stack down to Metal3, 1 um outside
+proc kw_envdet_capbot {c side {off 0}} {
+    lassign $c cx cy hp hc
+    switch $side {
+        l {set x [expr {$cx - $hc - 1.0}]; set y [expr {$cy + $off}]}
+        r {set x [expr {$cx + $hc + 1.0}]; set y [expr {$cy + $off}]}
+        b {set x [expr {$cx + $off}]; set y [expr {$cy - $hc - 1.0}]}
+        t {set x [expr {$cx + $off}]; set y [expr {$cy + $hc + 1.0}]}
+    }
+    if {$side eq "l" || $side eq "r"} {
+        kw_envdet_rect metal5 $x [expr {$y - 0.5}] $cx [expr {$y + 0.5}]
+    } else {
+        kw_envdet_rect metal5 [expr {$x - 0.5}] $y [expr {$x + 0.5}] $cy
+    }
+    kw_envdet_stack $x $y metal5
+    return [list $x $y]
+}
+
+# ---- the block --------------------------------------------------------------------------------
+
+set W 246.0
+set H 106.0
+
+# supply straps along the full width: vss at the bottom edge, vdd at the top (Metal2)
+kw_envdet_rect metal2 0 0 $W 2.0
+kw_envdet_rect metal2 0 [expr {$H - 2.0}] $W $H
+
+# -- C_f and C_r: six columns of three 28 um units (the generator's array, plates joined), C_f and
+#    C_r alternating column by column so that a gradient across the array reaches both alike; top
+#    plates up to their buses (bb_out nearer the array), bottom plates down to a vss bus
+set yo 95.4
+set yr 97.9
+for {set i 0} {$i < 6} {incr i} {
+    set x [expr {64.0 + $i * 30.2}]
+    if {$i % 2 == 0} {set n xcf$i} else {set n xcr$i}
+    # the generator grows an array downwards from the box: its first unit sits at the box
+    set bb [kw_envdet_dev $n sg13g2::cap_cmim $x 63.9 {w 28 l 28 ny 3 tconnect 1 bconnect 1}]
+    set cx [expr {([lindex $bb 0] + [lindex $bb 2]) / 2.0}]
+    set cy [expr {([lindex $bb 1] + [lindex $bb 3]) / 2.0}]
+    set hh [expr {([lindex $bb 3] - [lindex $bb 1]) / 2.0}]
+    if {$i % 2 == 0} {set ytab $yo} else {set ytab $yr}
+    kw_envdet_captop [list $cx $cy 0 [expr {$ytab - 2.0 - $cy}]] t
+    kw_envdet_capbot [list $cx $cy 0 $hh] b
+    kw_envdet_wire metal3 [expr {$cx - 10.0}] 3.0 [expr {$cx - 10.0}] 1.0 0.6
+    kw_envdet_via v2 [expr {$cx - 10.0}] 1.0
+}
+kw_envdet_wire metal3 64.0 3.0 [expr {64.0 + 5 * 30.2 + 29.2}] 3.0 0.8
+
+# -- the four source followers in one common-centroid row, dummies at its ends:
+#    D xmp xrp xrn xmn D (bb_out half at the ends, reference half in the middle); drains (outer
+#    strips) up to vdd, sources (middle strip) up to their buses, gates from the bottom bars
+set ydev 86.0
+set row {}
+set k 0
+foreach n {xdl xmp xrp xrn xmn xdr} {
+    lappend row [kw_envdet_mos $n sg13g2::sg13_lv_nmos [expr {34.0 + $k * 3.3}] $ydev 6 0.6 2 {conn_gates 1}]
+    incr k
+}
+lassign $row dl dmp drp drn dmn dr
+set yd [lindex $dmp 1]
+foreach m [list $dmp $drp $drn $dmn] bus [list $yo $yr $yr $yo] {
+    foreach kk {0 2} {
+        set xx [kw_envdet_sx $m $kk]
+        kw_envdet_strap $m [list $kk] [expr {$yd + 1.5}]
+        kw_envdet_wire metal2 $xx [expr {$yd + 1.5}] $xx [expr {$H - 1.0}] 0.4
+    }
+    set xx [kw_envdet_sx $m 1]
+    kw_envdet_strap $m {1} [expr {$yd + 0.5}]
+    kw_envdet_wire metal2 $xx [expr {$yd + 0.5}] $xx $bus 0.4
+    kw_envdet_via v2 $xx $bus
+    kw_envdet_gvia [lindex $m 0] [expr {$yd - 3.3}] down
+}
+set yg [expr {$yd - 3.3 - 0.39}]
+# the buses to the array and the right edge
+kw_envdet_wire metal3 [lindex $dmp 0] $yo $W $yo 1.0
+kw_envdet_wire metal3 [lindex $drp 0] $yr $W $yr 1.0
+# vref joins the reference gates
+kw_envdet_wire metal2 [lindex $drp 0] $yg [lindex $drn 0] $yg 0.4
+
+# -- substrate ring around the followers and the tails, tied to vss by a Metal2 spine at its right
+kw_envdet_ptap 32.8 70.75 62.6 71.25
+kw_envdet_ptap 32.8 100.5 62.6 101.0
+kw_envdet_ptap 32.8 70.75 33.3 101.0
+kw_envdet_ptap 62.1 70.75 62.6 101.0
+kw_envdet_wire metal2 63.3 1.0 63.3 100.0 0.4
+foreach yy {75.0 85.0 95.0} {
+    kw_envdet_rect metal1 62.4 [expr {$yy - 0.2}] 63.5 [expr {$yy + 0.2}]
+    kw_envdet_via v1 63.3 $yy
+}
+# dummies: strips, gate and ring together
+foreach m [list $dl $dr] side {l r} {
+    kw_envdet_strap $m {0 1 2} [lindex $m 1]
+    set x0 [kw_envdet_sx $m 0]
+    set x2 [kw_envdet_sx $m 2]
+    if {$side eq "l"} {
+        kw_envdet_rect metal1 33.0 [expr {$yd - 0.15}] $x0 [expr {$yd + 0.15}]
+        kw_envdet_rect metal1 33.0 [expr {$yd - 3.3}] [expr {$x0 + 0.05}] [expr {$yd - 3.14}]
+    } else {
+        kw_envdet_via v1 [expr {$x2 + 0.7}] $yd
+        kw_envdet_wire metal2 $x2 $yd [expr {$x2 + 0.7}] $yd 0.4
+        kw_envdet_rect metal1 [expr {$x2 + 0.5}] [expr {$yd - 3.3}] [expr {$x2 + 0.9}] $yd
+        kw_envdet_rect metal1 [expr {$x2 - 0.05}] [expr {$yd - 3.3}] [expr {$x2 + 0.9}] [expr {$yd - 3.14}]
+    }
+}
+
+# -- tails xt (bb_out) and xu (bb_ref), 2u/6u, side by side in one column right of the row, each
+#    with its drain strip on its own bus's side
+set mt [kw_envdet_mos xt sg13g2::sg13_lv_nmos 55.0 88.0 2 6 1 {}]
+set mu [kw_envdet_mos xu sg13g2::sg13_lv_nmos 55.0 84.0 2 6 1 {}]
+set ydt [lindex $mt 1]
+set ydu [lindex $mu 1]
+set xl [kw_envdet_sx $mt 0]
+set xr [kw_envdet_sx $mt 1]
+kw_envdet_strap $mt {0} $ydt
+kw_envdet_wire metal2 $xl $ydt $xl $yo 0.4
+kw_envdet_via v2 $xl $yo
+kw_envdet_rect metal1 $xr [expr {$ydt - 0.15}] 62.2 [expr {$ydt + 0.15}]
+kw_envdet_strap $mu {1} $ydu
+kw_envdet_wire metal2 $xr $ydu $xr $yr 0.4
+kw_envdet_via v2 $xr $yr
+kw_envdet_strap $mu {0} $ydu
+kw_envdet_wire metal2 $xl $ydu $xl 80.5 0.4
+kw_envdet_wire metal2 $xl 80.5 62.35 80.5 0.4
+kw_envdet_via v1 62.35 80.5
+# vbn_det: both bottom gate bars, then down the channel to the bottom edge on Metal3
+set xvb [lindex $mt 0]
+kw_envdet_gvia $xvb [expr {$ydt - 1.3}] down
+kw_envdet_gvia $xvb [expr {$ydu - 1.3}] down
+kw_envdet_wire metal2 $xvb [expr {$ydt - 1.7}] $xvb 82.0 0.4
+kw_envdet_via v2 $xvb 82.0
+kw_envdet_wire metal3 $xvb 82.0 $xvb 0.2 0.4
+
+# -- C_ac: if_p and if_n coupling capacitors on the left edge; top plates to the inputs, bottom
+#    plates (ap, an) down to the resistors
+set cap [kw_envdet_cap xacp 3.0 46.0 18.26]
+set can [kw_envdet_cap xacn 24.0 46.0 18.26]
+lassign [kw_envdet_captop $cap l] xip yip
+lassign [kw_envdet_captop $can t] xin yin
+kw_envdet_wire metal3 0.0 $yin $xin $yin 1.0
+lassign [kw_envdet_capbot $cap b] xap yap
+lassign [kw_envdet_capbot $can b] xan yan
+
+# -- R_c (if_p, if_n to vref), eleven 35 um units each, and R_h (ap, an to vref), seven 35 um
+#    units each, as pairs side by side along the bottom; their vref ends on one Metal2 line
+lassign [kw_envdet_res xrcp 3.0 5.0 0.5 35 11] xa1 ya1 xb1 yb1
+lassign [kw_envdet_res xrcn 16.0 5.0 0.5 35 11] xa2 ya2 xb2 yb2
+lassign [kw_envdet_res xrhp 29.0 5.0 0.5 35 7] xa3 ya3 xb3 yb3
+lassign [kw_envdet_res xrhn 38.0 5.0 0.5 35 7] xa4 ya4 xb4 yb4
+foreach xx [list $xb1 $xb2 $xb3 $xb4] {kw_envdet_wire metal2 $xx $yb1 $xx 3.6 0.4}
+kw_envdet_wire metal2 $xb1 3.6 57.5 3.6 0.4
+kw_envdet_via v2 57.5 3.6
+# if_p: R_c's end along the edge to C_ac's top-plate landing
+kw_envdet_wire metal2 $xa1 $ya1 1.0 $ya1 0.4
+kw_envdet_wire metal2 1.0 $ya1 1.0 [expr {$yip - 1.2}] 0.4
+kw_envdet_via v2 1.0 [expr {$yip - 1.2}]
+kw_envdet_wire metal3 1.0 [expr {$yip - 1.2}] 1.0 $yip 0.4
+# if_n: R_c's end up on Metal3 to the if_n line
+kw_envdet_wire metal2 $xa2 $ya2 $xa2 42.0 0.4
+kw_envdet_via v2 $xa2 42.0
+kw_envdet_wire metal3 $xa2 42.0 $xa2 $yin 0.4
+
+# -- LO filters (three 19.233 um units each) right of C_ac, ap/an ends at the bottom
+lassign [kw_envdet_res xflp 46.0 46.0 0.5 19.2333 3] xa5 ya5 xb5 yb5
+lassign [kw_envdet_res xfln 51.0 46.0 0.5 19.2333 3] xa6 ya6 xb6 yb6
+# ap on Metal2: C_ac's landing, R_h's end, the filter's end
+kw_envdet_via v2 $xap $yap
+kw_envdet_wire metal2 $xap $yap $xb5 $yap 0.4
+kw_envdet_wire metal2 $xa3 $ya3 $xa3 $yap 0.4
+kw_envdet_wire metal2 $xb5 $yap $xb5 $yb5 0.4
+# an on Metal3, one step lower
+set yan2 43.5
+kw_envdet_wire metal3 $xan $yan $xan $yan2 0.4
+kw_envdet_wire metal3 $xan $yan2 $xb6 $yan2 0.4
+kw_envdet_via v2 $xa4 $ya4
+kw_envdet_wire metal3 $xa4 $ya4 $xa4 $yan2 0.4
+kw_envdet_via v2 $xb6 $yb6
+kw_envdet_wire metal3 $xb6 $yan2 $xb6 $yb6 0.4
+
+# -- the filter caps (1.6 um, below the generator's 2 um default; MIM.a allows 1.14) inside the
+#    ring by their gates; bottom plates to the ring
+set cfp [kw_envdet_cap xfcp 34.0 74.0 1.6]
+set cfn [kw_envdet_cap xfcn 49.9 74.0 1.6]
+lassign [kw_envdet_captop $cfp r] xq yq
+set xgp [lindex $dmp 0]
+set xgn [lindex $dmn 0]
+kw_envdet_via v2 $xq $yq
+kw_envdet_wire metal2 $xq $yq $xgp $yq 0.4
+lassign [kw_envdet_capbot $cfp l] xq yq
+kw_envdet_via v2 $xq $yq
+kw_envdet_via v1 $xq $yq
+lassign [kw_envdet_captop $cfn l] xq yq
+kw_envdet_via v2 $xq $yq
+kw_envdet_wire metal2 $xq $yq $xgn $yq 0.4
+lassign [kw_envdet_capbot $cfn r] xq yq
+kw_envdet_via v2 $xq $yq
+kw_envdet_wire metal2 $xq $yq 62.35 $yq 0.4
+kw_envdet_via v1 62.35 $yq
+# gp and gn: gate pads down to the filters' top ends
+set yf 68.5
+kw_envdet_wire metal2 $xgp $yg $xgp $yf 0.4
+kw_envdet_wire metal2 $xgp $yf $xa5 $yf 0.4
+kw_envdet_wire metal2 $xa5 $yf $xa5 $ya5 0.4
+kw_envdet_wire metal2 $xgn $yg $xgn $yf 0.4
+kw_envdet_wire metal2 $xgn $yf $xa6 $yf 0.4
+kw_envdet_wire metal2 $xa6 $yf $xa6 $ya6 0.4
+
+# -- vref: the resistors' line up the channel, across under the ring to the reference gates;
+#    C_ref (26 um) top left, its top plate to the same gates, its bottom plate to the ring
+set xvr [expr {([lindex $drp 0] + [lindex $drn 0]) / 2.0}]
+kw_envdet_wire metal3 57.5 3.6 57.5 71.0 0.4
+kw_envdet_wire metal3 57.5 71.0 $xvr 71.0 0.4
+kw_envdet_via v2 $xvr 71.0
+kw_envdet_wire metal2 $xvr 71.0 $xvr $yg 0.4
+set cr [kw_envdet_cap xcref 3.0 72.0 26]
+lassign [kw_envdet_captop $cr r 0.0] xq yq
+kw_envdet_wire metal3 $xq $yq [lindex $drp 0] $yq 0.4
+kw_envdet_wire metal3 [lindex $drp 0] $yq [lindex $drp 0] $yg 0.4
+kw_envdet_via v2 [lindex $drp 0] $yg
+lassign [kw_envdet_capbot $cr b] xq yq
+kw_envdet_wire metal3 $xq $yq 33.05 $yq 0.4
+kw_envdet_via v2 33.05 $yq
+kw_envdet_via v1 33.05 $yq
+
+# -- ports, in the subckt's order
+kw_envdet_pin vdd 1 metal2 0 [expr {$H - 2.0}] $W $H
+kw_envdet_pin vss 2 metal2 0 0 $W 2.0
+kw_envdet_pin if_p 3 metal3 0 [expr {$yip - 0.5}] 1.2 [expr {$yip + 0.5}]
+kw_envdet_pin if_n 4 metal3 0 [expr {$yin - 0.5}] 1.2 [expr {$yin + 0.5}]
+kw_envdet_pin bb_out 5 metal3 [expr {$W - 1.2}] [expr {$yo - 0.5}] $W [expr {$yo + 0.5}]
+kw_envdet_pin bb_ref 6 metal3 [expr {$W - 1.2}] [expr {$yr - 0.5}] $W [expr {$yr + 0.5}]
+kw_envdet_pin vbn_det 7 metal3 [expr {$xvb - 0.2}] 0 [expr {$xvb + 0.2}] 0.6
+
+select top cell
+save kw_envdet
