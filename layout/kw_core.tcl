@@ -38,7 +38,6 @@ set tap_step 20.0   ;# one supply stub every this many um along a strap
 
 proc fail {message} {
     puts stderr "kw_core.tcl: $message"
-    quit -noprompt
     exit 1
 }
 
@@ -282,9 +281,9 @@ foreach b $present {
 # each pin leaves its block on its own layer, climbs to Metal4, and the two ends meet by a Metal4
 # run with a Metal3 jog where they sit at different heights; labelled on the Metal4 run
 set joins {}
-set order [lsort -command {apply {{a b} {expr {[lsearch {kw_mixer kw_ifamp kw_envdet} $a] - [lsearch {kw_mixer kw_ifamp kw_envdet} $b]}}}} $present]
-for {set i 0} {$i < [llength $order] - 1} {incr i} {
-    set a [lindex $order $i]; set b [lindex $order [expr {$i + 1}]]
+for {set i 0} {$i < [llength $blocks] - 1} {incr i} {
+    set a [lindex $blocks $i]; set b [lindex $blocks [expr {$i + 1}]]
+    if {[lsearch -exact $present $a] < 0 || [lsearch -exact $present $b] < 0} { continue }
     set from [dict get $edge_ports($a) right]
     set to [dict get $edge_ports($b) left]
     if {$from ne $to} { fail "$a's right edge has {$from}, $b's left edge has {$to}" }
