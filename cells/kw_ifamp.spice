@@ -2,24 +2,35 @@
 
 .subckt kw_ifamp vdd vss mix settle if_p if_n vbn_if
 
-* MIM bottom plates (Metal5, MINUS) that sit on a signal node carry a cparasitic of 7 aF/um^2
 * of their area until the core is drawn; the others sit on vss.
 
 * LO filter: 8 kohm into about 45 fF with the stage-1 gate, near 440 MHz; kept small against
 * R_b1 (100 kohm) so that its divider costs 0.7 dB
 xrf mix lof vss rppd w=0.5u l=15.4u b=0
 xcf lof vss cap_cmim w=2.6u l=2.6u
-xwf lof vss cparasitic c=5f
 
 * stage 1: single-ended drive on g1p, g1n held by C_g; 1.8 pF x 100 kohm: 0.84 MHz at tt
 * two 24.45 um units each; bottom plates (Metal5, MINUS) on g1p, 8.4 fF there, and on vss
 xcc1a lof g1p cap_cmim w=24.45u l=24.45u
 xcc1b lof g1p cap_cmim w=24.45u l=24.45u
-xwc1 g1p vss cparasitic c=8.4f
 xcg1a g1n vss cap_cmim w=24.45u l=24.45u
 xcg1b g1n vss cap_cmim w=24.45u l=24.45u
-xrb1p g1p vcm vss rppd w=0.5u l=192u b=0
-xrb1n g1n vcm vss rppd w=0.5u l=192u b=0
+xrb1p_1 g1p rb1p_1 vss rppd w=0.5u l=24u b=0
+xrb1p_2 rb1p_1 rb1p_2 vss rppd w=0.5u l=24u b=0
+xrb1p_3 rb1p_2 rb1p_3 vss rppd w=0.5u l=24u b=0
+xrb1p_4 rb1p_3 rb1p_4 vss rppd w=0.5u l=24u b=0
+xrb1p_5 rb1p_4 rb1p_5 vss rppd w=0.5u l=24u b=0
+xrb1p_6 rb1p_5 rb1p_6 vss rppd w=0.5u l=24u b=0
+xrb1p_7 rb1p_6 rb1p_7 vss rppd w=0.5u l=24u b=0
+xrb1p_8 rb1p_7 vcm vss rppd w=0.5u l=24u b=0
+xrb1n_1 g1n rb1n_1 vss rppd w=0.5u l=24u b=0
+xrb1n_2 rb1n_1 rb1n_2 vss rppd w=0.5u l=24u b=0
+xrb1n_3 rb1n_2 rb1n_3 vss rppd w=0.5u l=24u b=0
+xrb1n_4 rb1n_3 rb1n_4 vss rppd w=0.5u l=24u b=0
+xrb1n_5 rb1n_4 rb1n_5 vss rppd w=0.5u l=24u b=0
+xrb1n_6 rb1n_5 rb1n_6 vss rppd w=0.5u l=24u b=0
+xrb1n_7 rb1n_6 rb1n_7 vss rppd w=0.5u l=24u b=0
+xrb1n_8 rb1n_7 vcm vss rppd w=0.5u l=24u b=0
 xs1p g1p vcm settle settle_b vdd vss kw_ifamp_tg
 xs1n g1n vcm settle settle_b vdd vss kw_ifamp_tg
 xst1 vdd vss g1p g1n d1p d1n vbn_if kw_ifamp_stage
@@ -34,10 +45,14 @@ xcc2na d1n g2n cap_cmim w=24.47u l=24.47u
 xcc2nb d1n g2n cap_cmim w=24.47u l=24.47u
 xcc2nc d1n g2n cap_cmim w=24.47u l=24.47u
 xcc2nd d1n g2n cap_cmim w=24.47u l=24.47u
-xwc2p g2p vss cparasitic c=16.8f
-xwc2n g2n vss cparasitic c=16.8f
-xrb2p g2p vcm vss rppd w=0.5u l=96u b=0
-xrb2n g2n vcm vss rppd w=0.5u l=96u b=0
+xrb2p_1 g2p rb2p_1 vss rppd w=0.5u l=24u b=0
+xrb2p_2 rb2p_1 rb2p_2 vss rppd w=0.5u l=24u b=0
+xrb2p_3 rb2p_2 rb2p_3 vss rppd w=0.5u l=24u b=0
+xrb2p_4 rb2p_3 vcm vss rppd w=0.5u l=24u b=0
+xrb2n_1 g2n rb2n_1 vss rppd w=0.5u l=24u b=0
+xrb2n_2 rb2n_1 rb2n_2 vss rppd w=0.5u l=24u b=0
+xrb2n_3 rb2n_2 rb2n_3 vss rppd w=0.5u l=24u b=0
+xrb2n_4 rb2n_3 vcm vss rppd w=0.5u l=24u b=0
 xs2p g2p vcm settle settle_b vdd vss kw_ifamp_tg
 xs2n g2n vcm settle settle_b vdd vss kw_ifamp_tg
 xst2 vdd vss g2p g2n d2p d2n vbn_if kw_ifamp_stage
@@ -52,10 +67,14 @@ xcc3na d2n g3n cap_cmim w=24.47u l=24.47u
 xcc3nb d2n g3n cap_cmim w=24.47u l=24.47u
 xcc3nc d2n g3n cap_cmim w=24.47u l=24.47u
 xcc3nd d2n g3n cap_cmim w=24.47u l=24.47u
-xwc3p g3p vss cparasitic c=16.8f
-xwc3n g3n vss cparasitic c=16.8f
-xrb3p g3p vcm vss rppd w=0.5u l=96u b=0
-xrb3n g3n vcm vss rppd w=0.5u l=96u b=0
+xrb3p_1 g3p rb3p_1 vss rppd w=0.5u l=24u b=0
+xrb3p_2 rb3p_1 rb3p_2 vss rppd w=0.5u l=24u b=0
+xrb3p_3 rb3p_2 rb3p_3 vss rppd w=0.5u l=24u b=0
+xrb3p_4 rb3p_3 vcm vss rppd w=0.5u l=24u b=0
+xrb3n_1 g3n rb3n_1 vss rppd w=0.5u l=24u b=0
+xrb3n_2 rb3n_1 rb3n_2 vss rppd w=0.5u l=24u b=0
+xrb3n_3 rb3n_2 rb3n_3 vss rppd w=0.5u l=24u b=0
+xrb3n_4 rb3n_3 vcm vss rppd w=0.5u l=24u b=0
 xs3p g3p vcm settle settle_b vdd vss kw_ifamp_tg
 xs3n g3n vcm settle settle_b vdd vss kw_ifamp_tg
 xst3 vdd vss g3p g3n if_p if_n vbn_if kw_ifamp_stage
@@ -83,32 +102,29 @@ xmn pv vbn_if vss vss sg13_lv_nmos w=2u l=1u ng=1
 xmp1 pv pv vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 xmp2 vcm pv vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 xmr vcm vcm vt vss sg13_lv_nmos w=2u l=0.18u ng=1
-xrt vt vss vss rppd w=0.5u l=51.9u b=0
+xrt_1 vt rt_1 vss rppd w=0.5u l=25.95u b=0
+xrt_2 rt_1 vss vss rppd w=0.5u l=25.95u b=0
 * two 25.44 um units, bottom plates on vss
 xcvcma vcm vss cap_cmim w=25.44u l=25.44u
 xcvcmb vcm vss cap_cmim w=25.44u l=25.44u
-xwv vcm vss cparasitic c=10f
 
 * settle_b for the PMOS halves of the switches
 xip settle_b settle vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xin settle_b settle vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xws settle_b vss cparasitic c=10f
 .ends kw_ifamp
 
 * one gain stage: 0.9 mS a side at 64 uA, 6.75 kohm loads in parallel with rds: 12 dB. The same
 * drop as 8 kohm at 50 uA, with a quarter more bandwidth to carry the MIM bottom plates.
 .subckt kw_ifamp_stage vdd vss inp inn outp outn vbn_if
 * pair: 5 um fingers at 6.4 uA/um, gm/Id near 14; l=0.18u for rds
-xma outn inp tail vss sg13_lv_nmos w=10u l=0.18u ng=2
-xmb outp inn tail vss sg13_lv_nmos w=10u l=0.18u ng=2
+xma1 outn inp tail vss sg13_lv_nmos w=5u l=0.18u ng=1
+xma2 outn inp tail vss sg13_lv_nmos w=5u l=0.18u ng=1
+xmb1 outp inn tail vss sg13_lv_nmos w=5u l=0.18u ng=1
+xmb2 outp inn tail vss sg13_lv_nmos w=5u l=0.18u ng=1
 * tail: fourteen units, 127 uA at tt
 xmt tail vbn_if vss vss sg13_lv_nmos w=2u l=1u ng=1 m=14
 xrla vdd outn vss rppd w=1u l=26u b=0
 xrlb vdd outp vss rppd w=1u l=26u b=0
-xwa outn vss cparasitic c=10f
-xwb outp vss cparasitic c=10f
-xwi inp vss cparasitic c=5f
-xwj inn vss cparasitic c=5f
 .ends kw_ifamp_stage
 
 * settle switch: 2.6 kohm at tt, 4.3 kohm at ss and -20 C, where vcm is high and the PMOS carries it
