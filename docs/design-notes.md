@@ -355,3 +355,38 @@ Five crossings had no dco_sweep run, only a scratch transient of words 0 and 255
 ss_lv_cold_rw_cb 1.540 to 2.180 GHz, tt_lv_cold 1.611 to 2.401, tt_lv_hot 1.594 to 2.431,
 tt_hv_cold 1.462 to 2.404, tt_hv_hot 1.472 to 2.415. At each run above the LO swings from within
 20 mV of vss to at least 1.037 V (ss_cold, 1.08 V) on the words between 1.92 and 1.98 GHz.
+
+## Layout (kw_ifamp)
+
+layout/kw_ifamp.tcl draws kw_ifamp flat from the kit's generators (sg13_lv_nmos/pmos nf 1,
+rppd bar 0 guard 0, cap_cmim) with Metal2 stubs from each terminal to a Metal3 track per net in the
+channel beside its row; columns and tracks are assigned by hand in the script. 513 x 64 um
+(kw_ifamp.area_um2 32831), LO filter and mix at the left, stages 1 to 3 with their coupling MIMs
+in a row, the settle logic, clamp and vcm MIMs at the right; vdd and vss as full-width Metal2
+straps. Each pair is dummy A B B A dummy of 5 um fingers with substrate ties at both ends, the 14
+tail units in one row under it, the vcm replica beside the stage-1 tails, the R_b units of p and n
+interleaved, the p coupling units in the upper row and the n units mirrored in the lower one.
+The schematic now draws what the layout draws: R_b and R_t as chains of 24 um (25.95 um) units,
+each pair side as two 5 um fingers, and no `cparasitic` lines (wire loads and MIM bottom-plate
+estimates). Runs on commit of this section, scratch configuration build/lay/kw_ifamp.toml:
+`signoff run build/lay/kw_ifamp.toml --only drc` (zero errors) and `signoff extract
+build/lay/kw_ifamp.toml kw_ifamp` (circuits match uniquely; 65 devices, 28 nets after merging).
+
+- The kit's PMOS with its guard ring and the top gate contact off (topc 0) left pSD 0.22 um past
+  the gate's end (pSD.i, 0.30). poverlap 1 fixes it, but draws a top gate contact whose Via1 and
+  Metal2 sat 0.06 um from the drain and source stubs (M2.b); the script erases those two in the
+  generated cell and keeps its Metal1.
+- The kit's NMOS under 1 um wide puts its gate Via1 0.12 um from the drain's Metal2 (M2.b); those
+  (w 0.5 um) take the gate on Metal1 to a via below the device (viagate 0).
+- The drain and source of one device, or a PMOS source and its ring, reach the same track 0.5 um
+  apart: their via pads were 0.18 um apart (M2.b, M3.b) and a tail drain and a pair source 0.15 um
+  (V2.b). A pin within 0.7 um of a via on its own track now joins it through a Metal2 bridge.
+- Extracted IF ripple (signoff sim of if_ac with kw_ifamp's GDS as its layout, scratch
+  configuration build/lay/ifac_ext.toml, the rest schematic): 3.42 dB at tt and 4.40 dB at
+  ss_cold against the 3 dB limit; the same deck on the schematic without the estimates gives
+  1.53 dB at tt. The extraction puts 55 fF on each stage-2 and stage-3 gate (30.7 fF of it to vss
+  on g2p, 7.1 fF from g2p to g2n, 3.6 fF to vcm) and 34 fF on each stage output (11.7 fF to vss on
+  d1p, 5.7 fF to d1n, 5.1 fF to the stage-1 tail), against the 16.8 fF and 10 fF of the estimate.
+  Not fixed in this cut: the p and n bottom-plate sheets face each other over 2.8 um along the
+  whole block, the bottom-plate tabs run 25 um of Metal2 down to channel C, and the output
+  tracks pass over the tail row.
