@@ -368,7 +368,7 @@ tail units in one row under it, the vcm replica beside the stage-1 tails, the R_
 interleaved, the p coupling units in the upper row and the n units mirrored in the lower one.
 The schematic now draws what the layout draws: R_b and R_t as chains of 24 um (25.95 um) units,
 each pair side as two 5 um fingers, and no `cparasitic` lines (wire loads and MIM bottom-plate
-estimates). Runs on commit of this section, scratch configuration build/lay/kw_ifamp.toml:
+estimates). Runs on commit f5bdfd2, scratch configuration build/lay/kw_ifamp.toml (not committed):
 `signoff run build/lay/kw_ifamp.toml --only drc` (zero errors) and `signoff extract
 build/lay/kw_ifamp.toml kw_ifamp` (circuits match uniquely; 65 devices, 28 nets after merging).
 
