@@ -10,8 +10,33 @@
 # the blocks keep to Metal1 to Metal3 inside. Every kw_core port is labelled on metal in the top
 # cell. Writes kw_core.gds.
 
-set blocks {kw_mixer kw_ifamp kw_envdet}
-set layout_dir [file normalize ../../layout]
+# ---- the blocks -------------------------------------------------------------------------------
+# Each block script is sourced at the global level, where it leaves its own variables; those are
+# removed after each script, so that no block sees another's (or this script's) variables. This
+# script's own variables are set only after the blocks are drawn.
+proc kw_core_fail {message} {
+    puts stderr "kw_core.tcl: $message"
+    exit 1
+}
+set kw_core_blocks {kw_mixer kw_ifamp kw_envdet}
+set kw_core_dir [file normalize ../../layout]
+set kw_core_missing {}
+set kw_core_present {}
+foreach kw_core_b $kw_core_blocks {
+    if {![file exists $kw_core_dir/$kw_core_b.tcl]} { lappend kw_core_missing $kw_core_b }
+}
+set kw_core_globals [info globals]
+lappend kw_core_globals kw_core_globals kw_core_b kw_core_v
+foreach kw_core_b $kw_core_blocks {
+    if {[lsearch -exact $kw_core_missing $kw_core_b] >= 0} { continue }
+    if {[catch {source $kw_core_dir/$kw_core_b.tcl} kw_core_v]} {
+        kw_core_fail "layout/$kw_core_b.tcl failed: $kw_core_v"
+    }
+    foreach kw_core_v [info globals] {
+        if {[lsearch -exact $kw_core_globals $kw_core_v] < 0} { unset -nocomplain ::$kw_core_v }
+    }
+    lappend kw_core_present $kw_core_b
+}
 
 # kw_core's ports in the order of its subcircuit
 set core_ports {vdd vss rf_in rf_tank lo settle mix if_p if_n bb_out bb_ref vbn_mix vbn_if vbn_det}
@@ -36,10 +61,7 @@ set cut      0.4    ;# via square of a via stack
 set tap_w    2.0    ;# supply stubs from a block's strap to a ring
 set tap_step 20.0   ;# one supply stub every this many um along a strap
 
-proc fail {message} {
-    puts stderr "kw_core.tcl: $message"
-    exit 1
-}
+proc fail {message} { kw_core_fail $message }
 
 # a number on the 5 nm grid, in um
 proc g {x} { return [format "%.3f" [expr {round($x / 0.005) * 0.005}]] }
@@ -94,17 +116,10 @@ proc port_label {name layer x1 y1 x2 y2} {
 
 units microns
 
-# ---- the blocks ----------------------------------------------------------------------------
-set missing {}
-foreach b $blocks {
-    if {![file exists $layout_dir/$b.tcl]} { lappend missing $b }
-}
-set present {}
-foreach b $blocks {
-    if {[lsearch -exact $missing $b] >= 0} { continue }
-    if {[catch {source $layout_dir/$b.tcl} err]} { fail "layout/$b.tcl failed: $err" }
-    lappend present $b
-}
+# ---- the blocks' places and pins -------------------------------------------------------------
+set blocks $kw_core_blocks
+set present $kw_core_present
+set missing $kw_core_missing
 if {[llength $missing] > 0 && ![info exists ::env(KW_CORE_PARTIAL)]} {
     fail "no block script for [join $missing {, }] (layout/[join $missing {.tcl, layout/}].tcl not drawn yet)"
 }
@@ -129,6 +144,7 @@ foreach b $present {
             select clear
             if {$found eq ""} { fail "$b has no label $p on metal" }
             set pin($b,$p) [list $side $found {*}$lb]
+            puts "kw_core.tcl: $b $side pin $p on $found at {$lb}"
         }
     }
 }
@@ -219,19 +235,37 @@ ring $vdd_in $vdd_out 0
 # ---- ports on the outer edges ---------------------------------------------------------------
 # a pin's stub on its own layer runs out of the block by `out` um, then a via stack to Metal3
 set out 1.5
-proc leave {b p} {
-    global out
-    lassign [pin_at $b $p] side layer x y
+proc leave {b p {reach ""}} {
+    global out pin off
+    lassign $pin($b,$p) side layer x1 y1 x2 y2
+    lassign $off($b) dx dy
     set n [metal_index $layer]
+    # the stub is as wide as the pin across it (0.3 to 0.5 um) and starts at its outer end
+    lassign [placed $b] bx0 by0 bx1 by1
     switch $side {
-        left   { set x2 [expr {[lindex [placed $b] 0] - $out}]; set y2 $y }
-        right  { set x2 [expr {[lindex [placed $b] 2] + $out}]; set y2 $y }
-        bottom { set x2 $x; set y2 [expr {[lindex [placed $b] 1] - $out}] }
+        left {
+            set w [expr {max(0.3, min(0.5, $y2 - $y1))}]
+            set xs [expr {$x1 + $dx + $w / 2.0}]; set y [expr {($y1 + $y2) / 2.0 + $dy}]
+            set xe [expr {$reach eq "" ? $bx0 - $out : $reach}]
+            wire $layer $w $xs $y $xe $y
+            return [list $n $xe $y $w]
+        }
+        right {
+            set w [expr {max(0.3, min(0.5, $y2 - $y1))}]
+            set xs [expr {$x2 + $dx - $w / 2.0}]; set y [expr {($y1 + $y2) / 2.0 + $dy}]
+            set xe [expr {$reach eq "" ? $bx1 + $out : $reach}]
+            wire $layer $w $xs $y $xe $y
+            return [list $n $xe $y $w]
+        }
+        bottom {
+            set w [expr {max(0.3, min(0.5, $x2 - $x1))}]
+            set x [expr {($x1 + $x2) / 2.0 + $dx}]; set ys [expr {$y1 + $dy + $w / 2.0}]
+            set ye [expr {$reach eq "" ? $by0 - $out : $reach}]
+            wire $layer $w $x $ys $x $ye
+            return [list $n $x $ye $w]
+        }
         default { fail "$b: pin $p on side $side" }
     }
-    global wire_w
-    wire $layer $wire_w $x $y $x2 $y2
-    return [list $n $x2 $y2]
 }
 
 # rf_in, rf_tank to the left edge; bb_out, bb_ref to the right edge; bias nets, settle and lo to
@@ -278,36 +312,66 @@ foreach b $present {
 }
 
 # ---- mix, if_p, if_n between the blocks -----------------------------------------------------
-# each pin leaves its block on its own layer, climbs to Metal4, and the two ends meet by a Metal4
-# run with a Metal3 jog where they sit at different heights; labelled on the Metal4 run
-set joins {}
+# Each net of a gap gets its own column: both pins run out on their own layer (Metal3) to the
+# column, climb to Metal4 there, and a Metal4 run up or down the column joins them. Horizontal
+# runs stay on the pins' layer and columns on Metal4, so nets that swap order across the gap
+# (if_p and if_n) cross without touching. Every rectangle drawn in a gap is checked against the
+# other nets' on the same layer before the cell is written.
+proc spacing_ok {r1 r2 s} {
+    lassign $r1 a0 b0 a1 b1
+    lassign $r2 c0 d0 c1 d1
+    set gx [expr {max($c0 - $a1, $a0 - $c1)}]
+    set gy [expr {max($d0 - $b1, $b0 - $d1)}]
+    return [expr {max($gx, $gy) >= $s}]
+}
+set gap_rects {}
+proc note_rect {net layer x1 y1 x2 y2} {
+    global gap_rects
+    lappend gap_rects [list $net $layer [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] \
+        [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]]
+}
+set col_step 2.0
 for {set i 0} {$i < [llength $blocks] - 1} {incr i} {
     set a [lindex $blocks $i]; set b [lindex $blocks [expr {$i + 1}]]
     if {[lsearch -exact $present $a] < 0 || [lsearch -exact $present $b] < 0} { continue }
     set from [dict get $edge_ports($a) right]
     set to [dict get $edge_ports($b) left]
-    if {$from ne $to} { fail "$a's right edge has {$from}, $b's left edge has {$to}" }
+    if {[lsort $from] ne [lsort $to]} { fail "$a's right edge has {$from}, $b's left edge has {$to}" }
+    set xa_edge [lindex [placed $a] 2]
+    set xb_edge [lindex [placed $b] 0]
     set k 0
     foreach p $from {
-        lassign [leave $a $p] na xa ya
-        lassign [leave $b $p] nb xb yb
-        if {$na < 4} { stack $xa $ya $na 4 }
-        if {$nb < 4} { stack $xb $yb $nb 4 }
-        if {abs($ya - $yb) < 0.01} {
-            wire metal4 $wire_w $xa $ya $xb $ya
-        } else {
-            # a vertical jog on Metal3 at its own x in the gap, one per net
-            set xj [expr {$xa + 3.0 + 2.0 * $k}]
-            if {$xj > $xb - 3.0} { fail "no room for the jog of $p between $a and $b" }
-            wire metal4 $wire_w $xa $ya $xj $ya
-            stack $xj $ya 3 4
-            wire metal3 $wire_w $xj $ya $xj $yb
-            stack $xj $yb 3 4
-            wire metal4 $wire_w $xj $yb $xb $yb
+        set xc [expr {$xa_edge + 1.5 + $col_step * $k}]
+        if {$xc > $xb_edge - 1.5} { fail "no room for the column of $p between $a and $b" }
+        lassign [pin_at $a $p] side la
+        lassign [pin_at $b $p] side lb
+        lassign [leave $a $p $xc] na _ ya wa
+        lassign [leave $b $p $xc] nb _ yb wb
+        note_rect $p metal$na $xa_edge [expr {$ya - $wa/2.0}] [expr {$xc + 0.4}] [expr {$ya + $wa/2.0}]
+        note_rect $p metal$nb [expr {$xc - 0.4}] [expr {$yb - $wb/2.0}] $xb_edge [expr {$yb + $wb/2.0}]
+        foreach {n y} [list $na $ya $nb $yb] {
+            stack $xc $y $n 4
+            for {set m $n} {$m <= 4} {incr m} {
+                note_rect $p metal$m [expr {$xc - $pad/2.0}] [expr {$y - $pad/2.0}] \
+                    [expr {$xc + $pad/2.0}] [expr {$y + $pad/2.0}]
+            }
         }
-        set w2 [expr {$wire_w / 2.0}]
-        port_label $p metal4 [expr {$xb - 2.0}] [expr {$yb - $w2}] [expr {$xb - 1.0}] [expr {$yb + $w2}]
+        if {abs($ya - $yb) > 0.001} {
+            wire metal4 $wire_w $xc $ya $xc $yb
+            note_rect $p metal4 [expr {$xc - $wire_w/2.0}] [expr {min($ya,$yb)}] \
+                [expr {$xc + $wire_w/2.0}] [expr {max($ya,$yb)}]
+        }
+        set ym [expr {($ya + $yb) / 2.0}]
+        port_label $p metal4 [expr {$xc - 0.2}] [expr {$ym - 0.2}] [expr {$xc + 0.2}] [expr {$ym + 0.2}]
         incr k
+    }
+}
+foreach r1 $gap_rects {
+    foreach r2 $gap_rects {
+        if {[lindex $r1 0] eq [lindex $r2 0] || [lindex $r1 1] ne [lindex $r2 1]} { continue }
+        if {![spacing_ok [lrange $r1 2 5] [lrange $r2 2 5] 0.22]} {
+            fail "[lindex $r1 0] and [lindex $r2 0] come within 0.22 um on [lindex $r1 1] at [lrange $r1 2 5] and [lrange $r2 2 5]"
+        }
     }
 }
 
