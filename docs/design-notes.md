@@ -355,3 +355,63 @@ Five crossings had no dco_sweep run, only a scratch transient of words 0 and 255
 ss_lv_cold_rw_cb 1.540 to 2.180 GHz, tt_lv_cold 1.611 to 2.401, tt_lv_hot 1.594 to 2.431,
 tt_hv_cold 1.462 to 2.404, tt_hv_hot 1.472 to 2.415. At each run above the LO swings from within
 20 mV of vss to at least 1.037 V (ss_cold, 1.08 V) on the words between 1.92 and 1.98 GHz.
+
+## Layout (kw_mixer, kw_envdet)
+
+layout/kw_mixer.tcl and layout/kw_envdet.tcl draw each block as one Magic cell from the kit's
+generators (sg13_lv_nmos/pmos with no S/D vias, so Metal2 stays free for straps; cap_cmim; rppd
+with bar 0) and a few local procedures (place, rectangle, wire, via, via stack to a MIM plate,
+gate via, S/D strap, ptap/ntap row, series resistor, pin). Each script is sourced by Magic from
+build/layout/, deletes only its own stale .mag, and saves the cell; `gds write` and
+`$PYTHON_EXE layout/fix_gds.py CELL.gds` follow (the scratch driver used here: source the script,
+`gds write CELL.gds`, quit, then fix_gds.py). Wires use Metal1 to Metal3; Metal4 and Metal5 appear
+only as via landings under the MIM tabs and TopMetal1 only as the tabs themselves.
+
+Checked on commit 2fdf49e with scratch configurations (kind analog, tt, the cell alone, layout
+build/layout/{cell}.gds): `signoff run CONFIG --only drc` gives zero errors for both, and
+`signoff extract CONFIG CELL` and `signoff run CONFIG --only lvs,pex` match them (kw_mixer 23
+devices, kw_envdet 71, 7 ports each). Figures from that lvs/pex run, extracted layout,
+capacitance only:
+
+| cell | area (um^2) | wiring C (fF) | largest added C per net (fF, extracted) |
+|---|---|---|---|
+| kw_mixer | 6834 (100.5 x 68) | 161.4 | rf_tank 56.2 (vdd 25.4, vss 23.6, gate 5.4); gate 18.6; rf_in 15.4; mix 12.5 (vss 9.4, mid 1.6); vg1 12.2; mid 7.9; lo 1.6 |
+| kw_envdet | 26182 | 433.9 | bb_out 93.5 (vss 59.2, bb_ref 29.5); bb_ref 92.8; vref 27.6 (vbn_det 6.4); ap 12.1; an 9.6; if_n 11.2; if_p 6.6; gp 5.6; gn 5.1 |
+
+The schematic estimates these replace: mix 10 fF, gate 20 fF, rf_in 20 fF, mid 5 fF, rf_tank
+10.2 fF (bottom plates), ap/an 2.3 fF, bb_out/bb_ref 10 fF each. No bench has run on these
+extracted netlists yet.
+
+- rf_tank carries 56 fF in the extraction against the 10.2 fF the schematic budgeted, about
+  25 fF of it to vdd in M_C's own wiring (its 60 gate-bar ends beside the vdd strips). On a tank
+  near 1.05 pF (6 nH at 2 GHz) the extra 46 fF would move the match about 2 % low (an estimate
+  from the numbers, not a simulation). If the extracted core's conv_gain or rx shows the loss,
+  re-centring C1/C2 or M_C is a change of size that this layout did not make.
+- bb_out and bb_ref buses run side by side on Metal3 to the array: 29.5 fF between them, 0.3 % of
+  C_f. gp and gn differ by 0.44 fF; if_p and if_n by 4.6 fF (the if_n line crosses over C_ac(p) to
+  the edge). The vref riser runs beside vbn_det for about 70 um (6.4 fF).
+- Magic's snake rppd (snake 1) extracted as one resistor from R1 to R1 with w 3.5 um. Every long
+  resistor is drawn as the generator's straight nx units joined at alternate ends on Metal1.
+- Magic's rppd has no EXTBlock (111/0), so the extraction found no resistor. layout/fix_gds.py
+  adds one rectangle over each rppd cell's GatPoly, 0.18 um larger (Rppd.d).
+- R_b's vg1 wire crossed the other units' end pads, which carry the generator's Metal2, and
+  shorted two units (LVS: L 77 against 25.67). The wire now leaves the end straight down first.
+- The rppd end pads' Metal2 (0.133 um^2) failed M2.d (0.144 um^2, 13 places). Each end pad
+  is now widened to 0.4 x 0.46 um.
+- The cap_cmim generator clamps w and l to its 2 um default minimum, so the 1.6 um LO-filter caps
+  were drawn at 2 um (LVS area 4 against 2.56). The scripts now pass wmin/lmin 1.14 (MIM.a).
+- The generator's cap array (ny 3) grows down from the box, so the first C_f/C_r came out below
+  the cell. The array is now placed by its top unit.
+- LVS merges series rppd units. The schematics are still split into the drawn units, with the
+  same total lengths (R4 5 x 20 um, R_b 3 x 25.667, R_c 11 x 35, R_h 7 x 35, R_f 3 x 19.2333),
+  so that they simulate the contact heads the layout has. The kit's rz of 35 ohm um is 70 ohm
+  a head at 0.5 um: about +0.7 % on R_c, R_h and R_b, +0.9 % on R_f, +1.1 % on R4. No bench was
+  rerun after this.
+- Matching as drawn: the followers are D xmp xrp xrn xmn D in one row (common centroid, bb_out
+  half outside). C_f and C_r are six columns of three units, alternating F R F R F R: interleaved,
+  but their centroids are one column (30 um) apart. The tails are stacked in one column beside
+  the row, with mirrored drains. The resistor pairs are mirrored blocks side by side, not
+  interleaved. M1's replica and xmn are in M1/M2's row, inside one ring of substrate ties; the
+  PMOS mirror pair shares one n-well. Neither cell has ties around its resistors.
+- Not run: density and antenna rules (signoff does not run them on these cells), and any
+  simulation of the extracted blocks.
