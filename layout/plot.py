@@ -1,7 +1,7 @@
 """Draws docs/kw_core_layout.png from build/layout/kw_core.gds (written by `make layout`).
 
 KLayout's Python module ($PYTHON_EXE) renders the GDS with the kit's layer properties
-(sg13g2.lyp), every level of the hierarchy shown, at about 1000 pixels wide.
+(sg13g2.lyp), every level of the hierarchy shown, 1600 pixels wide.
 
     $PYTHON_EXE layout/plot.py [build/layout/kw_core.gds] [docs/kw_core_layout.png]
 """
@@ -15,7 +15,7 @@ import klayout.lay as lay
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                    "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
-WIDTH = 1000
+WIDTH = 1600
 
 
 def main(argv):
