@@ -1,5 +1,6 @@
 """DCO trim: the word whose frequency is nearest a target, by successive approximation on the
-transistors (kw_bias + kw_dco + kw_div16, with kw_core on the LO as in kw_rx), in one ngspice run.
+transistors (kw_bias + kw_dco + kw_div16 with the dco_sweep loads: the mixer's schematic on the
+LO), in one ngspice run.
 
 python3 -m meas.trim --target-ghz 1.95 [--div-en 1]
 (reads SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR)
@@ -15,7 +16,7 @@ from meas import corenet, spice
 STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                         "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 FRONT_END = os.path.join(spice.ROOT, "benches", "front_end.spice")
-CORE_SCHEMATIC = os.path.join(spice.ROOT, "cells", "kw_core.spice")
+MIXER_SCHEMATIC = os.path.join(spice.ROOT, "cells", "kw_mixer.spice")
 
 # one transient: the bias and ring settle, then each trial word holds for TRIAL_TIME and its
 # frequency is read over the last MEASURE_TIME. The warm-up is long because the ring's supply loop
@@ -29,15 +30,18 @@ TRIAL = re.compile(r"^trial_word\s*=\s*(\d+)\s+trial_f_ghz\s*=\s*([-+0-9.eE]+)\s
 
 
 def circuit(header, netlist, div_en):
-    """Bench around kw_dco, word sources at 0 V to be altered. The LO drives kw_core, the one the
-    netlist holds (extracted once drawn, so the trim sees the drawn LO run and mixer) or else the
-    schematic, in the receive state (settle low), with kw_rx's wire loads."""
+    """Bench around kw_dco: the loads of dco_sweep, word sources at 0 V to be altered.
+
+    The LO drives the mixer's schematic, brought in here where the netlist has no kw_mixer of its
+    own (kw_core drawn and listed in its place). The extracted kw_core runs 2.8 times slower than
+    its schematic (60 ns of the receiver deck at tt: 89.5 s against 32.4 s), and on the LO it adds
+    only the drawn LO run's 3 fF beside the 20 fF LO wire load already here."""
     lines = [f".include {header}", f".include {netlist}",
              f".include {FRONT_END}", f".include {STDCELLS}"]
     with open(netlist) as handle:
-        has_core = corenet.subckt_body(handle.read()) is not None
-    if not has_core:
-        lines.append(f".include {CORE_SCHEMATIC}")
+        has_mixer = corenet.subckt_body(handle.read(), "kw_mixer") is not None
+    if not has_mixer:
+        lines.append(f".include {MIXER_SCHEMATIC}")
     for bit in range(8):
         lines.append(f"vw{bit} w{bit}s 0 dc 0")
         lines.append(f"rw{bit} w{bit}s w{bit} 1k")
@@ -50,18 +54,13 @@ def circuit(header, netlist, div_en):
         "xdco vdd 0 w7 w6 w5 w4 w3 w2 w1 w0 lo lo_div vbn_dco kw_dco",
         "xdiv vdd 0 lo_div div_en div_out kw_div16",
         "xload div_outb div_out vdd 0 sg13g2_inv_1",
-        "xcore vdd 0 rf_in rf_tank lo settle mix if_p if_n bb_out bb_ref vbn_mix vbn_if vbn_det"
-        " kw_core",
-        "vsettle settle_s 0 0",
-        "rsettle settle_s settle 1k",
+        "xmix vdd 0 rf_in rf_tank lo mix vbn_mix kw_mixer",
         "xfe emf rf_in rf_tank 0 kw_front_end",
         "vemf emf 0 0",
         "xclo lo 0 cparasitic c=20f",
         "xclo_div lo_div 0 cparasitic c=8f",
         "xcvbn_dco vbn_dco 0 cparasitic c=10f",
         "xcvbn_mix vbn_mix 0 cparasitic c=10f",
-        "xcvbn_if vbn_if 0 cparasitic c=15f",
-        "xcvbn_det vbn_det 0 cparasitic c=10f",
         ".ic v(xdco.ring1)=0",
         ".options method=gear reltol=1e-4 itl1=1000",
         ".save v(lo) v(vdd)",

@@ -70,18 +70,19 @@ def test_deck_runs_ten_trials_after_the_warm_up(tmp_path):
     assert "vdiv_en div_ens 0 pwl(0 0 5n 0 5.1n {vdd})" in trim.deck(1.95, "h", str(cells), 1)
 
 
-def test_deck_drives_the_netlists_core(tmp_path):
-    # the schematic core is added only where the netlist has no kw_core of its own
+def test_deck_loads_the_lo_with_the_mixer(tmp_path):
+    # the mixer's schematic is added only where the netlist has no kw_mixer of its own
     leaf = tmp_path / "leaf.spice"
-    leaf.write_text(".subckt kw_mixer a b\n.ends\n")
+    leaf.write_text(".subckt kw_mixer vdd vss rf_in rf_tank lo mix vbn_mix\n.ends\n")
     drawn = tmp_path / "drawn.spice"
     drawn.write_text(".subckt kw_core vdd vss\nX0 a b vss vss sg13_lv_nmos w=1u l=0.13u\n.ends\n")
     with_leaf = trim.deck(1.95, "h", str(leaf), 0)
     with_drawn = trim.deck(1.95, "h", str(drawn), 0)
-    assert trim.CORE_SCHEMATIC in with_leaf
-    assert trim.CORE_SCHEMATIC not in with_drawn
+    assert trim.MIXER_SCHEMATIC not in with_leaf
+    assert trim.MIXER_SCHEMATIC in with_drawn
     for text in (with_leaf, with_drawn):
-        assert " kw_core\n" in text and "kw_mixer" not in text
+        assert "xmix vdd 0 rf_in rf_tank lo mix vbn_mix kw_mixer" in text
+        assert " kw_core\n" not in text
 
 
 def test_deck_with_missing_netlist_fails(tmp_path):
