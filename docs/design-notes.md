@@ -450,3 +450,65 @@ extracted netlists yet.
   PMOS mirror pair shares one n-well. Neither cell has ties around its resistors.
 - Not run: density and antenna rules (signoff does not run them on these cells), and any
   simulation of the extracted blocks.
+
+## Layout (kw_core)
+
+layout/kw_core.tcl places the three drawn blocks in a line (kw_mixer, kw_ifamp, kw_envdet, bottom
+edges aligned, 14 um gaps), brings rf_in and rf_tank out on the left edge, bb_out and bb_ref on
+the right edge, lo, settle and the three bias nets down to the bottom edge (Metal3 across the
+rings; the LO run between two Metal3 vss shields down to the vss ring), joins mix, if_p and if_n
+across the gaps (Metal3 stubs, one Metal4 column a net), and draws vss (inner, over a ring of
+substrate ties) and vdd (outer) as 3 um rings on Metal1 and Metal2, with 2 um Metal2 stubs from
+each block's straps (vdd's crossing the vss ring on Metal3). Every kw_core port is labelled on
+metal in the top cell and made a port in the subcircuit's order. `make layout` (layout/build.sh)
+runs it in batch Magic and then layout/fix_gds.py; `make picture` draws docs/kw_core_layout.png
+with layout/plot.py (KLayout's Python module, the kit's layer properties).
+
+Figures from `signoff run signoff/kw_core.toml -j 1` on commit d99d40b (the extracted core,
+capacitance only): zero DRC errors in the kit's KLayout deck, an LVS match, kw_core.area_um2
+120091 (914.98 x 131.25 um), kw_core.wiring_fF 2307.5 (all of Magic's capacitance, the MIM bottom
+plates included), the layout fault tests/faults/layout_swap.patch caught by lvs, and if_flat
+(if_ac on the extracted core alone) against its 3 dB limit:
+
+| corner | tt | ss_cold | ss_hot | ff_hot | ff_lowv |
+|---|---|---|---|---|---|
+| if_flat (dB), extracted | 3.588 | 4.581 | 3.996 | 2.557 | 3.307 |
+| stage gains at 50 MHz g1 / g2 / g3 (dB), extracted | 11.90 / 12.01 / 12.20 | 11.69 / 11.78 / 11.97 | 11.37 / 11.47 / 11.62 | 11.87 / 11.99 / 12.19 | 11.08 / 11.20 / 11.34 |
+
+The same deck on the schematic gave 2.054 dB at tt (`signoff sim signoff/konari_wake.toml if_ac
+--corner tt --schematic`, the blocks' split schematics with no wire loads). if_flat is missed at
+four of five corners on the drawn core; the loss is the IF amplifier's own wiring (the kw_ifamp
+notes above: 3.42 dB at tt with only kw_ifamp extracted), and the top level adds little to the IF
+nets: mix 14.0 fF, if_p 40.1 fF, if_n 46.2 fF in all (extracted, tt run above), most of it inside
+the blocks. The row stays listed as unmet until the IF stages are re-centred on the extracted loads.
+
+- Block scripts sourced into one Tcl interpreter share its globals: kw_ifamp.tcl stopped on
+  `can't set "yD(jp)": variable isn't array`, a scalar left by an earlier block. The top script
+  now removes each block script's new globals after it runs and sets its own variables only after
+  all three blocks are drawn.
+- The IF amplifier's if_p and if_n pins sit 0.8 um apart on its right edge, in the other order
+  from the detector's left edge. The first cut (shared Metal4 runs with Metal3 jogs, 0.8 um via
+  pads at 0.8 um pitch) shorted them: LVS "the ports if_p and if_n are shorted" and one M4.b error
+  in the gap. Each net now has its own Metal4 column, the stubs are as wide as the pin (0.3 um),
+  and every rectangle drawn in a gap is checked against the other nets' (0.22 um) before the cell
+  is written.
+- A failing layout script exited 0 (`quit -noprompt` ran before `exit 1`), so make layout saw only
+  the missing GDS. The script now exits 1 directly and build.sh checks both.
+- rf_tank's label runs 29 um along the mixer's own wire; stubs now start at a label's outer end,
+  not its centre.
+- The planted circuit fault if_coupling_ff patched only the schematic, which no bench simulates
+  once kw_core is extracted, and its context lines (the wire loads) are gone. It now enters the
+  stage-2 coupling units at the kit's smallest MIM (2 um) in layout/kw_ifamp.tcl and the schematic
+  alike, built by `make layout`: LVS still matches and if_flat reads 14.42 dB at tt (`signoff sim
+  signoff/kw_core.toml if_ac --corner tt` in a patched copy). While the clean core misses
+  if_flat, signoff can't count that fault as caught.
+- The trim, dco_sweep and dco_mc instantiated kw_mixer, which the models configuration no longer
+  lists (kw_core is listed in its place). dco_sweep and dco_mc include the mixer's schematic; the
+  trim too, after a first cut with the extracted kw_core on the LO ran too slowly (below).
+- The extracted core simulates 2.8 times slower than its schematic: 60 ns of the receiver deck at
+  tt took 89.5 s against 32.4 s (standalone ngspice, one thread, build/speed, not committed).
+  Magic extracts each finger as its own device: 180 MOS (60 of them M_C's fingers, 44 tail units)
+  and 92 rppd against a schematic that writes M_C as one ng=60 device.
+- if_ac probed xcore.xifamp.d1p, which the flat extracted netlist names xcore.xifamp_d1p; a
+  missing vector is an ngspice error that voids the run. The deck now writes its 50 MHz point and
+  meas.corenet prints the stage gains under the netlist's names, and which kw_core ran.
