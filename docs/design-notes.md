@@ -478,9 +478,11 @@ plates included), the layout fault tests/faults/layout_swap.patch caught by lvs,
 The same deck on the schematic gave 2.054 dB at tt (`signoff sim signoff/konari_wake.toml if_ac
 --corner tt --schematic`, the blocks' split schematics with no wire loads). if_flat is missed at
 four of five corners on the drawn core; the loss is the IF amplifier's own wiring (the kw_ifamp
-notes above: 3.42 dB at tt with only kw_ifamp extracted), and the top level adds little to the IF
-nets: mix 14.0 fF, if_p 40.1 fF, if_n 46.2 fF in all (extracted, tt run above), most of it inside
-the blocks. The row stays listed as unmet until the IF stages are re-centred on the extracted loads.
+notes above: 3.42 dB at tt with only kw_ifamp extracted). The IF nets carry mix 14.0 fF, if_p
+40.1 fF and if_n 46.2 fF in all (extracted, tt run above); the top level's own part of if_n is
+about 57 um of Metal4 column and 12 um of Metal3 stub, some 6 fF by a hand estimate from the kit's
+per-area and fringe figures (not separated in an extraction). The row stays unmet until the IF
+stages are re-centred on the extracted loads.
 
 - Block scripts sourced into one Tcl interpreter share its globals: kw_ifamp.tcl stopped on
   `can't set "yD(jp)": variable isn't array`, a scalar left by an earlier block. The top script
