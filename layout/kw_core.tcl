@@ -8,7 +8,9 @@
 # tap each block's straps (vdd on Metal2 along a block's top edge, vss along its bottom edge).
 # Wires outside the blocks run on Metal3 (across the rings) and Metal4 (the jogs between blocks);
 # the blocks keep to Metal1 to Metal3 inside. Every kw_core port is labelled on metal in the top
-# cell. Writes kw_core.gds.
+# cell. Writes kw_core.gds. A missing block script stops it with an error naming the block; with
+# KW_CORE_PARTIAL set in the environment it still fails, after writing the blocks that exist to
+# kw_core_partial.gds for inspection.
 
 # ---- the blocks -------------------------------------------------------------------------------
 # Each block script is sourced at the global level, where it leaves its own variables; those are
