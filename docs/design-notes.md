@@ -484,6 +484,24 @@ about 57 um of Metal4 column and 12 um of Metal3 stub, some 6 fF by a hand estim
 per-area and fringe figures (not separated in an extraction). The row stays unmet until the IF
 stages are re-centred on the extracted loads.
 
+The receiver benches on the extracted core, one run each at tt, 1.2 V (`signoff sim
+signoff/konari_wake.toml BENCH --corner tt -j 1`, commits d99d40b to this one; the same benches
+with `--schematic` for the schematic column, the blocks' split schematics with no wire loads):
+
+| bench | extracted kw_core | schematic kw_core | wall time (extracted / schematic) |
+|---|---|---|---|
+| idd | idd_ma 1.0572 | 1.058 (run before the trim change) | 379 s / about 300 s |
+| core_gain, if_mhz 50 | no figure: bb_out's baseline moved -3.511 mV over 0.2 to 0.3 us (1 mV allowed); read from its raw file anyway, 48.30 dB | gain_db 49.73, drift 0.018 mV, lo_if1_mv 28.02 | 912 s / 383 s |
+| rx (rx_typ) | no figure: the same -3.511 mV drift; read from its raw file anyway, a 17.35 mV step | bb_step_mv 35.21, drift 0.018 mV | 1573 s / 648 s |
+
+The two figures read past the drift guard are not results (the guard refuses them); they show the
+size of the loss. rx_typ (20 mV) and conv_gain give no figure at tt on the drawn core. The rx run
+also printed lo_if_out_mv 4.71 on the extracted core against 142.87 on the schematic: the drawn
+chain passes far less LO to the detector, whose rectified LO the schematic's baseband step may
+partly lean on (not separated here). Not run on the extracted core: the other corners, supply
+ends and IF frequencies of these benches, dco_sweep, and the crossings and mismatch
+configurations (those still list the schematic blocks).
+
 - Block scripts sourced into one Tcl interpreter share its globals: kw_ifamp.tcl stopped on
   `can't set "yD(jp)": variable isn't array`, a scalar left by an earlier block. The top script
   now removes each block script's new globals after it runs and sets its own variables only after
