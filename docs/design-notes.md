@@ -485,12 +485,12 @@ per-area and fringe figures (not separated in an extraction). The row stays unme
 stages are re-centred on the extracted loads.
 
 The receiver benches on the extracted core, one run each at tt, 1.2 V (`signoff sim
-signoff/konari_wake.toml BENCH --corner tt -j 1`, commits d99d40b to this one; the same benches
+signoff/konari_wake.toml BENCH --corner tt -j 1`, bench code and layout of commit d99d40b; the same benches
 with `--schematic` for the schematic column, the blocks' split schematics with no wire loads):
 
 | bench | extracted kw_core | schematic kw_core | wall time (extracted / schematic) |
 |---|---|---|---|
-| idd | idd_ma 1.0572 | 1.058 (run before the trim change) | 379 s / about 300 s |
+| idd | idd_ma 1.0572 | 1.058 (run before the trim change) | 379 s / not timed |
 | core_gain, if_mhz 50 | no figure: bb_out's baseline moved -3.511 mV over 0.2 to 0.3 us (1 mV allowed); read from its raw file anyway, 48.30 dB | gain_db 49.73, drift 0.018 mV, lo_if1_mv 28.02 | 912 s / 383 s |
 | rx (rx_typ) | no figure: the same -3.511 mV drift; read from its raw file anyway, a 17.35 mV step | bb_step_mv 35.21, drift 0.018 mV | 1573 s / 648 s |
 
