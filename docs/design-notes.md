@@ -485,8 +485,9 @@ per-area and fringe figures (not separated in an extraction). The row stays unme
 stages are re-centred on the extracted loads.
 
 The receiver benches on the extracted core, one run each at tt, 1.2 V (`signoff sim
-signoff/konari_wake.toml BENCH --corner tt -j 1`, bench code and layout of commit d99d40b; the same benches
-with `--schematic` for the schematic column, the blocks' split schematics with no wire loads):
+signoff/konari_wake.toml BENCH --corner tt -j 1`, bench code and layout of commit d99d40b; the
+same benches with `--schematic` for the schematic column, the blocks' split schematics with no
+wire loads):
 
 | bench | extracted kw_core | schematic kw_core | wall time (extracted / schematic) |
 |---|---|---|---|
