@@ -8,7 +8,9 @@
 * 2 % instead of 5 %: 8.9 to 10.2 dB over the MIM and MOS corners (scratch .ac, LO held high).
 * C1 and C2 at 0.44 of their first area centre it a little low, which helps ss and bcs, where the
 * chain's gain is least, and costs as much at ff with wcs MIM, where it is greatest.
-xc1 rf_in rf_tank cap_cmim w=11.68u l=11.68u
+* C1's top plate on rf_tank and its bottom plate (Metal5, about 3 fF to the substrate) on rf_in,
+* where C2 swamps it
+xc1 rf_tank rf_in cap_cmim w=11.68u l=11.68u
 xc2a rf_in vss cap_cmim w=14.26u l=14.26u
 xc2b rf_in vss cap_cmim w=14.26u l=14.26u
 * M_C: about 0.55 pF; l=0.25u and 3 um fingers keep its channel and gate resistance near 3 ohm

@@ -14,6 +14,8 @@
 
 if {[file exists kw_mixer.mag]} {file delete kw_mixer.mag}
 load kw_mixer -force
+# the caller's units, put back at the end
+set kw_mixer_units [units]
 units microns
 box values 0 0 0 0
 
@@ -219,8 +221,8 @@ kw_mixer_rect metal2 0 [expr {$H - 2.0}] $W $H
 set c2a [kw_mixer_cap xc2a 5.0 5.0 14.26]
 set c2b [kw_mixer_cap xc2b 5.0 22.5 14.26]
 set c1  [kw_mixer_cap xc1 5.0 40.0 11.68]
-kw_mixer_wire metal3 2.8 8.0 2.8 48.0 1.6
-foreach c [list $c2a $c2b $c1] {kw_mixer_captop $c l}
+kw_mixer_wire metal3 2.8 8.0 2.8 47.0 0.8
+foreach c [list $c2a $c2b] {kw_mixer_captop $c l}
 # C2's bottom plates to vss on one Metal3 line down to the strap
 lassign [kw_mixer_capbot $c2a r] xv yv
 kw_mixer_capbot $c2b r
@@ -235,42 +237,65 @@ kw_mixer_wire metal1 $xb $yb $xb 1.0 0.3
 kw_mixer_via v1 $xb 1.0
 
 # -- rf_tank bus: C1's and C_blk's bottom plates (Metal5), M_C's gate
-kw_mixer_wire metal3 28.5 17.0 28.5 57.5 1.6
-lassign [kw_mixer_capbot $c1 r] xt yt
+lassign [kw_mixer_capbot $c1 l] xt yt
+kw_mixer_wire metal3 $xt $yt 2.8 $yt 0.6
+lassign [kw_mixer_captop $c1 r] xt yt
 kw_mixer_wire metal3 $xt $yt 28.5 $yt 0.6
 
 # -- C_blk: two 25.79 um units from rf_tank (bottom plate) to the M1 gate (top plate), the
 #    bottom plates on the rf_tank side and the top plates facing M1
 set cba [kw_mixer_cap xcblka 31.0 5.0 25.79]
 set cbb [kw_mixer_cap xcblkb 31.0 33.5 25.79]
-foreach c [list $cba $cbb] {
-    lassign [kw_mixer_capbot $c l] xt yt
+foreach c [list $cba $cbb] off {11.0 0.0} {
+    lassign [kw_mixer_capbot $c l $off] xt yt
     kw_mixer_wire metal3 $xt $yt 28.5 $yt 0.6
     kw_mixer_captop $c r
 }
 # gate bus
-kw_mixer_wire metal3 60.0 9.6 60.0 48.0 1.6
+kw_mixer_wire metal3 60.0 9.6 60.0 48.0 0.8
 
-# -- M_C: 0.55 pF PMOS on rf_tank, two rows of 30 fingers of 3 um; gate bars at the bottom
-#    face the rf_tank bus, drain, source and well on vdd
+# -- M_C: 0.55 pF PMOS on rf_tank, two rows of 30 fingers of 3 um. The tank's current flows
+#    through its gate connection, so both rows' bottom gate bars are strapped along their length
+#    (a Via1 and Via2 every second finger up to a 1 um Metal3 strap) and the two straps
+#    meet the rf_tank bus between the rows; the left row's strap runs on to the rf_tank pin. The
+#    S/D contacts cover the middle half of each 3 um finger (diffcov 50), which keeps the vdd
+#    strips 0.9 um clear of both gate bars: in a scratch extraction of one row that took the
+#    row's gate-to-vdd capacitance from 11.2 to 8.2 fF, the rest being the fingers' own fringe.
+#    Drain, source and well go up to the vdd strap on a 0.6 um Metal2 strap and five 0.8 um risers.
 kw_mixer_rect nwell 5.0 56.2 50.0 65.3
 set mcs {}
 foreach {n x} {xmca 6.0 xmcb 28.0} {
-    set m [kw_mixer_mos $n sg13g2::sg13_lv_pmos $x 58.0 3 0.25 30 {conn_gates 1}]
+    set m [kw_mixer_mos $n sg13g2::sg13_lv_pmos $x 58.0 3 0.25 30 {conn_gates 1 diffcov 50}]
     lappend mcs $m
     set ks {}
     for {set k 0} {$k <= 30} {incr k} {lappend ks $k}
-    lassign [kw_mixer_strap $m $ks [lindex $m 1]] x1 x2
-    foreach xx [list [expr {$x1 + 0.2}] [expr {($x1 + $x2) / 2.0}] [expr {$x2 - 0.2}]] {
-        kw_mixer_wire metal2 $xx [lindex $m 1] $xx [expr {$H - 1.0}] 0.4
+    set yd [lindex $m 1]
+    foreach k $ks {
+        set xx [kw_mixer_sx $m $k]
+        kw_mixer_rect via1 [expr {$xx - 0.1}] [expr {$yd - 0.1}] [expr {$xx + 0.1}] [expr {$yd + 0.1}]
     }
-    set ybar [expr {[lindex $m 1] - 1.5 - 0.14}]
-    kw_mixer_gvia [lindex $m 0] $ybar down
+    set x1 [expr {[kw_mixer_sx $m 0] - 0.2}]
+    set x2 [expr {[kw_mixer_sx $m 30] + 0.2}]
+    kw_mixer_rect metal2 $x1 [expr {$yd - 0.3}] $x2 [expr {$yd + 0.3}]
+    for {set j 0} {$j < 5} {incr j} {
+        set xx [expr {$x1 + 0.4 + $j * ($x2 - $x1 - 0.8) / 4.0}]
+        kw_mixer_wire metal2 $xx $yd $xx [expr {$H - 1.0}] 0.8
+    }
+    # gate bar: a Via1 and a Via2 under every second gate onto the Metal3 strap
+    set ybar [expr {$yd - 1.5 - 0.14}]
+    for {set k 0} {$k < 30} {incr k 2} {
+        kw_mixer_gvia [expr {[kw_mixer_sx $m $k] + 0.315}] $ybar down
+    }
+    for {set k 0} {$k < 30} {incr k 2} {
+        kw_mixer_via v2 [expr {[kw_mixer_sx $m $k] + 0.315}] [expr {$ybar - 0.4}]
+    }
 }
-set yg [expr {[lindex [lindex $mcs 0] 1] - 1.5 - 0.14 - 0.4}]
-kw_mixer_wire metal2 [lindex [lindex $mcs 0] 0] $yg 28.5 $yg 0.4
-kw_mixer_wire metal2 28.5 $yg [lindex [lindex $mcs 1] 0] $yg 0.4
-kw_mixer_via v2 28.5 $yg
+set ybar [expr {[lindex [lindex $mcs 0] 1] - 1.5 - 0.14}]
+set yg [expr {$ybar - 0.7}]
+# the rf_tank bus down from the strap between the rows to the lower C_blk's tab, near its top
+kw_mixer_wire metal3 28.5 29.5 28.5 $yg 1.0
+# the Metal3 gate strap of both rows, from the rf_tank pin on the left edge to the right row's end
+kw_mixer_rect metal3 0 [expr {$yg - 0.5}] [expr {[kw_mixer_sx [lindex $mcs 1] 30] - 0.1}] [expr {$yg + 0.5}]
 # n-well ties under the vdd strap
 kw_mixer_ntap 5.6 63.9 49.4 64.5
 foreach xx {8.0 18.0 28.0 38.0 48.0} {
@@ -419,11 +444,12 @@ kw_mixer_wire metal3 98.9 6.0 98.9 55.0 1.6
 # -- ports, in the subckt's order
 kw_mixer_pin vdd 1 metal2 0 [expr {$H - 2.0}] $W $H
 kw_mixer_pin vss 2 metal2 0 0 $W 2.0
-kw_mixer_pin rf_in 3 metal3 0 27.0 3.6 29.0
-kw_mixer_pin rf_tank 4 metal3 0 52.9 29.3 54.1
+kw_mixer_pin rf_in 3 metal3 0 27.5 3.2 28.5
+kw_mixer_pin rf_tank 4 metal3 0 [expr {$yg - 0.5}] 1.0 [expr {$yg + 0.5}]
 kw_mixer_pin lo 5 metal3 [expr {$xg2 - 0.2}] 0 [expr {$xg2 + 0.2}] 0.6
 kw_mixer_pin mix 6 metal3 98.1 30.0 $W 31.0
 kw_mixer_pin vbn_mix 7 metal3 [expr {$xgn - 0.2}] 0 [expr {$xgn + 0.2}] 0.6
 
 select top cell
 save kw_mixer
+units {*}$kw_mixer_units
