@@ -55,16 +55,20 @@ xmn vdd gn bb_out vss sg13_lv_nmos w=12u l=0.6u ng=2
 * tail: one long unit, about 2.7 uA; a stack of four units left the operating point to gmin stepping
 xt bb_out vbn_det vss vss sg13_lv_nmos w=2u l=6u ng=1
 * C_f 10.6 pF: the output pole is I/(UT 2 pi C_f) in weak inversion (gm + gmb of the pair), 1.3 MHz at tt;
-* nine 28 um units: the kit draws at most 30 um a side
-xcfa bb_out vss cap_cmim w=28.0u l=28.0u
-xcfb bb_out vss cap_cmim w=28.0u l=28.0u
-xcfc bb_out vss cap_cmim w=28.0u l=28.0u
-xcfd bb_out vss cap_cmim w=28.0u l=28.0u
-xcfe bb_out vss cap_cmim w=28.0u l=28.0u
-xcff bb_out vss cap_cmim w=28.0u l=28.0u
-xcfg bb_out vss cap_cmim w=28.0u l=28.0u
-xcfh bb_out vss cap_cmim w=28.0u l=28.0u
-xcfi bb_out vss cap_cmim w=28.0u l=28.0u
+* twelve 24.25 um units (7057 um^2, as nine of 28 um): four columns of three in an array of eight
+* with C_r's four, F R R F R F F R, so that the two share a centroid
+xcfa bb_out vss cap_cmim w=24.25u l=24.25u
+xcfb bb_out vss cap_cmim w=24.25u l=24.25u
+xcfc bb_out vss cap_cmim w=24.25u l=24.25u
+xcfd bb_out vss cap_cmim w=24.25u l=24.25u
+xcfe bb_out vss cap_cmim w=24.25u l=24.25u
+xcff bb_out vss cap_cmim w=24.25u l=24.25u
+xcfg bb_out vss cap_cmim w=24.25u l=24.25u
+xcfh bb_out vss cap_cmim w=24.25u l=24.25u
+xcfi bb_out vss cap_cmim w=24.25u l=24.25u
+xcfj bb_out vss cap_cmim w=24.25u l=24.25u
+xcfk bb_out vss cap_cmim w=24.25u l=24.25u
+xcfl bb_out vss cap_cmim w=24.25u l=24.25u
 
 * reference gates at the IF common mode: 2 x 200 kohm from if_p and if_n, 1 pF; ap and an take
 * their DC from this node through R_h, so both halves sit at the same gate voltage
@@ -97,14 +101,17 @@ xcref vref vss cap_cmim w=26u l=26u
 xrp vdd vref bb_ref vss sg13_lv_nmos w=12u l=0.6u ng=2
 xrn vdd vref bb_ref vss sg13_lv_nmos w=12u l=0.6u ng=2
 xu bb_ref vbn_det vss vss sg13_lv_nmos w=2u l=6u ng=1
-* C_r as C_f, nine 28 um units
-xcra bb_ref vss cap_cmim w=28.0u l=28.0u
-xcrb bb_ref vss cap_cmim w=28.0u l=28.0u
-xcrc bb_ref vss cap_cmim w=28.0u l=28.0u
-xcrd bb_ref vss cap_cmim w=28.0u l=28.0u
-xcre bb_ref vss cap_cmim w=28.0u l=28.0u
-xcrf bb_ref vss cap_cmim w=28.0u l=28.0u
-xcrg bb_ref vss cap_cmim w=28.0u l=28.0u
-xcrh bb_ref vss cap_cmim w=28.0u l=28.0u
-xcri bb_ref vss cap_cmim w=28.0u l=28.0u
+* C_r as C_f, twelve 24.25 um units
+xcra bb_ref vss cap_cmim w=24.25u l=24.25u
+xcrb bb_ref vss cap_cmim w=24.25u l=24.25u
+xcrc bb_ref vss cap_cmim w=24.25u l=24.25u
+xcrd bb_ref vss cap_cmim w=24.25u l=24.25u
+xcre bb_ref vss cap_cmim w=24.25u l=24.25u
+xcrf bb_ref vss cap_cmim w=24.25u l=24.25u
+xcrg bb_ref vss cap_cmim w=24.25u l=24.25u
+xcrh bb_ref vss cap_cmim w=24.25u l=24.25u
+xcri bb_ref vss cap_cmim w=24.25u l=24.25u
+xcrj bb_ref vss cap_cmim w=24.25u l=24.25u
+xcrk bb_ref vss cap_cmim w=24.25u l=24.25u
+xcrl bb_ref vss cap_cmim w=24.25u l=24.25u
 .ends kw_envdet

@@ -13,6 +13,8 @@
 
 if {[file exists kw_envdet.mag]} {file delete kw_envdet.mag}
 load kw_envdet -force
+# the caller's units, put back at the end
+set kw_envdet_units [units]
 units microns
 box values 0 0 0 0
 
@@ -207,33 +209,39 @@ proc kw_envdet_capbot {c side {off 0}} {
 
 # ---- the block --------------------------------------------------------------------------------
 
-set W 246.0
+set W 285.0
 set H 106.0
 
 # supply straps along the full width: vss at the bottom edge, vdd at the top (Metal2)
 kw_envdet_rect metal2 0 0 $W 2.0
 kw_envdet_rect metal2 0 [expr {$H - 2.0}] $W $H
 
-# -- C_f and C_r: six columns of three 28 um units (the generator's array, plates joined), C_f and
-#    C_r alternating column by column so that a gradient across the array reaches both alike; top
-#    plates up to their buses (bb_out nearer the array), bottom plates down to a vss bus
-set yo 95.4
-set yr 97.9
-for {set i 0} {$i < 6} {incr i} {
-    set x [expr {64.0 + $i * 30.2}]
-    if {$i % 2 == 0} {set n xcf$i} else {set n xcr$i}
+# -- C_f and C_r: eight columns of three 24.25 um units (the generator's array, plates joined),
+#    in the order F R R F R F F R, so that both have their centroid at the array's centre (a
+#    common centroid in x; every column spans the same rows). Top plates up to their buses: bb_out
+#    at yo, bb_ref at yr, a vss line between them at ys; bottom plates down to a vss bus.
+set xa0 72.0
+set pc 26.45
+set yo 95.0
+set ys 97.0
+set yr 99.0
+for {set i 0} {$i < 8} {incr i} {
+    set x [expr {$xa0 + $i * $pc}]
+    set f [string index "FRRFRFFR" $i]
+    if {$f eq "F"} {set n xcf$i} else {set n xcr$i}
     # the generator grows an array downwards from the box: its first unit sits at the box
-    set bb [kw_envdet_dev $n sg13g2::cap_cmim $x 63.9 {w 28 l 28 ny 3 tconnect 1 bconnect 1}]
+    set bb [kw_envdet_dev $n sg13g2::cap_cmim $x 67.15 {w 24.25 l 24.25 ny 3 tconnect 1 bconnect 1}]
     set cx [expr {([lindex $bb 0] + [lindex $bb 2]) / 2.0}]
     set cy [expr {([lindex $bb 1] + [lindex $bb 3]) / 2.0}]
     set hh [expr {([lindex $bb 3] - [lindex $bb 1]) / 2.0}]
-    if {$i % 2 == 0} {set ytab $yo} else {set ytab $yr}
+    if {$f eq "F"} {set ytab $yo} else {set ytab $yr}
     kw_envdet_captop [list $cx $cy 0 [expr {$ytab - 2.0 - $cy}]] t
-    kw_envdet_capbot [list $cx $cy 0 $hh] b
-    kw_envdet_wire metal3 [expr {$cx - 10.0}] 3.0 [expr {$cx - 10.0}] 1.0 0.6
-    kw_envdet_via v2 [expr {$cx - 10.0}] 1.0
+    lassign [kw_envdet_capbot [list $cx $cy 0 $hh] b] xq yq
+    kw_envdet_wire metal3 $xq $yq $xq 3.0 0.6
+    kw_envdet_wire metal3 [expr {$cx - 8.0}] 3.0 [expr {$cx - 8.0}] 1.0 0.6
+    kw_envdet_via v2 [expr {$cx - 8.0}] 1.0
 }
-kw_envdet_wire metal3 64.0 3.0 [expr {64.0 + 5 * 30.2 + 29.2}] 3.0 0.8
+kw_envdet_wire metal3 $xa0 3.0 [expr {$xa0 + 7 * $pc + 25.45}] 3.0 0.8
 
 # -- the four source followers in one common-centroid row, dummies at its ends:
 #    D xmp xrp xrn xmn D (bb_out half at the ends, reference half in the middle); drains (outer
@@ -263,18 +271,22 @@ set yg [expr {$yd - 3.3 - 0.39}]
 # the buses to the array and the right edge
 kw_envdet_wire metal3 [lindex $dmp 0] $yo $W $yo 1.0
 kw_envdet_wire metal3 [lindex $drp 0] $yr $W $yr 1.0
+# the vss line between them, tied to the ring's spine
+kw_envdet_wire metal3 [lindex $drp 0] $ys $W $ys 0.6
+kw_envdet_via v2 [expr {$xa0 - 0.7}] $ys
 # vref joins the reference gates
 kw_envdet_wire metal2 [lindex $drp 0] $yg [lindex $drn 0] $yg 0.4
 
 # -- substrate ring around the followers and the tails, tied to vss by a Metal2 spine at its right
-kw_envdet_ptap 32.8 70.75 62.6 71.25
-kw_envdet_ptap 32.8 100.5 62.6 101.0
+set xrr [expr {$xa0 - 1.9}]
+kw_envdet_ptap 32.8 70.75 [expr {$xrr + 0.5}] 71.25
+kw_envdet_ptap 32.8 100.5 [expr {$xrr + 0.5}] 101.0
 kw_envdet_ptap 32.8 70.75 33.3 101.0
-kw_envdet_ptap 62.1 70.75 62.6 101.0
-kw_envdet_wire metal2 63.3 1.0 63.3 100.0 0.4
+kw_envdet_ptap $xrr 70.75 [expr {$xrr + 0.5}] 101.0
+kw_envdet_wire metal2 [expr {$xa0 - 0.7}] 1.0 [expr {$xa0 - 0.7}] 100.0 0.4
 foreach yy {75.0 85.0 95.0} {
-    kw_envdet_rect metal1 62.4 [expr {$yy - 0.2}] 63.5 [expr {$yy + 0.2}]
-    kw_envdet_via v1 63.3 $yy
+    kw_envdet_rect metal1 [expr {$xrr + 0.3}] [expr {$yy - 0.2}] [expr {$xa0 - 0.5}] [expr {$yy + 0.2}]
+    kw_envdet_via v1 [expr {$xa0 - 0.7}] $yy
 }
 # dummies: strips, gate and ring together
 foreach m [list $dl $dr] side {l r} {
@@ -292,32 +304,32 @@ foreach m [list $dl $dr] side {l r} {
     }
 }
 
-# -- tails xt (bb_out) and xu (bb_ref), 2u/6u, side by side in one column right of the row, each
-#    with its drain strip on its own bus's side
-set mt [kw_envdet_mos xt sg13g2::sg13_lv_nmos 55.0 88.0 2 6 1 {}]
-set mu [kw_envdet_mos xu sg13g2::sg13_lv_nmos 55.0 84.0 2 6 1 {}]
+# -- tails xt (bb_out) and xu (bb_ref), 2u/6u, side by side in one row right of the followers,
+#    mirrored: drains on the outer strips, sources joined in the middle and down to the ring, both
+#    bottom gate bars on one Metal2 line, vbn_det down to the bottom edge on Metal3
+set mt [kw_envdet_mos xt sg13g2::sg13_lv_nmos 54.6 88.0 2 6 1 {}]
+set mu [kw_envdet_mos xu sg13g2::sg13_lv_nmos 62.0 88.0 2 6 1 {}]
 set ydt [lindex $mt 1]
-set ydu [lindex $mu 1]
-set xl [kw_envdet_sx $mt 0]
-set xr [kw_envdet_sx $mt 1]
+set xtd [kw_envdet_sx $mt 0]
+set xts [kw_envdet_sx $mt 1]
+set xus [kw_envdet_sx $mu 0]
+set xud [kw_envdet_sx $mu 1]
 kw_envdet_strap $mt {0} $ydt
-kw_envdet_wire metal2 $xl $ydt $xl $yo 0.4
-kw_envdet_via v2 $xl $yo
-kw_envdet_rect metal1 $xr [expr {$ydt - 0.15}] 62.2 [expr {$ydt + 0.15}]
-kw_envdet_strap $mu {1} $ydu
-kw_envdet_wire metal2 $xr $ydu $xr $yr 0.4
-kw_envdet_via v2 $xr $yr
-kw_envdet_strap $mu {0} $ydu
-kw_envdet_wire metal2 $xl $ydu $xl 80.5 0.4
-kw_envdet_wire metal2 $xl 80.5 62.35 80.5 0.4
-kw_envdet_via v1 62.35 80.5
-# vbn_det: both bottom gate bars, then down the channel to the bottom edge on Metal3
-set xvb [lindex $mt 0]
-kw_envdet_gvia $xvb [expr {$ydt - 1.3}] down
-kw_envdet_gvia $xvb [expr {$ydu - 1.3}] down
-kw_envdet_wire metal2 $xvb [expr {$ydt - 1.7}] $xvb 82.0 0.4
-kw_envdet_via v2 $xvb 82.0
-kw_envdet_wire metal3 $xvb 82.0 $xvb 0.2 0.4
+kw_envdet_wire metal2 $xtd $ydt $xtd $yo 0.4
+kw_envdet_via v2 $xtd $yo
+kw_envdet_strap $mu {1} $ydt
+kw_envdet_wire metal2 $xud $ydt $xud $yr 0.4
+kw_envdet_via v2 $xud $yr
+kw_envdet_rect metal1 $xts [expr {$ydt - 0.15}] $xus [expr {$ydt + 0.15}]
+set xsm [expr {($xts + $xus) / 2.0}]
+kw_envdet_wire metal1 $xsm $ydt $xsm 71.0 0.4
+set xvb [expr {[lindex $mu 0] + 1.5}]
+set ygt [expr {$ydt - 1.3}]
+kw_envdet_gvia [lindex $mt 0] $ygt down
+kw_envdet_gvia [lindex $mu 0] $ygt down
+kw_envdet_wire metal2 [lindex $mt 0] [expr {$ygt - 0.4}] $xvb [expr {$ygt - 0.4}] 0.4
+kw_envdet_via v2 $xvb [expr {$ygt - 0.4}]
+kw_envdet_wire metal3 $xvb [expr {$ygt - 0.4}] $xvb 0.2 0.4
 
 # -- C_ac: if_p and if_n coupling capacitors on the left edge; top plates to the inputs, bottom
 #    plates (ap, an) down to the resistors
@@ -382,8 +394,8 @@ kw_envdet_via v2 $xq $yq
 kw_envdet_wire metal2 $xq $yq $xgn $yq 0.4
 lassign [kw_envdet_capbot $cfn r] xq yq
 kw_envdet_via v2 $xq $yq
-kw_envdet_wire metal2 $xq $yq 62.35 $yq 0.4
-kw_envdet_via v1 62.35 $yq
+kw_envdet_wire metal2 $xq $yq [expr {$xrr + 0.25}] $yq 0.4
+kw_envdet_via v1 [expr {$xrr + 0.25}] $yq
 # gp and gn: gate pads down to the filters' top ends
 set yf 68.5
 kw_envdet_wire metal2 $xgp $yg $xgp $yf 0.4
@@ -421,3 +433,4 @@ kw_envdet_pin vbn_det 7 metal3 [expr {$xvb - 0.2}] 0 [expr {$xvb + 0.2}] 0.6
 
 select top cell
 save kw_envdet
+units {*}$kw_envdet_units
