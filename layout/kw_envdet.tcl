@@ -4,10 +4,12 @@
 # the subckt's order (vdd vss if_p if_n bb_out bb_ref vbn_det) and saves it.
 #
 # Floor plan: the IF inputs on the left edge with the coupling capacitors C_ac and the long bias
-# resistors (R_c to vref, R_h from ap/an to vref) in mirrored p/n pairs; the LO filters and the
-# four source followers with their tails top left, under the vdd strap; C_f and C_r, 18 units of
-# 28 um, fill the right side as six columns of three, alternately C_f and C_r, and bb_out and
-# bb_ref leave from their top buses on the right edge. vdd runs along the top edge and vss along
+# resistors (R_c to vref, R_h from ap/an to vref), each p/n pair interleaved finger by finger
+# inside a ring of substrate ties; the LO filters (one interleaved pair) and the four source
+# followers with their two tails side by side top left, under the vdd strap; C_f and C_r, 24
+# units of 24.25 um, fill the right side as eight columns of three in the common-centroid order
+# F R R F R F F R, and bb_out and bb_ref leave from their top buses, a vss line between them, on
+# the right edge. vdd runs along the top edge and vss along
 # the bottom on Metal2; inner wires use Metal1 to Metal3 (Metal4 and Metal5 only as via landings
 # to the MIM plates). Coordinates are microns; each generator cell is placed by its lower-left.
 
@@ -159,6 +161,43 @@ proc kw_envdet_res {name x y w l n} {
     set xl [expr {$cx0 + ($n - 1) * $p}]
     if {($n - 1) % 2 == 0} {set yl $yb} else {set yl $yt}
     return [list $cx0 $yt $xl $yl]
+}
+
+# an interleaved pair of rppd resistors of n series units each: the generator's 2n fingers, the
+# first resistor on the even fingers and the second on the odd ones (A B A B ...), so that the
+# two share a centroid to within one finger pitch. Each resistor's units are joined at alternate
+# ends around the other's end pad: the even ones by Metal1 loops 0.7 um out, the odd ones by
+# Metal2 loops 1.3 um out. Returns {xa0 ya0 xal yal xb0 yb0 xbl ybl}: each resistor's first
+# end (at the top) and its last end.
+proc kw_envdet_res2 {name x y w l n} {
+    set m [expr {2 * $n}]
+    set bb [kw_envdet_dev $name sg13g2::rppd $x $y [list w $w l $l nx $m bar 0 guard 0]]
+    lassign $bb x1 y1 x2 y2
+    set p [expr {$w + 0.48}]
+    set cx0 [expr {($x1 + $x2) / 2.0 - ($m - 1) * $p / 2.0}]
+    set yt [expr {$y2 - 0.37}]
+    set yb [expr {$y1 + 0.37}]
+    for {set k 0} {$k < $m} {incr k} {
+        set xa [expr {$cx0 + $k * $p}]
+        foreach yy [list $yt $yb] {
+            kw_envdet_rect metal2 [expr {$xa - 0.2}] [expr {$yy - 0.23}] [expr {$xa + 0.2}] [expr {$yy + 0.23}]
+        }
+    }
+    foreach odd {0 1} layer {metal1 metal2} d {0.7 1.3} {
+        for {set j 0} {$j < $n - 1} {incr j} {
+            set xa [expr {$cx0 + (2 * $j + $odd) * $p}]
+            set xb [expr {$xa + 2 * $p}]
+            if {$j % 2 == 0} {set yy $yb; set s -1} else {set yy $yt; set s 1}
+            set yo [expr {$yy + $s * $d}]
+            kw_envdet_rect $layer [expr {$xa - 0.15}] $yy [expr {$xa + 0.15}] [expr {$yo + $s * 0.15}]
+            kw_envdet_rect $layer [expr {$xb - 0.15}] $yy [expr {$xb + 0.15}] [expr {$yo + $s * 0.15}]
+            kw_envdet_rect $layer [expr {$xa - 0.15}] [expr {$yo - 0.15}] [expr {$xb + 0.15}] [expr {$yo + 0.15}]
+        }
+    }
+    if {($n - 1) % 2 == 0} {set yl $yb} else {set yl $yt}
+    set xal [expr {$cx0 + (2 * $n - 2) * $p}]
+    set xbl [expr {$cx0 + (2 * $n - 1) * $p}]
+    return [list $cx0 $yt $xal $yl [expr {$cx0 + $p}] $yt $xbl $yl]
 }
 
 # a MIM from the generator; returns {cx cy half_of_top_plate half_of_cell}
@@ -342,11 +381,19 @@ lassign [kw_envdet_capbot $cap b] xap yap
 lassign [kw_envdet_capbot $can b] xan yan
 
 # -- R_c (if_p, if_n to vref), eleven 35 um units each, and R_h (ap, an to vref), seven 35 um
-#    units each, as pairs side by side along the bottom; their vref ends on one Metal2 line
-lassign [kw_envdet_res xrcp 3.0 5.0 0.5 35 11] xa1 ya1 xb1 yb1
-lassign [kw_envdet_res xrcn 16.0 5.0 0.5 35 11] xa2 ya2 xb2 yb2
-lassign [kw_envdet_res xrhp 29.0 5.0 0.5 35 7] xa3 ya3 xb3 yb3
-lassign [kw_envdet_res xrhn 38.0 5.0 0.5 35 7] xa4 ya4 xb4 yb4
+#    units each, each pair interleaved finger by finger, along the bottom inside a ring of
+#    substrate ties; their vref ends on one Metal2 line below
+lassign [kw_envdet_res2 xrc 4.0 6.0 0.5 35 11] xa1 ya1 xb1 yb1 xa2 ya2 xb2 yb2
+lassign [kw_envdet_res2 xrh 28.5 6.0 0.5 35 7] xa3 ya3 xb3 yb3 xa4 ya4 xb4 yb4
+# substrate ties around both pairs, to the vss strap below
+kw_envdet_ptap 2.4 3.9 45.0 4.4
+kw_envdet_ptap 2.4 43.3 45.0 43.8
+kw_envdet_ptap 2.4 3.9 2.9 43.8
+kw_envdet_ptap 44.5 3.9 45.0 43.8
+foreach xx {2.65 26.5 44.75} {
+    kw_envdet_wire metal1 $xx 4.15 $xx 1.0 0.4
+    kw_envdet_via v1 $xx 1.0
+}
 foreach xx [list $xb1 $xb2 $xb3 $xb4] {kw_envdet_wire metal2 $xx $yb1 $xx 3.6 0.4}
 kw_envdet_wire metal2 $xb1 3.6 57.5 3.6 0.4
 kw_envdet_via v2 57.5 3.6
@@ -360,9 +407,9 @@ kw_envdet_wire metal2 $xa2 $ya2 $xa2 42.0 0.4
 kw_envdet_via v2 $xa2 42.0
 kw_envdet_wire metal3 $xa2 42.0 $xa2 $yin 0.4
 
-# -- LO filters (three 19.233 um units each) right of C_ac, ap/an ends at the bottom
-lassign [kw_envdet_res xflp 46.0 46.0 0.5 19.2333 3] xa5 ya5 xb5 yb5
-lassign [kw_envdet_res xfln 51.0 46.0 0.5 19.2333 3] xa6 ya6 xb6 yb6
+# -- LO filters (three 19.233 um units each), one interleaved pair right of C_ac, ap/an ends at
+#    the bottom
+lassign [kw_envdet_res2 xfl 46.0 47.5 0.5 19.2333 3] xa5 ya5 xb5 yb5 xa6 ya6 xb6 yb6
 # ap on Metal2: C_ac's landing, R_h's end, the filter's end
 kw_envdet_via v2 $xap $yap
 kw_envdet_wire metal2 $xap $yap $xb5 $yap 0.4
@@ -371,7 +418,7 @@ kw_envdet_wire metal2 $xb5 $yap $xb5 $yb5 0.4
 # an on Metal3, one step lower
 set yan2 43.5
 kw_envdet_wire metal3 $xan $yan $xan $yan2 0.4
-kw_envdet_wire metal3 $xan $yan2 $xb6 $yan2 0.4
+kw_envdet_wire metal3 $xa4 $yan2 $xb6 $yan2 0.4
 kw_envdet_via v2 $xa4 $ya4
 kw_envdet_wire metal3 $xa4 $ya4 $xa4 $yan2 0.4
 kw_envdet_via v2 $xb6 $yb6
