@@ -367,29 +367,60 @@ build/layout/, deletes only its own stale .mag, and saves the cell; `gds write` 
 `gds write CELL.gds`, quit, then fix_gds.py). Wires use Metal1 to Metal3; Metal4 and Metal5 appear
 only as via landings under the MIM tabs and TopMetal1 only as the tabs themselves.
 
-Checked on commit 2fdf49e with scratch configurations (kind analog, tt, the cell alone, layout
-build/layout/{cell}.gds): `signoff run CONFIG --only drc` gives zero errors for both, and
-`signoff extract CONFIG CELL` and `signoff run CONFIG --only lvs,pex` match them (kw_mixer 23
-devices, kw_envdet 71, 7 ports each). Figures from that lvs/pex run, extracted layout,
-capacitance only:
+Checked on the commit that carries this note, with scratch configurations (kind analog, tt, the
+cell alone, layout build/layout/{cell}.gds): `signoff run CONFIG --only drc` gives zero errors for
+both, and `signoff run CONFIG --only lvs,pex` and `signoff extract CONFIG CELL` match them (7 ports
+each). Figures from that lvs/pex run, extracted layout, capacitance only (per-net sums of
+the extracted netlist's coupling capacitors):
 
 | cell | area (um^2) | wiring C (fF) | largest added C per net (fF, extracted) |
 |---|---|---|---|
-| kw_mixer | 6834 (100.5 x 68) | 161.4 | rf_tank 56.2 (vdd 25.4, vss 23.6, gate 5.4); gate 18.6; rf_in 15.4; mix 12.5 (vss 9.4, mid 1.6); vg1 12.2; mid 7.9; lo 1.6 |
-| kw_envdet | 26182 | 433.9 | bb_out 93.5 (vss 59.2, bb_ref 29.5); bb_ref 92.8; vref 27.6 (vbn_det 6.4); ap 12.1; an 9.6; if_n 11.2; if_p 6.6; gp 5.6; gn 5.1 |
+| kw_mixer | 6834 (100.5 x 68) | 155.8 | rf_tank 49.6 (vss 21.8, vdd 21.0, gate 5.0, rf_in 1.6); gate 17.9 (vss 11.4); rf_in 16.3 (vss 14.4); mix 12.5 (vss 9.4, mid 1.6); vg1 12.1; mid 7.9; lo 1.6 |
+| kw_envdet | 30316 (285 x 106.4) | 453.0 | bb_out 92.5 (vss 66.7, bb_ref 21.1); bb_ref 92.4; vref 22.8; ap 12.6; an 10.2; if_n 11.0; if_p 6.7; gp 5.5; gn 5.0 |
 
+The first cut (commit 59688bb, same runs) had rf_tank 56.2 (vdd 25.4, vss 23.6), gate 18.6,
+rf_in 15.4, mix 12.5, 161.4 fF in all; kw_envdet 26182 um^2, 433.9 fF, bb_out 93.5 (bb_ref 29.5),
+if_p 6.6, if_n 11.2, ap 12.1, an 9.6, gp 5.6, gn 5.1.
 The schematic estimates these replace: mix 10 fF, gate 20 fF, rf_in 20 fF, mid 5 fF, rf_tank
 10.2 fF (bottom plates), ap/an 2.3 fF, bb_out/bb_ref 10 fF each. No bench has run on these
 extracted netlists yet.
 
-- rf_tank carries 56 fF in the extraction against the 10.2 fF the schematic budgeted, about
-  25 fF of it to vdd in M_C's own wiring (its 60 gate-bar ends beside the vdd strips). On a tank
-  near 1.05 pF (6 nH at 2 GHz) the extra 46 fF would move the match about 2 % low (an estimate
-  from the numbers, not a simulation). If the extracted core's conv_gain or rx shows the loss,
-  re-centring C1/C2 or M_C is a change of size that this layout did not make.
-- bb_out and bb_ref buses run side by side on Metal3 to the array: 29.5 fF between them, 0.3 % of
-  C_f. gp and gn differ by 0.44 fF; if_p and if_n by 4.6 fF (the if_n line crosses over C_ac(p) to
-  the edge). The vref riser runs beside vbn_det for about 70 um (6.4 fF).
+- rf_tank: 49.6 fF extracted against the 10.2 fF budgeted. Where it sits, from scratch Magic
+  extractions of the flat cell with devices taken out (same extraction style as signoff):
+  M_C's two rows of fingers about 16 fF (one row alone, 3 um fingers, l 0.25 um: 11.2 fF with
+  full-length S/D contacts, 8.2 fF with diffcov 50, 7.8 fF at diffcov 30; the rest is the poly
+  end caps over the n-well and the fingers' own fringe to their S/D metal); C_blk's bottom plates
+  about 12 fF to vss plus 5 fF to gate (the last in parallel with C_blk's 2 pF, so harmless); M_C's
+  gate strap about 6 fF to vdd; the rf_tank bus and tabs the rest. The gate node is on the tank
+  too through C_blk (2 pF against about 100 fF), so rf_tank plus gate, 67.5 fF against 30.2 fF
+  budgeted, is the figure that moves the match: about 37 fF more than the schematic holds,
+  roughly 1.7 % of frequency low on a tank near 1.05 pF (an estimate from the numbers, not a
+  simulation). Re-centring C1/C2 or M_C for it is a circuit change that this layout did not make.
+- What was done for rf_tank: M_C's S/D contacts cover the middle half of each finger (diffcov 50),
+  which keeps the vdd strips clear of the gate bars (-6 fF); both rows' bottom gate bars carry a
+  Via1/Via2 under every second gate up to a 1 um Metal3 strap that meets the rf_tank bus between the
+  rows and runs on to the rf_tank pin on the left edge (the first cut fed each 19 um gate bar at
+  one point through 12 um of 0.4 um Metal2, several ohms in series with M_C); S/D go to vdd on a
+  0.6 um Metal2 strap and five 0.8 um risers a row; C1's top plate is now on rf_tank and its bottom
+  plate on rf_in, where C2 swamps it; the rf_in, rf_tank and gate buses are 0.8 to 1 um instead of
+  1.6 um; the rf_tank bus ends at the lower C_blk's tab, moved near its top. Left as is: both gate
+  bars (one bar would save about 2.5 fF a row but give each finger one-sided gate feed, about four
+  times the poly resistance) and 3 um fingers (6 um fingers halve the end-cap share but double the
+  gate resistance); wire resistance is not extracted (parasitics "c"), so the strap's gain in Q is
+  not in these figures.
+- bb_out and bb_ref: the buses are 4 um apart with a vss Metal3 line between them. The 21.1 fF
+  left between the two nets is the C_f/C_r columns' top plates side by side: taking two C_r
+  columns out of a scratch extraction (two of the five F/R neighbours) took 8.1 fF off it, so the
+  buses now carry about 1 fF of it. 21 fF is 0.2 % of C_f; it is the price of interleaving.
+- Matching as drawn: C_f and C_r are twelve 24.25 um units each (7057 um^2, as nine 28 um units)
+  in eight columns of three, F R R F R F F R: both centroids at the array's centre (every column
+  spans the same rows). The tails xt and xu sit side by side in one row, drains on the outer
+  strips, sources joined between them. R_c, R_h and the LO-filter pair are each one rppd array with
+  p on the even fingers and n on the odd ones (centroids one 0.98 um pitch apart); R_c and R_h sit
+  inside a ring of substrate ties. The followers' row is unchanged (D xmp xrp xrn xmn D).
+- if_p and if_n still differ (6.7 and 11.0 fF): C_ac(n) sits right of C_ac(p), and if_n's line
+  from R_c and its line to the left edge both cross C_ac(p). Making them alike needs the two C_ac
+  stacked on the edge, which needs C_ref moved; not done here.
 - Magic's snake rppd (snake 1) extracted as one resistor from R1 to R1 with w 3.5 um. Every long
   resistor is drawn as the generator's straight nx units joined at alternate ends on Metal1.
 - Magic's rppd has no EXTBlock (111/0), so the extraction found no resistor. layout/fix_gds.py
@@ -407,11 +438,12 @@ extracted netlists yet.
   so that they simulate the contact heads the layout has. The kit's rz of 35 ohm um is 70 ohm
   a head at 0.5 um: about +0.7 % on R_c, R_h and R_b, +0.9 % on R_f, +1.1 % on R4. No bench was
   rerun after this.
-- Matching as drawn: the followers are D xmp xrp xrn xmn D in one row (common centroid, bb_out
-  half outside). C_f and C_r are six columns of three units, alternating F R F R F R: interleaved,
-  but their centroids are one column (30 um) apart. The tails are stacked in one column beside
-  the row, with mirrored drains. The resistor pairs are mirrored blocks side by side, not
-  interleaved. M1's replica and xmn are in M1/M2's row, inside one ring of substrate ties; the
-  PMOS mirror pair shares one n-well. Neither cell has ties around its resistors.
-- Not run: density and antenna rules (signoff does not run them on these cells), and any
-  simulation of the extracted blocks.
+- Both scripts set Magic's units to microns; the setting stayed in force for whatever script
+  sourced them. Each now saves `units` at the start and restores it after `save`.
+- kw_mixer: the rf_tank bus was drawn with the strap's height before M_C (which sets it) was
+  placed: Magic stopped on "can't read yg" and the scratch driver went on with the old GDS. The
+  bus is drawn after M_C, and the scratch driver deletes CELL.gds before running Magic.
+- kw_envdet: the vss line between the bb buses did not bring bb_out-bb_ref much below 29.5 fF
+  (21.1 fF): the coupling is mostly the F/R columns' plates (see above), not the buses.
+- Not run: density and antenna rules (signoff does not run them on these cells), any simulation
+  of the extracted blocks, and the .ac of the match with the extracted kw_mixer.
