@@ -216,8 +216,10 @@ set H 68.0
 kw_mixer_rect metal2 0 0 $W 2.0
 kw_mixer_rect metal2 0 [expr {$H - 2.0}] $W $H
 
-# -- pad side: C2 (rf_in to vss) and C1 (rf_in to rf_tank) in one column against the pad edge;
-#    their top plates (rf_in) face the rf_in bus on the edge, so the tap node has no stub
+# -- pad side: C2 (rf_in to vss) and C1 (rf_tank to rf_in) in one column against the pad edge;
+#    C2's top plates and C1's bottom plate (rf_in) face the rf_in bus on the edge, so the tap node
+#    has no stub; C1's top plate goes right to the rf_tank bus, its bottom plate's substrate
+#    capacitance lands on rf_in, where C2 swamps it
 set c2a [kw_mixer_cap xc2a 5.0 5.0 14.26]
 set c2b [kw_mixer_cap xc2b 5.0 22.5 14.26]
 set c1  [kw_mixer_cap xc1 5.0 40.0 11.68]
