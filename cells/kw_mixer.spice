@@ -4,18 +4,27 @@
 
 * match: C1 over C2 taps the 50 ohm source up about 4x into the 7 nH tank, about +10 dB from
 * the EMF to the gate at the centre, loaded Q near 7. Most of the tank capacitance is M_C, a PMOS
-* in inversion (tox +-4 % with the MOS corner), so the MIM corner (+-10 %) moves the tank by about
-* 2 % instead of 5 %: 8.9 to 10.2 dB over the MIM and MOS corners (scratch .ac, LO held high).
-* C1 and C2 at 0.44 of their first area centre it a little low, which helps ss and bcs, where the
-* chain's gain is least, and costs as much at ff with wcs MIM, where it is greatest.
+* in inversion (tox +-4 % with the MOS corner), so the MIM corner (+-10 %) moves the gain peak
+* only 27 MHz (1.3 %) from bcs to wcs. C1 and C2 are kept: about 0.9 of their area, with M_C
+* grown to re-centre (scratch .ac on the extracted cell), lowered the peak by 0.2 dB and left the
+* bcs-wcs split at 27 MHz.
 * C1's top plate on rf_tank and its bottom plate (Metal5, about 3 fF to the substrate) on rf_in,
 * where C2 swamps it
 xc1 rf_tank rf_in cap_cmim w=11.68u l=11.68u
 xc2a rf_in vss cap_cmim w=14.26u l=14.26u
 xc2b rf_in vss cap_cmim w=14.26u l=14.26u
-* M_C: about 0.55 pF; l=0.25u and 3 um fingers keep its channel and gate resistance near 3 ohm
-* (Q near 70 at 2 GHz). Its channel sits on vdd, so vdd's pad decoupling closes the tank.
-xmc vdd rf_tank vdd vdd sg13_lv_pmos w=180u l=0.25u ng=60
+* M_C: centred on the extracted cell, not on this schematic. Extracted devices carry
+* pre_layout=0, which drops 0.6 fF/um of M_C's gate capacitance (0.547 to 0.430 pF at 60 x 3 um,
+* tt), more than the 52 fF of wiring extraction adds on rf_tank. 66 fingers of 2.97 um (two rows
+* of 33; 0.596 pF here, 0.468 pF extracted) give 9.72 / 9.43 / 9.34 dB at 2.00 GHz (MIM typ /
+* bcs / wcs, tt, 27 C; peak 1.9995 GHz at typ) on the extracted kw_mixer of the commit that
+* drew it (scratch .ac, LO held high); 60 x 3 um gave 8.48 / 6.85 / 9.54 dB extracted. 2.96 um
+* balances bcs and wcs (9.38 / 9.41 dB); 2.97 um sits a little low for ss with bcs MIM, the
+* receiver's weakest corner (9.01 dB against 8.92), at 0.07 dB to wcs. This schematic alone now
+* peaks at 1.974 GHz (8.81 / 9.47 / 7.99 dB). l=0.25u and 3 um fingers keep its channel and gate
+* resistance near 3 ohm (Q near 70 at 2 GHz). Its channel sits on vdd, so vdd's pad decoupling
+* closes the tank.
+xmc vdd rf_tank vdd vdd sg13_lv_pmos w=196.02u l=0.25u ng=66
 * DC path for rf_in and the BAW's inner node, 52 kohm: 0.1 % of the source power; drawn as five
 * 20 um units in series (the layout's fingers)
 xr4a rf_in r4n1 vss rppd w=0.5u l=20u b=0

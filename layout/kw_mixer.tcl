@@ -256,51 +256,56 @@ foreach c [list $cba $cbb] off {11.0 0.0} {
 # gate bus
 kw_mixer_wire metal3 60.0 9.6 60.0 48.0 0.8
 
-# -- M_C: 0.55 pF PMOS on rf_tank, two rows of 30 fingers of 3 um. The tank's current flows
-#    through its gate connection, so both rows' bottom gate bars are strapped along their length
-#    (a Via1 and Via2 every second finger up to a 1 um Metal3 strap) and the two straps
-#    meet the rf_tank bus between the rows; the left row's strap runs on to the rf_tank pin. The
-#    S/D contacts cover the middle half of each 3 um finger (diffcov 50), which keeps the vdd
-#    strips 0.9 um clear of both gate bars: in a scratch extraction of one row that took the
-#    row's gate-to-vdd capacitance from 11.2 to 8.2 fF, the rest being the fingers' own fringe.
-#    Drain, source and well go up to the vdd strap on a 0.6 um Metal2 strap and five 0.8 um risers.
-kw_mixer_rect nwell 5.0 56.2 50.0 65.3
+# -- M_C: about 0.6 pF PMOS on rf_tank, two rows of 33 fingers of 2.97 um (see cells/kw_mixer.spice
+#    for the count). The tank's current flows through its gate connection, so both rows' bottom
+#    gate bars are strapped along their length (a Via1 and Via2 every second finger up to a 1 um
+#    Metal3 strap) and the two straps meet the rf_tank bus below the rows; the left row's strap
+#    runs on to the rf_tank pin. The S/D contacts cover the middle half of each finger (diffcov
+#    50), which keeps the vdd strips about 0.9 um clear of both gate bars: in a scratch extraction
+#    of one row that took the row's gate-to-vdd capacitance from 11.2 to 8.2 fF, the rest being the
+#    fingers' own fringe. Drain, source and well go up to the vdd strap on a 0.6 um Metal2 strap
+#    and five 0.8 um risers a row.
+set mc_nf 33
+set mc_w 2.97
+# a row is nf * 0.63 + 0.92 um wide; the second row starts 2.29 um after the first
+set mc_x2 [expr {6.0 + $mc_nf * 0.63 + 0.92 + 2.29}]
+set mc_xe [expr {$mc_x2 + $mc_nf * 0.63 + 0.92}]
+kw_mixer_rect nwell 5.0 56.2 [expr {$mc_xe + 2.2}] 65.3
 set mcs {}
-foreach {n x} {xmca 6.0 xmcb 28.0} {
-    set m [kw_mixer_mos $n sg13g2::sg13_lv_pmos $x 58.0 3 0.25 30 {conn_gates 1 diffcov 50}]
+foreach {n x} [list xmca 6.0 xmcb $mc_x2] {
+    set m [kw_mixer_mos $n sg13g2::sg13_lv_pmos $x 58.0 $mc_w 0.25 $mc_nf {conn_gates 1 diffcov 50}]
     lappend mcs $m
-    set ks {}
-    for {set k 0} {$k <= 30} {incr k} {lappend ks $k}
     set yd [lindex $m 1]
-    foreach k $ks {
+    for {set k 0} {$k <= $mc_nf} {incr k} {
         set xx [kw_mixer_sx $m $k]
         kw_mixer_rect via1 [expr {$xx - 0.1}] [expr {$yd - 0.1}] [expr {$xx + 0.1}] [expr {$yd + 0.1}]
     }
     set x1 [expr {[kw_mixer_sx $m 0] - 0.2}]
-    set x2 [expr {[kw_mixer_sx $m 30] + 0.2}]
+    set x2 [expr {[kw_mixer_sx $m $mc_nf] + 0.2}]
     kw_mixer_rect metal2 $x1 [expr {$yd - 0.3}] $x2 [expr {$yd + 0.3}]
     for {set j 0} {$j < 5} {incr j} {
         set xx [expr {$x1 + 0.4 + $j * ($x2 - $x1 - 0.8) / 4.0}]
         kw_mixer_wire metal2 $xx $yd $xx [expr {$H - 1.0}] 0.8
     }
-    # gate bar: a Via1 and a Via2 under every second gate onto the Metal3 strap
-    set ybar [expr {$yd - 1.5 - 0.14}]
-    for {set k 0} {$k < 30} {incr k 2} {
+    # gate bar (its upper edge 0.14 um below the diffusion): a Via1 and a Via2 under every second
+    # gate onto the Metal3 strap
+    set ybar [expr {$yd - $mc_w / 2.0 - 0.14}]
+    for {set k 0} {$k < $mc_nf} {incr k 2} {
         kw_mixer_gvia [expr {[kw_mixer_sx $m $k] + 0.315}] $ybar down
     }
-    for {set k 0} {$k < 30} {incr k 2} {
+    for {set k 0} {$k < $mc_nf} {incr k 2} {
         kw_mixer_via v2 [expr {[kw_mixer_sx $m $k] + 0.315}] [expr {$ybar - 0.4}]
     }
 }
-set ybar [expr {[lindex [lindex $mcs 0] 1] - 1.5 - 0.14}]
+set ybar [expr {[lindex [lindex $mcs 0] 1] - $mc_w / 2.0 - 0.14}]
 set yg [expr {$ybar - 0.7}]
-# the rf_tank bus down from the strap between the rows to the lower C_blk's tab, near its top
+# the rf_tank bus down from the strap to the lower C_blk's tab, near its top
 kw_mixer_wire metal3 28.5 29.5 28.5 $yg 1.0
 # the Metal3 gate strap of both rows, from the rf_tank pin on the left edge to the right row's end
-kw_mixer_rect metal3 0 [expr {$yg - 0.5}] [expr {[kw_mixer_sx [lindex $mcs 1] 30] - 0.1}] [expr {$yg + 0.5}]
+kw_mixer_rect metal3 0 [expr {$yg - 0.5}] [expr {[kw_mixer_sx [lindex $mcs 1] $mc_nf] - 0.1}] [expr {$yg + 0.5}]
 # n-well ties under the vdd strap
-kw_mixer_ntap 5.6 63.9 49.4 64.5
-foreach xx {8.0 18.0 28.0 38.0 48.0} {
+kw_mixer_ntap 5.6 63.9 [expr {$mc_xe + 1.6}] 64.5
+foreach xx [list 8.0 18.0 28.0 38.0 48.0 [expr {$mc_xe + 1.0}]] {
     kw_mixer_wire metal1 $xx 64.2 $xx 67.0 0.4
     kw_mixer_via v1 $xx 67.0
 }

@@ -375,17 +375,19 @@ the extracted netlist's coupling capacitors):
 
 | cell | area (um^2) | wiring C (fF) | largest added C per net (fF, extracted) |
 |---|---|---|---|
-| kw_mixer | 6834 (100.5 x 68) | 155.8 | rf_tank 49.6 (vss 21.8, vdd 21.0, gate 5.0, rf_in 1.6); gate 17.9 (vss 11.4); rf_in 16.3 (vss 14.4); mix 12.5 (vss 9.4, mid 1.6); vg1 12.1; mid 7.9; lo 1.6 |
+| kw_mixer | 6834 (100.5 x 68) | 157.8 | rf_tank 51.8 (vdd 23.1, vss 21.9, gate 5.0, rf_in 1.6); gate 17.9 (vss 11.3); rf_in 16.3 (vss 14.4); mix 12.5 (vss 9.4, mid 1.6); vg1 12.1; mid 7.9; lo 1.6 |
 | kw_envdet | 30316 (285 x 106.4) | 453.0 | bb_out 92.5 (vss 66.7, bb_ref 21.1); bb_ref 92.4; vref 22.8; ap 12.6; an 10.2; if_n 11.0; if_p 6.7; gp 5.5; gn 5.0 |
 
 The first cut (commit 59688bb, same runs) had rf_tank 56.2 (vdd 25.4, vss 23.6), gate 18.6,
 rf_in 15.4, mix 12.5, 161.4 fF in all; kw_envdet 26182 um^2, 433.9 fF, bb_out 93.5 (bb_ref 29.5),
 if_p 6.6, if_n 11.2, ap 12.1, an 9.6, gp 5.6, gn 5.1.
 The schematic estimates these replace: mix 10 fF, gate 20 fF, rf_in 20 fF, mid 5 fF, rf_tank
-10.2 fF (bottom plates), ap/an 2.3 fF, bb_out/bb_ref 10 fF each. No bench has run on these
-extracted netlists yet.
+10.2 fF (bottom plates), ap/an 2.3 fF, bb_out/bb_ref 10 fF each. The kw_mixer row is for
+M_C at 66 fingers of 2.97 um (the match re-centred on the extracted cell, below); with 60 of 3 um
+(commit a6c1b30) it was 155.8 fF, rf_tank 49.6 (vss 21.8, vdd 21.0). The only bench run on these
+extracted netlists is the match's scratch .ac below.
 
-- rf_tank: 49.6 fF extracted against the 10.2 fF budgeted. Where it sits, from scratch Magic
+- rf_tank (a6c1b30, 60 fingers): 49.6 fF extracted against the 10.2 fF budgeted. Where it sits, from scratch Magic
   extractions of the flat cell with devices taken out (same extraction style as signoff):
   M_C's two rows of fingers about 16 fF (one row alone, 3 um fingers, l 0.25 um: 11.2 fF with
   full-length S/D contacts, 8.2 fF with diffcov 50, 7.8 fF at diffcov 30; the rest is the poly
@@ -394,8 +396,30 @@ extracted netlists yet.
   gate strap about 6 fF to vdd; the rf_tank bus and tabs the rest. The gate node is on the tank
   too through C_blk (2 pF against about 100 fF), so rf_tank plus gate, 67.5 fF against 30.2 fF
   budgeted, is the figure that moves the match: about 37 fF more than the schematic holds,
-  roughly 1.7 % of frequency low on a tank near 1.05 pF (an estimate from the numbers, not a
-  simulation). Re-centring C1/C2 or M_C for it is a circuit change that this layout did not make.
+  roughly 1.7 % of frequency low on a tank near 1.05 pF (an estimate from the numbers). The
+  simulation showed the opposite: the extracted tank sat high (below).
+- Match on the extracted kw_mixer (scratch .ac from the source EMF to M1's gate, LO held high,
+  tt, 1.2 V, 27 C, the bench front end, kw_bias, the extracted cell unmodified; decks
+  build/match/ext_mc66w297_{typ,bcs,wcs}.sp made by build/match/sweep.py): 9.72 / 9.43 / 9.34 dB
+  at 2.00 GHz with MIM typ / bcs / wcs, gain peak 9.72 dB at 1.9995 GHz (typ; 2.0100 bcs, 1.9835
+  wcs). At ss MOS 9.85 / 9.01 / 9.88 dB, at ff 8.67 / 8.71 / 8.21 dB (same decks, mos_ss, mos_ff).
+  Extracted rf_tank 51.8 fF, gate 17.9 fF. The extracted cell of a6c1b30 (60 x 3 um) gave 8.48 /
+  6.85 / 9.54 dB, peak 2.0125 GHz, and the schematic gave 9.77 / 9.83 / 8.96 dB: extracted devices
+  carry pre_layout=0, which in the kit's model shortens M_C's charge length and overlap (dlq,
+  lov) and takes 0.6 fF/um of width off its capacitance (0.547 to 0.430 pF at 60 x 3 um, tt, an
+  .ac on the device alone), more than the extraction's wiring adds. M_C is now 66 fingers of
+  2.97 um, two rows of 33 (cells/kw_mixer.spice gives the choice among 2.96 to 2.98 um). C1 and
+  C2 are kept: about 0.9 of their area with more M_C peaked 0.2 dB lower and left bcs and wcs
+  27 MHz apart. This schematic alone now peaks at 1.974 GHz (8.81 / 9.47 / 7.99 dB at 2.00 GHz,
+  same decks with cells/kw_mixer.spice): schematic benches of the receiver under-read the match
+  by up to 1.3 dB at the gate, and the schematic figures in "Front end" above predate this.
+- Open risk in that centring: the gain at 2.00 GHz moves about 0.2 dB per 7 fF on rf_tank (one
+  3 um finger, extracted), while the two views of M_C differ by 117 fF, of which Magic's
+  extraction puts back about 16 fF (the fingers' fringe to their S/D metal and poly end caps,
+  above). If the kit's pre_layout term is silicon capacitance that a fuller extraction would
+  find (gate to contact fringe), the drawn tank sits up to about 100 fF, 10 %, low of this
+  centre. Not resolved here; a measured or field-solved figure for M_C's gate fringe with
+  diffcov 50 would settle it.
 - What was done for rf_tank: M_C's S/D contacts cover the middle half of each finger (diffcov 50),
   which keeps the vdd strips clear of the gate bars (-6 fF); both rows' bottom gate bars carry a
   Via1/Via2 under every second gate up to a 1 um Metal3 strap that meets the rf_tank bus between the
@@ -445,5 +469,14 @@ extracted netlists yet.
   bus is drawn after M_C, and the scratch driver deletes CELL.gds before running Magic.
 - kw_envdet: the vss line between the bb buses did not bring bb_out-bb_ref much below 29.5 fF
   (21.1 fF): the coupling is mostly the F/R columns' plates (see above), not the buses.
+- The extracted match peaked at 2.013 GHz (8.48 / 6.85 / 9.54 dB): pre_layout=0 on the extracted
+  M_C drops 117 fF; M_C went from 60 x 3 um to 66 x 2.97 um (9.72 / 9.43 / 9.34 dB).
+- M_C first redrawn at 66 x 2.98 um gave 9.69 / 9.47 / 9.27 dB (wcs short of 9.3): the six new
+  fingers brought 2.2 fF more wiring on rf_tank than the scratch runs with fingers appended held;
+  2.97 um.
+- LVS compares W within a tolerance: a schematic M_C of 198 um passed against 196.68 um drawn
+  (0.7 %, about 0.15 dB of match), 180 um failed. A wrong finger count fails; a 0.01 um finger
+  width does not.
 - Not run: density and antenna rules (signoff does not run them on these cells), any simulation
-  of the extracted blocks, and the .ac of the match with the extracted kw_mixer.
+  of the extracted blocks other than the match's .ac, and the rest of the receiver's benches with
+  the re-centred M_C.
