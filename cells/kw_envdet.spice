@@ -95,7 +95,8 @@ xrcnh rcnn7 rcnn8 vss rppd w=0.5u l=35u b=0
 xrcni rcnn8 rcnn9 vss rppd w=0.5u l=35u b=0
 xrcnj rcnn9 rcnn10 vss rppd w=0.5u l=35u b=0
 xrcnk rcnn10 vref vss rppd w=0.5u l=35u b=0
-xcref vref vss cap_cmim w=26u l=26u
+* C_ref drawn 22.6 x 29.92 um (676 um^2, as a 26 um square) to fit the channel right of R_h
+xcref vref vss cap_cmim w=22.6u l=29.92u
 
 * reference half, identical to the detector
 xrp vdd vref bb_ref vss sg13_lv_nmos w=12u l=0.6u ng=2

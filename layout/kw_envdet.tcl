@@ -9,9 +9,10 @@
 # followers with their two tails side by side top left, under the vdd strap; C_f and C_r, 24
 # units of 24.25 um, fill the right side as eight columns of three in the common-centroid order
 # F R R F R F F R, and bb_out and bb_ref leave from their top buses, a vss line between them, on
-# the right edge. vdd runs along the top edge and vss along
-# the bottom on Metal2; inner wires use Metal1 to Metal3 (Metal4 and Metal5 only as via landings
-# to the MIM plates). Coordinates are microns; each generator cell is placed by its lower-left.
+# the right edge. C_ref sits in the channel right of the resistors, below the followers' ring.
+# vdd runs along the top edge and vss along the bottom on Metal2; inner wires use Metal1 to
+# Metal3 (Metal4 and Metal5 only as via landings to the MIM plates). Coordinates are microns;
+# each generator cell is placed by its lower-left.
 
 if {[file exists kw_envdet.mag]} {file delete kw_envdet.mag}
 load kw_envdet -force
@@ -308,10 +309,10 @@ foreach m [list $dmp $drp $drn $dmn] bus [list $yo $yr $yr $yo] {
 }
 set yg [expr {$yd - 3.3 - 0.39}]
 # the buses to the array and the right edge
-kw_envdet_wire metal3 [lindex $dmp 0] $yo $W $yo 1.0
-kw_envdet_wire metal3 [lindex $drp 0] $yr $W $yr 1.0
+kw_envdet_wire metal3 [lindex $dmp 0] $yo [expr {$W - 0.5}] $yo 1.0
+kw_envdet_wire metal3 [lindex $drp 0] $yr [expr {$W - 0.5}] $yr 1.0
 # the vss line between them, tied to the ring's spine
-kw_envdet_wire metal3 [lindex $drp 0] $ys $W $ys 0.6
+kw_envdet_wire metal3 [lindex $drp 0] $ys [expr {$W - 1.5}] $ys 0.6
 kw_envdet_via v2 [expr {$xa0 - 0.7}] $ys
 # vref joins the reference gates
 kw_envdet_wire metal2 [lindex $drp 0] $yg [lindex $drn 0] $yg 0.4
@@ -370,15 +371,20 @@ kw_envdet_wire metal2 [lindex $mt 0] [expr {$ygt - 0.4}] $xvb [expr {$ygt - 0.4}
 kw_envdet_via v2 $xvb [expr {$ygt - 0.4}]
 kw_envdet_wire metal3 $xvb [expr {$ygt - 0.4}] $xvb 0.2 0.4
 
-# -- C_ac: if_p and if_n coupling capacitors on the left edge; top plates to the inputs, bottom
-#    plates (ap, an) down to the resistors
+# -- C_ac: if_p and if_n coupling capacitors stacked on the left edge, p below, n above, mirrored
+#    about the gap between them: each top plate's tab comes into the gap (TopMetal1 tabs 1.74 um
+#    apart) and a Metal3 line runs left from it to its input pin on the edge; the two lines from
+#    R_c run up on Metal2 along the edge, 1.4 um apart, 26 and 29.5 um long; each bottom plate's
+#    tab (ap, an) goes right to a Metal3 line down to the resistors; no wire crosses the other
+#    capacitor; those tabs sit 8 um towards the gap, so that ap's and an's lines differ less
 set cap [kw_envdet_cap xacp 3.0 46.0 18.26]
-set can [kw_envdet_cap xacn 24.0 46.0 18.26]
-lassign [kw_envdet_captop $cap l] xip yip
-lassign [kw_envdet_captop $can t] xin yin
-kw_envdet_wire metal3 0.0 $yin $xin $yin 1.0
-lassign [kw_envdet_capbot $cap b] xap yap
-lassign [kw_envdet_capbot $can b] xan yan
+set can [kw_envdet_cap xacn 3.0 73.0 18.26]
+lassign [kw_envdet_captop $cap t] xip yip
+lassign [kw_envdet_captop $can b] xin yin
+kw_envdet_wire metal3 0.2 $yip $xip $yip 0.4
+kw_envdet_wire metal3 0.2 $yin $xin $yin 0.4
+lassign [kw_envdet_capbot $cap r 8.0] xap yap
+lassign [kw_envdet_capbot $can r -8.0] xan yan
 
 # -- R_c (if_p, if_n to vref), eleven 35 um units each, and R_h (ap, an to vref), seven 35 um
 #    units each, each pair interleaved finger by finger, along the bottom inside a ring of
@@ -397,27 +403,34 @@ foreach xx {2.65 26.5 44.75} {
 foreach xx [list $xb1 $xb2 $xb3 $xb4] {kw_envdet_wire metal2 $xx $yb1 $xx 3.6 0.4}
 kw_envdet_wire metal2 $xb1 3.6 57.5 3.6 0.4
 kw_envdet_via v2 57.5 3.6
-# if_p: R_c's end along the edge to C_ac's top-plate landing
-kw_envdet_wire metal2 $xa1 $ya1 1.0 $ya1 0.4
-kw_envdet_wire metal2 1.0 $ya1 1.0 [expr {$yip - 1.2}] 0.4
-kw_envdet_via v2 1.0 [expr {$yip - 1.2}]
-kw_envdet_wire metal3 1.0 [expr {$yip - 1.2}] 1.0 $yip 0.4
-# if_n: R_c's end up on Metal3 to the if_n line
-kw_envdet_wire metal2 $xa2 $ya2 $xa2 42.0 0.4
-kw_envdet_via v2 $xa2 42.0
-kw_envdet_wire metal3 $xa2 42.0 $xa2 $yin 0.4
+# if_p: R_c's end along the edge on Metal2 up to its pin line
+kw_envdet_wire metal2 $xa1 $ya1 0.5 $ya1 0.4
+kw_envdet_wire metal2 0.5 $ya1 0.5 $yip 0.4
+kw_envdet_via v2 0.5 $yip
+# if_n: R_c's end up above the ring, then on Metal2 beside if_p's line (1.4 um apart: at 0.4 um
+#    the two carried 3.2 fF between them) up to its pin line
+set yn1 44.9
+kw_envdet_wire metal2 $xa2 $ya2 $xa2 $yn1 0.4
+kw_envdet_wire metal2 $xa2 $yn1 2.3 $yn1 0.4
+kw_envdet_wire metal2 2.3 $yn1 2.3 $yin 0.4
+kw_envdet_via v2 2.3 $yin
 
 # -- LO filters (three 19.233 um units each), one interleaved pair right of C_ac, ap/an ends at
 #    the bottom
 lassign [kw_envdet_res2 xfl 46.0 47.5 0.5 19.2333 3] xa5 ya5 xb5 yb5 xa6 ya6 xb6 yb6
-# ap on Metal2: C_ac's landing, R_h's end, the filter's end
-kw_envdet_via v2 $xap $yap
-kw_envdet_wire metal2 $xap $yap $xb5 $yap 0.4
-kw_envdet_wire metal2 $xa3 $ya3 $xa3 $yap 0.4
-kw_envdet_wire metal2 $xb5 $yap $xb5 $yb5 0.4
-# an on Metal3, one step lower
+# ap: C_ac's landing down on Metal3, then on Metal2 to R_h's end and the filter's end
+set yap2 45.0
+kw_envdet_wire metal3 $xap $yap $xap $yap2 0.4
+kw_envdet_via v2 $xap $yap2
+kw_envdet_wire metal2 $xap $yap2 $xb5 $yap2 0.4
+kw_envdet_wire metal2 $xa3 $ya3 $xa3 $yap2 0.4
+kw_envdet_wire metal2 $xb5 $yap2 $xb5 $yb5 0.4
+# an on Metal3, one lane to the right and one step lower
 set yan2 43.5
-kw_envdet_wire metal3 $xan $yan $xan $yan2 0.4
+set xan2 [expr {$xan + 1.54}]
+kw_envdet_wire metal3 $xan $yan $xan2 $yan 0.4
+kw_envdet_wire metal3 $xan2 $yan $xan2 $yan2 0.4
+kw_envdet_wire metal3 $xan2 $yan2 $xa4 $yan2 0.4
 kw_envdet_wire metal3 $xa4 $yan2 $xb6 $yan2 0.4
 kw_envdet_via v2 $xa4 $ya4
 kw_envdet_wire metal3 $xa4 $ya4 $xa4 $yan2 0.4
@@ -453,21 +466,22 @@ kw_envdet_wire metal2 $xgn $yf $xa6 $yf 0.4
 kw_envdet_wire metal2 $xa6 $yf $xa6 $ya6 0.4
 
 # -- vref: the resistors' line up the channel, across under the ring to the reference gates;
-#    C_ref (26 um) top left, its top plate to the same gates, its bottom plate to the ring
+#    C_ref (22.6 x 29.92 um, the 676 um^2 of a 26 um square; the generator stops l at 30 um) in
+#    the channel right of the resistors, over the vref and vbn_det lines: its top plate's tab
+#    lands on the vref line below it, its bottom plate goes down to the vss strap
 set xvr [expr {([lindex $drp 0] + [lindex $drn 0]) / 2.0}]
 kw_envdet_wire metal3 57.5 3.6 57.5 71.0 0.4
 kw_envdet_wire metal3 57.5 71.0 $xvr 71.0 0.4
 kw_envdet_via v2 $xvr 71.0
 kw_envdet_wire metal2 $xvr 71.0 $xvr $yg 0.4
-set cr [kw_envdet_cap xcref 3.0 72.0 26]
-lassign [kw_envdet_captop $cr r 0.0] xq yq
-kw_envdet_wire metal3 $xq $yq [lindex $drp 0] $yq 0.4
-kw_envdet_wire metal3 [lindex $drp 0] $yq [lindex $drp 0] $yg 0.4
-kw_envdet_via v2 [lindex $drp 0] $yg
-lassign [kw_envdet_capbot $cr b] xq yq
-kw_envdet_wire metal3 $xq $yq 33.05 $yq 0.4
-kw_envdet_via v2 33.05 $yq
-kw_envdet_via v1 33.05 $yq
+set bb [kw_envdet_dev xcref sg13g2::cap_cmim 46.8 8.0 {w 22.6 l 29.92}]
+set cx [expr {([lindex $bb 0] + [lindex $bb 2]) / 2.0}]
+set cy [expr {([lindex $bb 1] + [lindex $bb 3]) / 2.0}]
+set hh [expr {([lindex $bb 3] - [lindex $bb 1]) / 2.0}]
+kw_envdet_captop [list $cx $cy 0 $hh] b [expr {57.5 - $cx}]
+lassign [kw_envdet_capbot [list $cx $cy 0 $hh] b [expr {50.0 - $cx}]] xq yq
+kw_envdet_wire metal3 $xq $yq $xq 1.0 0.4
+kw_envdet_via v2 $xq 1.0
 
 # -- ports, in the subckt's order
 kw_envdet_pin vdd 1 metal2 0 [expr {$H - 2.0}] $W $H

@@ -376,7 +376,7 @@ the extracted netlist's coupling capacitors):
 | cell | area (um^2) | wiring C (fF) | largest added C per net (fF, extracted) |
 |---|---|---|---|
 | kw_mixer | 6834 (100.5 x 68) | 157.8 | rf_tank 51.8 (vdd 23.1, vss 21.9, gate 5.0, rf_in 1.6); gate 17.9 (vss 11.3); rf_in 16.3 (vss 14.4); mix 12.5 (vss 9.4, mid 1.6); vg1 12.1; mid 7.9; lo 1.6 |
-| kw_envdet | 30316 (285 x 106.4) | 453.0 | bb_out 92.5 (vss 66.7, bb_ref 21.1); bb_ref 92.4; vref 22.8; ap 12.6; an 10.2; if_n 11.0; if_p 6.7; gp 5.5; gn 5.0 |
+| kw_envdet | 30210 (285 x 106) | 457.0 | bb_out 92.9 (vss 66.1, bb_ref 21.1); bb_ref 92.3; vref 24.2; ap 12.0; an 12.2; if_n 8.9; if_p 8.3; gp 5.4; gn 5.0 |
 
 The first cut (commit 59688bb, same runs) had rf_tank 56.2 (vdd 25.4, vss 23.6), gate 18.6,
 rf_in 15.4, mix 12.5, 161.4 fF in all; kw_envdet 26182 um^2, 433.9 fF, bb_out 93.5 (bb_ref 29.5),
@@ -385,7 +385,9 @@ The schematic estimates these replace: mix 10 fF, gate 20 fF, rf_in 20 fF, mid 5
 10.2 fF (bottom plates), ap/an 2.3 fF, bb_out/bb_ref 10 fF each. The kw_mixer row is for
 M_C at 66 fingers of 2.97 um (the match re-centred on the extracted cell, below); with 60 of 3 um
 (commit a6c1b30) it was 155.8 fF, rf_tank 49.6 (vss 21.8, vdd 21.0). The only bench run on these
-extracted netlists is the match's scratch .ac below.
+extracted netlists is the match's scratch .ac below. The kw_envdet row is for the C_ac pair
+stacked on the left edge (below); a6c1b30 had 30316 um^2 (wires stuck out 0.5 um past both side
+edges), 453.0 fF, if_n 11.0, if_p 6.7, ap 12.6, an 10.2, vref 22.8.
 
 - rf_tank (a6c1b30, 60 fingers): 49.6 fF extracted against the 10.2 fF budgeted. Where it sits, from scratch Magic
   extractions of the flat cell with devices taken out (same extraction style as signoff):
@@ -417,8 +419,8 @@ extracted netlists is the match's scratch .ac below.
   3 um finger, extracted), while the two views of M_C differ by 117 fF, of which Magic's
   extraction puts back about 16 fF (the fingers' fringe to their S/D metal and poly end caps,
   above). If the kit's pre_layout term is silicon capacitance that a fuller extraction would
-  find (gate to contact fringe), the drawn tank sits up to about 100 fF, 10 %, low of this
-  centre. Not resolved here; a measured or field-solved figure for M_C's gate fringe with
+  find (gate to contact fringe), the drawn tank holds up to about 100 fF (10 %) more than
+  this centre assumes, and peaks up to about 5 % low in frequency. Not resolved here; a measured or field-solved figure for M_C's gate fringe with
   diffcov 50 would settle it.
 - What was done for rf_tank: M_C's S/D contacts cover the middle half of each finger (diffcov 50),
   which keeps the vdd strips clear of the gate bars (-6 fF); both rows' bottom gate bars carry a
@@ -442,9 +444,29 @@ extracted netlists is the match's scratch .ac below.
   strips, sources joined between them. R_c, R_h and the LO-filter pair are each one rppd array with
   p on the even fingers and n on the odd ones (centroids one 0.98 um pitch apart); R_c and R_h sit
   inside a ring of substrate ties. The followers' row is unchanged (D xmp xrp xrn xmn D).
-- if_p and if_n still differ (6.7 and 11.0 fF): C_ac(n) sits right of C_ac(p), and if_n's line
-  from R_c and its line to the left edge both cross C_ac(p). Making them alike needs the two C_ac
-  stacked on the edge, which needs C_ref moved; not done here.
+- if_p and if_n (a6c1b30: 6.7 and 11.0 fF, C_ac(n) right of C_ac(p) with if_n's lines across
+  C_ac(p)) are now 8.3 and 8.9 fF, with 1.3 fF between them (1.05 before); ap and an 12.0 and
+  12.2 fF (12.6 and 10.2). The two C_ac are stacked on the left edge, p below, n above, mirrored
+  about the 7.5 um gap between them: both top-plate tabs come into the gap and run left on
+  Metal3 to the pins (if_p at y 67.46, if_n at 71.0, both on the left edge as before, at new
+  heights); R_c's two ends run up the edge on Metal2 1.4 um apart (26 and 29.5 um long); the
+  bottom-plate tabs go right, 8 um towards the gap, to Metal3 lines down to R_h and the LO
+  filters. C_ref moved from the top left to the channel right of R_h and below the followers'
+  ring, drawn 22.6 x 29.92 um (676 um^2 as before, perimeter 105 um against 104), over the
+  vref and vbn_det lines; its top plate lands on the vref line and no longer has its own wire
+  to the reference gates. vref rose from 22.8 to 24.2 fF (vss 19.9, bb_out 1.1, bb_ref 0.9:
+  C_ref's top plate now faces the first C_f column). Same runs as the table, commit that
+  carries this note.
+- Stacking the two C_ac with both top tabs on the left edge (if_n's Metal3 line up the edge
+  past C_ac(p)) gave if_p 6.85, if_n 8.79 fF: the n line was 22 um longer. Mirroring about the
+  gap evens the lengths.
+- The two lines from R_c up the edge 0.4 um apart carried 3.15 fF between if_p and if_n (9.99
+  and 10.57 fF in all); 1.4 um apart, 1.29 fF.
+- The cap_cmim generator stops l at its lmax of 30 um: C_ref asked as 22 x 30.73 um came out
+  31.2 um tall. It is now 22.6 x 29.92 um.
+- kw_envdet stuck out 0.5 um past its left and right edges (the if_n line and the bb buses were
+  drawn to the edge with a wire's end extension). They now stop at the edge; the vss line
+  between the bb buses stops 1.2 um short of it.
 - Magic's snake rppd (snake 1) extracted as one resistor from R1 to R1 with w 3.5 um. Every long
   resistor is drawn as the generator's straight nx units joined at alternate ends on Metal1.
 - Magic's rppd has no EXTBlock (111/0), so the extraction found no resistor. layout/fix_gds.py
