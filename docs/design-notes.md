@@ -402,7 +402,8 @@ edges), 453.0 fF, if_n 11.0, if_p 6.7, ap 12.6, an 10.2, vref 22.8.
   simulation showed the opposite: the extracted tank sat high (below).
 - Match on the extracted kw_mixer (scratch .ac from the source EMF to M1's gate, LO held high,
   tt, 1.2 V, 27 C, the bench front end, kw_bias, the extracted cell unmodified; decks
-  build/match/ext_mc66w297_{typ,bcs,wcs}.sp made by build/match/sweep.py): 9.72 / 9.43 / 9.34 dB
+  build/match/ext_mc66w297_{typ,bcs,wcs}.sp made by build/match/sweep.py, scratch, not
+  committed): 9.72 / 9.43 / 9.34 dB
   at 2.00 GHz with MIM typ / bcs / wcs, gain peak 9.72 dB at 1.9995 GHz (typ; 2.0100 bcs, 1.9835
   wcs). At ss MOS 9.85 / 9.01 / 9.88 dB, at ff 8.67 / 8.71 / 8.21 dB (same decks, mos_ss, mos_ff).
   Extracted rf_tank 51.8 fF, gate 17.9 fF. The extracted cell of a6c1b30 (60 x 3 um) gave 8.48 /
@@ -420,8 +421,10 @@ edges), 453.0 fF, if_n 11.0, if_p 6.7, ap 12.6, an 10.2, vref 22.8.
   extraction puts back about 16 fF (the fingers' fringe to their S/D metal and poly end caps,
   above). If the kit's pre_layout term is silicon capacitance that a fuller extraction would
   find (gate to contact fringe), the drawn tank holds up to about 100 fF (10 %) more than
-  this centre assumes, and peaks up to about 5 % low in frequency. Not resolved here; a measured or field-solved figure for M_C's gate fringe with
-  diffcov 50 would settle it.
+  this centre assumes and peaks up to about 5 % low. Half of that, seven 3 um fingers appended
+  to the extracted cell (same decks), gives 6.80 / 7.62 / 6.04 dB at 2.00 GHz, peak 1.9465 GHz.
+  Not resolved here; a measured or field-solved figure for M_C's gate fringe with diffcov 50
+  would settle it.
 - What was done for rf_tank: M_C's S/D contacts cover the middle half of each finger (diffcov 50),
   which keeps the vdd strips clear of the gate bars (-6 fF); both rows' bottom gate bars carry a
   Via1/Via2 under every second gate up to a 1 um Metal3 strap that meets the rf_tank bus between the
