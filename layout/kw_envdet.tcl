@@ -4,15 +4,20 @@
 # the subckt's order (vdd vss if_p if_n bb_out bb_ref vbn_det) and saves it.
 #
 # Floor plan: the IF inputs on the left edge with the coupling capacitors C_ac and the long bias
-# resistors (R_c to vref, R_h from ap/an to vref) in mirrored p/n pairs; the LO filters and the
-# four source followers with their tails top left, under the vdd strap; C_f and C_r, 18 units of
-# 28 um, fill the right side as six columns of three, alternately C_f and C_r, and bb_out and
-# bb_ref leave from their top buses on the right edge. vdd runs along the top edge and vss along
-# the bottom on Metal2; inner wires use Metal1 to Metal3 (Metal4 and Metal5 only as via landings
-# to the MIM plates). Coordinates are microns; each generator cell is placed by its lower-left.
+# resistors (R_c to vref, R_h from ap/an to vref), each p/n pair interleaved finger by finger
+# inside a ring of substrate ties; the LO filters (one interleaved pair) and the four source
+# followers with their two tails side by side top left, under the vdd strap; C_f and C_r, 24
+# units of 24.25 um, fill the right side as eight columns of three in the common-centroid order
+# F R R F R F F R, and bb_out and bb_ref leave from their top buses, a vss line between them, on
+# the right edge. C_ref sits in the channel right of the resistors, below the followers' ring.
+# vdd runs along the top edge and vss along the bottom on Metal2; inner wires use Metal1 to
+# Metal3 (Metal4 and Metal5 only as via landings to the MIM plates). Coordinates are microns;
+# each generator cell is placed by its lower-left.
 
 if {[file exists kw_envdet.mag]} {file delete kw_envdet.mag}
 load kw_envdet -force
+# the caller's units, put back at the end
+set kw_envdet_units [units]
 units microns
 box values 0 0 0 0
 
@@ -159,6 +164,43 @@ proc kw_envdet_res {name x y w l n} {
     return [list $cx0 $yt $xl $yl]
 }
 
+# an interleaved pair of rppd resistors of n series units each: the generator's 2n fingers, the
+# first resistor on the even fingers and the second on the odd ones (A B A B ...), so that the
+# two share a centroid to within one finger pitch. Each resistor's units are joined at alternate
+# ends around the other's end pad: the even ones by Metal1 loops 0.7 um out, the odd ones by
+# Metal2 loops 1.3 um out. Returns {xa0 ya0 xal yal xb0 yb0 xbl ybl}: each resistor's first
+# end (at the top) and its last end.
+proc kw_envdet_res2 {name x y w l n} {
+    set m [expr {2 * $n}]
+    set bb [kw_envdet_dev $name sg13g2::rppd $x $y [list w $w l $l nx $m bar 0 guard 0]]
+    lassign $bb x1 y1 x2 y2
+    set p [expr {$w + 0.48}]
+    set cx0 [expr {($x1 + $x2) / 2.0 - ($m - 1) * $p / 2.0}]
+    set yt [expr {$y2 - 0.37}]
+    set yb [expr {$y1 + 0.37}]
+    for {set k 0} {$k < $m} {incr k} {
+        set xa [expr {$cx0 + $k * $p}]
+        foreach yy [list $yt $yb] {
+            kw_envdet_rect metal2 [expr {$xa - 0.2}] [expr {$yy - 0.23}] [expr {$xa + 0.2}] [expr {$yy + 0.23}]
+        }
+    }
+    foreach odd {0 1} layer {metal1 metal2} d {0.7 1.3} {
+        for {set j 0} {$j < $n - 1} {incr j} {
+            set xa [expr {$cx0 + (2 * $j + $odd) * $p}]
+            set xb [expr {$xa + 2 * $p}]
+            if {$j % 2 == 0} {set yy $yb; set s -1} else {set yy $yt; set s 1}
+            set yo [expr {$yy + $s * $d}]
+            kw_envdet_rect $layer [expr {$xa - 0.15}] $yy [expr {$xa + 0.15}] [expr {$yo + $s * 0.15}]
+            kw_envdet_rect $layer [expr {$xb - 0.15}] $yy [expr {$xb + 0.15}] [expr {$yo + $s * 0.15}]
+            kw_envdet_rect $layer [expr {$xa - 0.15}] [expr {$yo - 0.15}] [expr {$xb + 0.15}] [expr {$yo + 0.15}]
+        }
+    }
+    if {($n - 1) % 2 == 0} {set yl $yb} else {set yl $yt}
+    set xal [expr {$cx0 + (2 * $n - 2) * $p}]
+    set xbl [expr {$cx0 + (2 * $n - 1) * $p}]
+    return [list $cx0 $yt $xal $yl [expr {$cx0 + $p}] $yt $xbl $yl]
+}
+
 # a MIM from the generator; returns {cx cy half_of_top_plate half_of_cell}
 proc kw_envdet_cap {name x y w} {
     # wmin/lmin at MIM.a (1.14 um): the generator clamps anything below its 2 um default
@@ -207,33 +249,39 @@ proc kw_envdet_capbot {c side {off 0}} {
 
 # ---- the block --------------------------------------------------------------------------------
 
-set W 246.0
+set W 285.0
 set H 106.0
 
 # supply straps along the full width: vss at the bottom edge, vdd at the top (Metal2)
 kw_envdet_rect metal2 0 0 $W 2.0
 kw_envdet_rect metal2 0 [expr {$H - 2.0}] $W $H
 
-# -- C_f and C_r: six columns of three 28 um units (the generator's array, plates joined), C_f and
-#    C_r alternating column by column so that a gradient across the array reaches both alike; top
-#    plates up to their buses (bb_out nearer the array), bottom plates down to a vss bus
-set yo 95.4
-set yr 97.9
-for {set i 0} {$i < 6} {incr i} {
-    set x [expr {64.0 + $i * 30.2}]
-    if {$i % 2 == 0} {set n xcf$i} else {set n xcr$i}
+# -- C_f and C_r: eight columns of three 24.25 um units (the generator's array, plates joined),
+#    in the order F R R F R F F R, so that both have their centroid at the array's centre (a
+#    common centroid in x; every column spans the same rows). Top plates up to their buses: bb_out
+#    at yo, bb_ref at yr, a vss line between them at ys; bottom plates down to a vss bus.
+set xa0 72.0
+set pc 26.45
+set yo 95.0
+set ys 97.0
+set yr 99.0
+for {set i 0} {$i < 8} {incr i} {
+    set x [expr {$xa0 + $i * $pc}]
+    set f [string index "FRRFRFFR" $i]
+    if {$f eq "F"} {set n xcf$i} else {set n xcr$i}
     # the generator grows an array downwards from the box: its first unit sits at the box
-    set bb [kw_envdet_dev $n sg13g2::cap_cmim $x 63.9 {w 28 l 28 ny 3 tconnect 1 bconnect 1}]
+    set bb [kw_envdet_dev $n sg13g2::cap_cmim $x 67.15 {w 24.25 l 24.25 ny 3 tconnect 1 bconnect 1}]
     set cx [expr {([lindex $bb 0] + [lindex $bb 2]) / 2.0}]
     set cy [expr {([lindex $bb 1] + [lindex $bb 3]) / 2.0}]
     set hh [expr {([lindex $bb 3] - [lindex $bb 1]) / 2.0}]
-    if {$i % 2 == 0} {set ytab $yo} else {set ytab $yr}
+    if {$f eq "F"} {set ytab $yo} else {set ytab $yr}
     kw_envdet_captop [list $cx $cy 0 [expr {$ytab - 2.0 - $cy}]] t
-    kw_envdet_capbot [list $cx $cy 0 $hh] b
-    kw_envdet_wire metal3 [expr {$cx - 10.0}] 3.0 [expr {$cx - 10.0}] 1.0 0.6
-    kw_envdet_via v2 [expr {$cx - 10.0}] 1.0
+    lassign [kw_envdet_capbot [list $cx $cy 0 $hh] b] xq yq
+    kw_envdet_wire metal3 $xq $yq $xq 3.0 0.6
+    kw_envdet_wire metal3 [expr {$cx - 8.0}] 3.0 [expr {$cx - 8.0}] 1.0 0.6
+    kw_envdet_via v2 [expr {$cx - 8.0}] 1.0
 }
-kw_envdet_wire metal3 64.0 3.0 [expr {64.0 + 5 * 30.2 + 29.2}] 3.0 0.8
+kw_envdet_wire metal3 $xa0 3.0 [expr {$xa0 + 7 * $pc + 25.45}] 3.0 0.8
 
 # -- the four source followers in one common-centroid row, dummies at its ends:
 #    D xmp xrp xrn xmn D (bb_out half at the ends, reference half in the middle); drains (outer
@@ -261,20 +309,24 @@ foreach m [list $dmp $drp $drn $dmn] bus [list $yo $yr $yr $yo] {
 }
 set yg [expr {$yd - 3.3 - 0.39}]
 # the buses to the array and the right edge
-kw_envdet_wire metal3 [lindex $dmp 0] $yo $W $yo 1.0
-kw_envdet_wire metal3 [lindex $drp 0] $yr $W $yr 1.0
+kw_envdet_wire metal3 [lindex $dmp 0] $yo [expr {$W - 0.5}] $yo 1.0
+kw_envdet_wire metal3 [lindex $drp 0] $yr [expr {$W - 0.5}] $yr 1.0
+# the vss line between them, tied to the ring's spine
+kw_envdet_wire metal3 [lindex $drp 0] $ys [expr {$W - 1.5}] $ys 0.6
+kw_envdet_via v2 [expr {$xa0 - 0.7}] $ys
 # vref joins the reference gates
 kw_envdet_wire metal2 [lindex $drp 0] $yg [lindex $drn 0] $yg 0.4
 
 # -- substrate ring around the followers and the tails, tied to vss by a Metal2 spine at its right
-kw_envdet_ptap 32.8 70.75 62.6 71.25
-kw_envdet_ptap 32.8 100.5 62.6 101.0
+set xrr [expr {$xa0 - 1.9}]
+kw_envdet_ptap 32.8 70.75 [expr {$xrr + 0.5}] 71.25
+kw_envdet_ptap 32.8 100.5 [expr {$xrr + 0.5}] 101.0
 kw_envdet_ptap 32.8 70.75 33.3 101.0
-kw_envdet_ptap 62.1 70.75 62.6 101.0
-kw_envdet_wire metal2 63.3 1.0 63.3 100.0 0.4
+kw_envdet_ptap $xrr 70.75 [expr {$xrr + 0.5}] 101.0
+kw_envdet_wire metal2 [expr {$xa0 - 0.7}] 1.0 [expr {$xa0 - 0.7}] 100.0 0.4
 foreach yy {75.0 85.0 95.0} {
-    kw_envdet_rect metal1 62.4 [expr {$yy - 0.2}] 63.5 [expr {$yy + 0.2}]
-    kw_envdet_via v1 63.3 $yy
+    kw_envdet_rect metal1 [expr {$xrr + 0.3}] [expr {$yy - 0.2}] [expr {$xa0 - 0.5}] [expr {$yy + 0.2}]
+    kw_envdet_via v1 [expr {$xa0 - 0.7}] $yy
 }
 # dummies: strips, gate and ring together
 foreach m [list $dl $dr] side {l r} {
@@ -292,74 +344,94 @@ foreach m [list $dl $dr] side {l r} {
     }
 }
 
-# -- tails xt (bb_out) and xu (bb_ref), 2u/6u, side by side in one column right of the row, each
-#    with its drain strip on its own bus's side
-set mt [kw_envdet_mos xt sg13g2::sg13_lv_nmos 55.0 88.0 2 6 1 {}]
-set mu [kw_envdet_mos xu sg13g2::sg13_lv_nmos 55.0 84.0 2 6 1 {}]
+# -- tails xt (bb_out) and xu (bb_ref), 2u/6u, side by side in one row right of the followers,
+#    mirrored: drains on the outer strips, sources joined in the middle and down to the ring, both
+#    bottom gate bars on one Metal2 line, vbn_det down to the bottom edge on Metal3
+set mt [kw_envdet_mos xt sg13g2::sg13_lv_nmos 54.6 88.0 2 6 1 {}]
+set mu [kw_envdet_mos xu sg13g2::sg13_lv_nmos 62.0 88.0 2 6 1 {}]
 set ydt [lindex $mt 1]
-set ydu [lindex $mu 1]
-set xl [kw_envdet_sx $mt 0]
-set xr [kw_envdet_sx $mt 1]
+set xtd [kw_envdet_sx $mt 0]
+set xts [kw_envdet_sx $mt 1]
+set xus [kw_envdet_sx $mu 0]
+set xud [kw_envdet_sx $mu 1]
 kw_envdet_strap $mt {0} $ydt
-kw_envdet_wire metal2 $xl $ydt $xl $yo 0.4
-kw_envdet_via v2 $xl $yo
-kw_envdet_rect metal1 $xr [expr {$ydt - 0.15}] 62.2 [expr {$ydt + 0.15}]
-kw_envdet_strap $mu {1} $ydu
-kw_envdet_wire metal2 $xr $ydu $xr $yr 0.4
-kw_envdet_via v2 $xr $yr
-kw_envdet_strap $mu {0} $ydu
-kw_envdet_wire metal2 $xl $ydu $xl 80.5 0.4
-kw_envdet_wire metal2 $xl 80.5 62.35 80.5 0.4
-kw_envdet_via v1 62.35 80.5
-# vbn_det: both bottom gate bars, then down the channel to the bottom edge on Metal3
-set xvb [lindex $mt 0]
-kw_envdet_gvia $xvb [expr {$ydt - 1.3}] down
-kw_envdet_gvia $xvb [expr {$ydu - 1.3}] down
-kw_envdet_wire metal2 $xvb [expr {$ydt - 1.7}] $xvb 82.0 0.4
-kw_envdet_via v2 $xvb 82.0
-kw_envdet_wire metal3 $xvb 82.0 $xvb 0.2 0.4
+kw_envdet_wire metal2 $xtd $ydt $xtd $yo 0.4
+kw_envdet_via v2 $xtd $yo
+kw_envdet_strap $mu {1} $ydt
+kw_envdet_wire metal2 $xud $ydt $xud $yr 0.4
+kw_envdet_via v2 $xud $yr
+kw_envdet_rect metal1 $xts [expr {$ydt - 0.15}] $xus [expr {$ydt + 0.15}]
+set xsm [expr {($xts + $xus) / 2.0}]
+kw_envdet_wire metal1 $xsm $ydt $xsm 71.0 0.4
+set xvb [expr {[lindex $mu 0] + 1.5}]
+set ygt [expr {$ydt - 1.3}]
+kw_envdet_gvia [lindex $mt 0] $ygt down
+kw_envdet_gvia [lindex $mu 0] $ygt down
+kw_envdet_wire metal2 [lindex $mt 0] [expr {$ygt - 0.4}] $xvb [expr {$ygt - 0.4}] 0.4
+kw_envdet_via v2 $xvb [expr {$ygt - 0.4}]
+kw_envdet_wire metal3 $xvb [expr {$ygt - 0.4}] $xvb 0.2 0.4
 
-# -- C_ac: if_p and if_n coupling capacitors on the left edge; top plates to the inputs, bottom
-#    plates (ap, an) down to the resistors
+# -- C_ac: if_p and if_n coupling capacitors stacked on the left edge, p below, n above, mirrored
+#    about the gap between them: each top plate's tab comes into the gap (TopMetal1 tabs 1.74 um
+#    apart) and a Metal3 line runs left from it to its input pin on the edge; the two lines from
+#    R_c run up on Metal2 along the edge, 1.4 um apart, 26 and 29.5 um long; each bottom plate's
+#    tab (ap, an) goes right to a Metal3 line down to the resistors; no wire crosses the other
+#    capacitor; those tabs sit 8 um towards the gap, so that ap's and an's lines differ less
 set cap [kw_envdet_cap xacp 3.0 46.0 18.26]
-set can [kw_envdet_cap xacn 24.0 46.0 18.26]
-lassign [kw_envdet_captop $cap l] xip yip
-lassign [kw_envdet_captop $can t] xin yin
-kw_envdet_wire metal3 0.0 $yin $xin $yin 1.0
-lassign [kw_envdet_capbot $cap b] xap yap
-lassign [kw_envdet_capbot $can b] xan yan
+set can [kw_envdet_cap xacn 3.0 73.0 18.26]
+lassign [kw_envdet_captop $cap t] xip yip
+lassign [kw_envdet_captop $can b] xin yin
+kw_envdet_wire metal3 0.2 $yip $xip $yip 0.4
+kw_envdet_wire metal3 0.2 $yin $xin $yin 0.4
+lassign [kw_envdet_capbot $cap r 8.0] xap yap
+lassign [kw_envdet_capbot $can r -8.0] xan yan
 
 # -- R_c (if_p, if_n to vref), eleven 35 um units each, and R_h (ap, an to vref), seven 35 um
-#    units each, as pairs side by side along the bottom; their vref ends on one Metal2 line
-lassign [kw_envdet_res xrcp 3.0 5.0 0.5 35 11] xa1 ya1 xb1 yb1
-lassign [kw_envdet_res xrcn 16.0 5.0 0.5 35 11] xa2 ya2 xb2 yb2
-lassign [kw_envdet_res xrhp 29.0 5.0 0.5 35 7] xa3 ya3 xb3 yb3
-lassign [kw_envdet_res xrhn 38.0 5.0 0.5 35 7] xa4 ya4 xb4 yb4
+#    units each, each pair interleaved finger by finger, along the bottom inside a ring of
+#    substrate ties; their vref ends on one Metal2 line below
+lassign [kw_envdet_res2 xrc 4.0 6.0 0.5 35 11] xa1 ya1 xb1 yb1 xa2 ya2 xb2 yb2
+lassign [kw_envdet_res2 xrh 28.5 6.0 0.5 35 7] xa3 ya3 xb3 yb3 xa4 ya4 xb4 yb4
+# substrate ties around both pairs, to the vss strap below
+kw_envdet_ptap 2.4 3.9 45.0 4.4
+kw_envdet_ptap 2.4 43.3 45.0 43.8
+kw_envdet_ptap 2.4 3.9 2.9 43.8
+kw_envdet_ptap 44.5 3.9 45.0 43.8
+foreach xx {2.65 26.5 44.75} {
+    kw_envdet_wire metal1 $xx 4.15 $xx 1.0 0.4
+    kw_envdet_via v1 $xx 1.0
+}
 foreach xx [list $xb1 $xb2 $xb3 $xb4] {kw_envdet_wire metal2 $xx $yb1 $xx 3.6 0.4}
 kw_envdet_wire metal2 $xb1 3.6 57.5 3.6 0.4
 kw_envdet_via v2 57.5 3.6
-# if_p: R_c's end along the edge to C_ac's top-plate landing
-kw_envdet_wire metal2 $xa1 $ya1 1.0 $ya1 0.4
-kw_envdet_wire metal2 1.0 $ya1 1.0 [expr {$yip - 1.2}] 0.4
-kw_envdet_via v2 1.0 [expr {$yip - 1.2}]
-kw_envdet_wire metal3 1.0 [expr {$yip - 1.2}] 1.0 $yip 0.4
-# if_n: R_c's end up on Metal3 to the if_n line
-kw_envdet_wire metal2 $xa2 $ya2 $xa2 42.0 0.4
-kw_envdet_via v2 $xa2 42.0
-kw_envdet_wire metal3 $xa2 42.0 $xa2 $yin 0.4
+# if_p: R_c's end along the edge on Metal2 up to its pin line
+kw_envdet_wire metal2 $xa1 $ya1 0.5 $ya1 0.4
+kw_envdet_wire metal2 0.5 $ya1 0.5 $yip 0.4
+kw_envdet_via v2 0.5 $yip
+# if_n: R_c's end up above the ring, then on Metal2 beside if_p's line (1.4 um apart: at 0.4 um
+#    the two carried 3.2 fF between them) up to its pin line
+set yn1 44.9
+kw_envdet_wire metal2 $xa2 $ya2 $xa2 $yn1 0.4
+kw_envdet_wire metal2 $xa2 $yn1 2.3 $yn1 0.4
+kw_envdet_wire metal2 2.3 $yn1 2.3 $yin 0.4
+kw_envdet_via v2 2.3 $yin
 
-# -- LO filters (three 19.233 um units each) right of C_ac, ap/an ends at the bottom
-lassign [kw_envdet_res xflp 46.0 46.0 0.5 19.2333 3] xa5 ya5 xb5 yb5
-lassign [kw_envdet_res xfln 51.0 46.0 0.5 19.2333 3] xa6 ya6 xb6 yb6
-# ap on Metal2: C_ac's landing, R_h's end, the filter's end
-kw_envdet_via v2 $xap $yap
-kw_envdet_wire metal2 $xap $yap $xb5 $yap 0.4
-kw_envdet_wire metal2 $xa3 $ya3 $xa3 $yap 0.4
-kw_envdet_wire metal2 $xb5 $yap $xb5 $yb5 0.4
-# an on Metal3, one step lower
+# -- LO filters (three 19.233 um units each), one interleaved pair right of C_ac, ap/an ends at
+#    the bottom
+lassign [kw_envdet_res2 xfl 46.0 47.5 0.5 19.2333 3] xa5 ya5 xb5 yb5 xa6 ya6 xb6 yb6
+# ap: C_ac's landing down on Metal3, then on Metal2 to R_h's end and the filter's end
+set yap2 45.0
+kw_envdet_wire metal3 $xap $yap $xap $yap2 0.4
+kw_envdet_via v2 $xap $yap2
+kw_envdet_wire metal2 $xap $yap2 $xb5 $yap2 0.4
+kw_envdet_wire metal2 $xa3 $ya3 $xa3 $yap2 0.4
+kw_envdet_wire metal2 $xb5 $yap2 $xb5 $yb5 0.4
+# an on Metal3, one lane to the right and one step lower
 set yan2 43.5
-kw_envdet_wire metal3 $xan $yan $xan $yan2 0.4
-kw_envdet_wire metal3 $xan $yan2 $xb6 $yan2 0.4
+set xan2 [expr {$xan + 1.54}]
+kw_envdet_wire metal3 $xan $yan $xan2 $yan 0.4
+kw_envdet_wire metal3 $xan2 $yan $xan2 $yan2 0.4
+kw_envdet_wire metal3 $xan2 $yan2 $xa4 $yan2 0.4
+kw_envdet_wire metal3 $xa4 $yan2 $xb6 $yan2 0.4
 kw_envdet_via v2 $xa4 $ya4
 kw_envdet_wire metal3 $xa4 $ya4 $xa4 $yan2 0.4
 kw_envdet_via v2 $xb6 $yb6
@@ -382,8 +454,8 @@ kw_envdet_via v2 $xq $yq
 kw_envdet_wire metal2 $xq $yq $xgn $yq 0.4
 lassign [kw_envdet_capbot $cfn r] xq yq
 kw_envdet_via v2 $xq $yq
-kw_envdet_wire metal2 $xq $yq 62.35 $yq 0.4
-kw_envdet_via v1 62.35 $yq
+kw_envdet_wire metal2 $xq $yq [expr {$xrr + 0.25}] $yq 0.4
+kw_envdet_via v1 [expr {$xrr + 0.25}] $yq
 # gp and gn: gate pads down to the filters' top ends
 set yf 68.5
 kw_envdet_wire metal2 $xgp $yg $xgp $yf 0.4
@@ -394,21 +466,22 @@ kw_envdet_wire metal2 $xgn $yf $xa6 $yf 0.4
 kw_envdet_wire metal2 $xa6 $yf $xa6 $ya6 0.4
 
 # -- vref: the resistors' line up the channel, across under the ring to the reference gates;
-#    C_ref (26 um) top left, its top plate to the same gates, its bottom plate to the ring
+#    C_ref (22.6 x 29.92 um, the 676 um^2 of a 26 um square; the generator stops l at 30 um) in
+#    the channel right of the resistors, over the vref and vbn_det lines: its top plate's tab
+#    lands on the vref line below it, its bottom plate goes down to the vss strap
 set xvr [expr {([lindex $drp 0] + [lindex $drn 0]) / 2.0}]
 kw_envdet_wire metal3 57.5 3.6 57.5 71.0 0.4
 kw_envdet_wire metal3 57.5 71.0 $xvr 71.0 0.4
 kw_envdet_via v2 $xvr 71.0
 kw_envdet_wire metal2 $xvr 71.0 $xvr $yg 0.4
-set cr [kw_envdet_cap xcref 3.0 72.0 26]
-lassign [kw_envdet_captop $cr r 0.0] xq yq
-kw_envdet_wire metal3 $xq $yq [lindex $drp 0] $yq 0.4
-kw_envdet_wire metal3 [lindex $drp 0] $yq [lindex $drp 0] $yg 0.4
-kw_envdet_via v2 [lindex $drp 0] $yg
-lassign [kw_envdet_capbot $cr b] xq yq
-kw_envdet_wire metal3 $xq $yq 33.05 $yq 0.4
-kw_envdet_via v2 33.05 $yq
-kw_envdet_via v1 33.05 $yq
+set bb [kw_envdet_dev xcref sg13g2::cap_cmim 46.8 8.0 {w 22.6 l 29.92}]
+set cx [expr {([lindex $bb 0] + [lindex $bb 2]) / 2.0}]
+set cy [expr {([lindex $bb 1] + [lindex $bb 3]) / 2.0}]
+set hh [expr {([lindex $bb 3] - [lindex $bb 1]) / 2.0}]
+kw_envdet_captop [list $cx $cy 0 $hh] b [expr {57.5 - $cx}]
+lassign [kw_envdet_capbot [list $cx $cy 0 $hh] b [expr {50.0 - $cx}]] xq yq
+kw_envdet_wire metal3 $xq $yq $xq 1.0 0.4
+kw_envdet_via v2 $xq 1.0
 
 # -- ports, in the subckt's order
 kw_envdet_pin vdd 1 metal2 0 [expr {$H - 2.0}] $W $H
@@ -421,3 +494,4 @@ kw_envdet_pin vbn_det 7 metal3 [expr {$xvb - 0.2}] 0 [expr {$xvb + 0.2}] 0.6
 
 select top cell
 save kw_envdet
+units {*}$kw_envdet_units

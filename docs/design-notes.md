@@ -402,29 +402,109 @@ build/layout/, deletes only its own stale .mag, and saves the cell; `gds write` 
 `gds write CELL.gds`, quit, then fix_gds.py). Wires use Metal1 to Metal3; Metal4 and Metal5 appear
 only as via landings under the MIM tabs and TopMetal1 only as the tabs themselves.
 
-Checked on commit 2fdf49e with scratch configurations (kind analog, tt, the cell alone, layout
-build/layout/{cell}.gds): `signoff run CONFIG --only drc` gives zero errors for both, and
-`signoff extract CONFIG CELL` and `signoff run CONFIG --only lvs,pex` match them (kw_mixer 23
-devices, kw_envdet 71, 7 ports each). Figures from that lvs/pex run, extracted layout,
-capacitance only:
+Checked on the commit that carries this note, with scratch configurations (kind analog, tt, the
+cell alone, layout build/layout/{cell}.gds): `signoff run CONFIG --only drc` gives zero errors for
+both, and `signoff run CONFIG --only lvs,pex` and `signoff extract CONFIG CELL` match them (7 ports
+each). Figures from that lvs/pex run, extracted layout, capacitance only (per-net sums of
+the extracted netlist's coupling capacitors):
 
 | cell | area (um^2) | wiring C (fF) | largest added C per net (fF, extracted) |
 |---|---|---|---|
-| kw_mixer | 6834 (100.5 x 68) | 161.4 | rf_tank 56.2 (vdd 25.4, vss 23.6, gate 5.4); gate 18.6; rf_in 15.4; mix 12.5 (vss 9.4, mid 1.6); vg1 12.2; mid 7.9; lo 1.6 |
-| kw_envdet | 26182 | 433.9 | bb_out 93.5 (vss 59.2, bb_ref 29.5); bb_ref 92.8; vref 27.6 (vbn_det 6.4); ap 12.1; an 9.6; if_n 11.2; if_p 6.6; gp 5.6; gn 5.1 |
+| kw_mixer | 6834 (100.5 x 68) | 157.8 | rf_tank 51.8 (vdd 23.1, vss 21.9, gate 5.0, rf_in 1.6); gate 17.9 (vss 11.3); rf_in 16.3 (vss 14.4); mix 12.5 (vss 9.4, mid 1.6); vg1 12.1; mid 7.9; lo 1.6 |
+| kw_envdet | 30210 (285 x 106) | 457.0 | bb_out 92.9 (vss 66.1, bb_ref 21.1); bb_ref 92.3; vref 24.2; ap 12.0; an 12.2; if_n 8.9; if_p 8.3; gp 5.4; gn 5.0 |
 
+The first cut (commit 59688bb, same runs) had rf_tank 56.2 (vdd 25.4, vss 23.6), gate 18.6,
+rf_in 15.4, mix 12.5, 161.4 fF in all; kw_envdet 26182 um^2, 433.9 fF, bb_out 93.5 (bb_ref 29.5),
+if_p 6.6, if_n 11.2, ap 12.1, an 9.6, gp 5.6, gn 5.1.
 The schematic estimates these replace: mix 10 fF, gate 20 fF, rf_in 20 fF, mid 5 fF, rf_tank
-10.2 fF (bottom plates), ap/an 2.3 fF, bb_out/bb_ref 10 fF each. No bench has run on these
-extracted netlists yet.
+10.2 fF (bottom plates), ap/an 2.3 fF, bb_out/bb_ref 10 fF each. The kw_mixer row is for
+M_C at 66 fingers of 2.97 um (the match re-centred on the extracted cell, below); with 60 of 3 um
+(commit a6c1b30) it was 155.8 fF, rf_tank 49.6 (vss 21.8, vdd 21.0). The only bench run on these
+extracted netlists is the match's scratch .ac below. The kw_envdet row is for the C_ac pair
+stacked on the left edge (below); a6c1b30 had 30316 um^2 (wires stuck out 0.5 um past both side
+edges), 453.0 fF, if_n 11.0, if_p 6.7, ap 12.6, an 10.2, vref 22.8.
 
-- rf_tank carries 56 fF in the extraction against the 10.2 fF the schematic budgeted, about
-  25 fF of it to vdd in M_C's own wiring (its 60 gate-bar ends beside the vdd strips). On a tank
-  near 1.05 pF (6 nH at 2 GHz) the extra 46 fF would move the match about 2 % low (an estimate
-  from the numbers, not a simulation). If the extracted core's conv_gain or rx shows the loss,
-  re-centring C1/C2 or M_C is a change of size that this layout did not make.
-- bb_out and bb_ref buses run side by side on Metal3 to the array: 29.5 fF between them, 0.3 % of
-  C_f. gp and gn differ by 0.44 fF; if_p and if_n by 4.6 fF (the if_n line crosses over C_ac(p) to
-  the edge). The vref riser runs beside vbn_det for about 70 um (6.4 fF).
+- rf_tank (a6c1b30, 60 fingers): 49.6 fF extracted against the 10.2 fF budgeted. Where it sits, from scratch Magic
+  extractions of the flat cell with devices taken out (same extraction style as signoff):
+  M_C's two rows of fingers about 16 fF (one row alone, 3 um fingers, l 0.25 um: 11.2 fF with
+  full-length S/D contacts, 8.2 fF with diffcov 50, 7.8 fF at diffcov 30; the rest is the poly
+  end caps over the n-well and the fingers' own fringe to their S/D metal); C_blk's bottom plates
+  about 12 fF to vss plus 5 fF to gate (the last in parallel with C_blk's 2 pF, so harmless); M_C's
+  gate strap about 6 fF to vdd; the rf_tank bus and tabs the rest. The gate node is on the tank
+  too through C_blk (2 pF against about 100 fF), so rf_tank plus gate, 67.5 fF against 30.2 fF
+  budgeted, is the figure that moves the match: about 37 fF more than the schematic holds,
+  roughly 1.7 % of frequency low on a tank near 1.05 pF (an estimate from the numbers). The
+  simulation showed the opposite: the extracted tank sat high (below).
+- Match on the extracted kw_mixer (scratch .ac from the source EMF to M1's gate, LO held high,
+  tt, 1.2 V, 27 C, the bench front end, kw_bias, the extracted cell unmodified; decks
+  build/match/ext_mc66w297_{typ,bcs,wcs}.sp made by build/match/sweep.py, scratch, not
+  committed): 9.72 / 9.43 / 9.34 dB
+  at 2.00 GHz with MIM typ / bcs / wcs, gain peak 9.72 dB at 1.9995 GHz (typ; 2.0100 bcs, 1.9835
+  wcs). At ss MOS 9.85 / 9.01 / 9.88 dB, at ff 8.67 / 8.71 / 8.21 dB (same decks, mos_ss, mos_ff).
+  Extracted rf_tank 51.8 fF, gate 17.9 fF. The extracted cell of a6c1b30 (60 x 3 um) gave 8.48 /
+  6.85 / 9.54 dB, peak 2.0125 GHz, and the schematic gave 9.77 / 9.83 / 8.96 dB: extracted devices
+  carry pre_layout=0, which in the kit's model shortens M_C's charge length and overlap (dlq,
+  lov) and takes 0.6 fF/um of width off its capacitance (0.547 to 0.430 pF at 60 x 3 um, tt, an
+  .ac on the device alone), more than the extraction's wiring adds. M_C is now 66 fingers of
+  2.97 um, two rows of 33 (cells/kw_mixer.spice gives the choice among 2.96 to 2.98 um). C1 and
+  C2 are kept: about 0.9 of their area with more M_C peaked 0.2 dB lower and left bcs and wcs
+  27 MHz apart. This schematic alone now peaks at 1.974 GHz (8.81 / 9.47 / 7.99 dB at 2.00 GHz,
+  same decks with cells/kw_mixer.spice): schematic benches of the receiver under-read the match
+  by up to 1.3 dB at the gate, and the schematic figures in "Front end" above predate this.
+- Open risk in that centring: the gain at 2.00 GHz moves about 0.2 dB per 7 fF on rf_tank (one
+  3 um finger, extracted), while the two views of M_C differ by 117 fF, of which Magic's
+  extraction puts back about 16 fF (the fingers' fringe to their S/D metal and poly end caps,
+  above). If the kit's pre_layout term is silicon capacitance that a fuller extraction would
+  find (gate to contact fringe), the drawn tank holds up to about 100 fF (10 %) more than
+  this centre assumes and peaks up to about 5 % low. Half of that, seven 3 um fingers appended
+  to the extracted cell (same decks), gives 6.80 / 7.62 / 6.04 dB at 2.00 GHz, peak 1.9465 GHz.
+  Not resolved here; a measured or field-solved figure for M_C's gate fringe with diffcov 50
+  would settle it.
+- What was done for rf_tank: M_C's S/D contacts cover the middle half of each finger (diffcov 50),
+  which keeps the vdd strips clear of the gate bars (-6 fF); both rows' bottom gate bars carry a
+  Via1/Via2 under every second gate up to a 1 um Metal3 strap that meets the rf_tank bus between the
+  rows and runs on to the rf_tank pin on the left edge (the first cut fed each 19 um gate bar at
+  one point through 12 um of 0.4 um Metal2, several ohms in series with M_C); S/D go to vdd on a
+  0.6 um Metal2 strap and five 0.8 um risers a row; C1's top plate is now on rf_tank and its bottom
+  plate on rf_in, where C2 swamps it; the rf_in, rf_tank and gate buses are 0.8 to 1 um instead of
+  1.6 um; the rf_tank bus ends at the lower C_blk's tab, moved near its top. Left as is: both gate
+  bars (one bar would save about 2.5 fF a row but give each finger one-sided gate feed, about four
+  times the poly resistance) and 3 um fingers (6 um fingers halve the end-cap share but double the
+  gate resistance); wire resistance is not extracted (parasitics "c"), so the strap's gain in Q is
+  not in these figures.
+- bb_out and bb_ref: the buses are 4 um apart with a vss Metal3 line between them. The 21.1 fF
+  left between the two nets is the C_f/C_r columns' top plates side by side: taking two C_r
+  columns out of a scratch extraction (two of the five F/R neighbours) took 8.1 fF off it, so the
+  buses now carry about 1 fF of it. 21 fF is 0.2 % of C_f; it is the price of interleaving.
+- Matching as drawn: C_f and C_r are twelve 24.25 um units each (7057 um^2, as nine 28 um units)
+  in eight columns of three, F R R F R F F R: both centroids at the array's centre (every column
+  spans the same rows). The tails xt and xu sit side by side in one row, drains on the outer
+  strips, sources joined between them. R_c, R_h and the LO-filter pair are each one rppd array with
+  p on the even fingers and n on the odd ones (centroids one 0.98 um pitch apart); R_c and R_h sit
+  inside a ring of substrate ties. The followers' row is unchanged (D xmp xrp xrn xmn D).
+- if_p and if_n (a6c1b30: 6.7 and 11.0 fF, C_ac(n) right of C_ac(p) with if_n's lines across
+  C_ac(p)) are now 8.3 and 8.9 fF, with 1.3 fF between them (1.05 before); ap and an 12.0 and
+  12.2 fF (12.6 and 10.2). The two C_ac are stacked on the left edge, p below, n above, mirrored
+  about the 7.5 um gap between them: both top-plate tabs come into the gap and run left on
+  Metal3 to the pins (if_p at y 67.46, if_n at 71.0, both on the left edge as before, at new
+  heights); R_c's two ends run up the edge on Metal2 1.4 um apart (26 and 29.5 um long); the
+  bottom-plate tabs go right, 8 um towards the gap, to Metal3 lines down to R_h and the LO
+  filters. C_ref moved from the top left to the channel right of R_h and below the followers'
+  ring, drawn 22.6 x 29.92 um (676 um^2 as before, perimeter 105 um against 104), over the
+  vref and vbn_det lines; its top plate lands on the vref line and no longer has its own wire
+  to the reference gates. vref rose from 22.8 to 24.2 fF (vss 19.9, bb_out 1.1, bb_ref 0.9:
+  C_ref's top plate now faces the first C_f column). Same runs as the table, commit that
+  carries this note.
+- Stacking the two C_ac with both top tabs on the left edge (if_n's Metal3 line up the edge
+  past C_ac(p)) gave if_p 6.85, if_n 8.79 fF: the n line was 22 um longer. Mirroring about the
+  gap evens the lengths.
+- The two lines from R_c up the edge 0.4 um apart carried 3.15 fF between if_p and if_n (9.99
+  and 10.57 fF in all); 1.4 um apart, 1.29 fF.
+- The cap_cmim generator stops l at its lmax of 30 um: C_ref asked as 22 x 30.73 um came out
+  31.2 um tall. It is now 22.6 x 29.92 um.
+- kw_envdet stuck out 0.5 um past its left and right edges (the if_n line and the bb buses were
+  drawn to the edge with a wire's end extension). They now stop at the edge; the vss line
+  between the bb buses stops 1.2 um short of it.
 - Magic's snake rppd (snake 1) extracted as one resistor from R1 to R1 with w 3.5 um. Every long
   resistor is drawn as the generator's straight nx units joined at alternate ends on Metal1.
 - Magic's rppd has no EXTBlock (111/0), so the extraction found no resistor. layout/fix_gds.py
@@ -442,14 +522,24 @@ extracted netlists yet.
   so that they simulate the contact heads the layout has. The kit's rz of 35 ohm um is 70 ohm
   a head at 0.5 um: about +0.7 % on R_c, R_h and R_b, +0.9 % on R_f, +1.1 % on R4. No bench was
   rerun after this.
-- Matching as drawn: the followers are D xmp xrp xrn xmn D in one row (common centroid, bb_out
-  half outside). C_f and C_r are six columns of three units, alternating F R F R F R: interleaved,
-  but their centroids are one column (30 um) apart. The tails are stacked in one column beside
-  the row, with mirrored drains. The resistor pairs are mirrored blocks side by side, not
-  interleaved. M1's replica and xmn are in M1/M2's row, inside one ring of substrate ties; the
-  PMOS mirror pair shares one n-well. Neither cell has ties around its resistors.
-- Not run: density and antenna rules (signoff does not run them on these cells), and any
-  simulation of the extracted blocks.
+- Both scripts set Magic's units to microns; the setting stayed in force for whatever script
+  sourced them. Each now saves `units` at the start and restores it after `save`.
+- kw_mixer: the rf_tank bus was drawn with the strap's height before M_C (which sets it) was
+  placed: Magic stopped on "can't read yg" and the scratch driver went on with the old GDS. The
+  bus is drawn after M_C, and the scratch driver deletes CELL.gds before running Magic.
+- kw_envdet: the vss line between the bb buses did not bring bb_out-bb_ref much below 29.5 fF
+  (21.1 fF): the coupling is mostly the F/R columns' plates (see above), not the buses.
+- The extracted match peaked at 2.013 GHz (8.48 / 6.85 / 9.54 dB): pre_layout=0 on the extracted
+  M_C drops 117 fF; M_C went from 60 x 3 um to 66 x 2.97 um (9.72 / 9.43 / 9.34 dB).
+- M_C first redrawn at 66 x 2.98 um gave 9.69 / 9.47 / 9.27 dB (wcs short of 9.3): the six new
+  fingers brought 2.2 fF more wiring on rf_tank than the scratch runs with fingers appended held;
+  2.97 um.
+- LVS compares W within a tolerance: a schematic M_C of 198 um passed against 196.68 um drawn
+  (0.7 %, about 0.15 dB of match), 180 um failed. A wrong finger count fails; a 0.01 um finger
+  width does not.
+- Not run: density and antenna rules (signoff does not run them on these cells), any simulation
+  of the extracted blocks other than the match's .ac, and the rest of the receiver's benches with
+  the re-centred M_C.
 
 ## Layout (kw_core)
 
