@@ -46,6 +46,19 @@ proc kw_ifamp_via1 {x y} {
     kw_ifamp_rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
 }
 
+# Metal3-Metal4 via with pads on both metals
+proc kw_ifamp_via3 {x y} {
+    kw_ifamp_rect m3 [expr {$x-0.19}] [expr {$y-0.19}] [expr {$x+0.19}] [expr {$y+0.19}]
+    kw_ifamp_rect m4 [expr {$x-0.19}] [expr {$y-0.19}] [expr {$x+0.19}] [expr {$y+0.19}]
+    kw_ifamp_rect via3 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+}
+
+# vertical Metal4 column (signal nets only: Metal4 is otherwise empty inside the block)
+proc kw_ifamp_col4 {x y1 y2} {
+    if {$y1 > $y2} {set t $y1; set y1 $y2; set y2 $t}
+    kw_ifamp_rect m4 [expr {$x-0.15}] $y1 [expr {$x+0.15}] $y2
+}
+
 # vertical Metal2 column
 proc kw_ifamp_col {x y1 y2} {
     if {$y1 > $y2} {set t $y1; set y1 $y2; set y2 $t}
@@ -92,6 +105,14 @@ proc kw_ifamp_link {key1 key2 x} {
     kw_ifamp_pin $key2 $x $kw_ifamp_ty($key1)
 }
 
+# a Metal4 column from (x, yfrom) down or up to the track of key, joined to it by a Via3
+proc kw_ifamp_pin4 {key x yfrom} {
+    global kw_ifamp_ty
+    kw_ifamp_col4 $x $yfrom $kw_ifamp_ty($key)
+    kw_ifamp_via3 $x $kw_ifamp_ty($key)
+    kw_ifamp_reach $key $x
+}
+
 # a track carried to x without a via (a port at the cell's edge)
 proc kw_ifamp_reach {key x} {
     global kw_ifamp_tx
@@ -109,8 +130,9 @@ proc kw_ifamp_tracks_draw {} {
     }
 }
 
-# via stack from a MIM plate's metal (m5 or m6) at (x, y) down to a Metal2 pad
-proc kw_ifamp_stack {x y top} {
+# via stack from a MIM plate's metal (m5 or m6) at (x, y) down to a Metal2 pad; with
+# low "m4" or "m3" it stops at that metal's pad (the signal nets leave the MIMs on Metal4)
+proc kw_ifamp_stack {x y top {low m2}} {
     set a [expr {$x-1.0}]; set b [expr {$y-1.0}]; set c [expr {$x+1.0}]; set d [expr {$y+1.0}]
     if {$top eq "m6"} {
         kw_ifamp_rect m6 $a $b $c $d
@@ -120,10 +142,12 @@ proc kw_ifamp_stack {x y top} {
         kw_ifamp_rect m5 $a $b $c $d
     }
     kw_ifamp_rect m4 [expr {$x-0.5}] [expr {$y-0.5}] [expr {$x+0.5}] [expr {$y+0.5}]
-    kw_ifamp_rect m3 [expr {$x-0.5}] [expr {$y-0.5}] [expr {$x+0.5}] [expr {$y+0.5}]
-    kw_ifamp_rect m2 [expr {$x-0.5}] [expr {$y-0.5}] [expr {$x+0.5}] [expr {$y+0.5}]
     kw_ifamp_rect via4 [expr {$x-0.35}] [expr {$y-0.35}] [expr {$x+0.35}] [expr {$y+0.35}]
+    if {$low eq "m4"} {return}
+    kw_ifamp_rect m3 [expr {$x-0.5}] [expr {$y-0.5}] [expr {$x+0.5}] [expr {$y+0.5}]
     kw_ifamp_rect via3 [expr {$x-0.35}] [expr {$y-0.35}] [expr {$x+0.35}] [expr {$y+0.35}]
+    if {$low eq "m3"} {return}
+    kw_ifamp_rect m2 [expr {$x-0.5}] [expr {$y-0.5}] [expr {$x+0.5}] [expr {$y+0.5}]
     kw_ifamp_rect via2 [expr {$x-0.35}] [expr {$y-0.35}] [expr {$x+0.35}] [expr {$y+0.35}]
 }
 
@@ -146,27 +170,29 @@ proc kw_ifamp_mims {names w x y} {
     return $xr
 }
 
-# top-plate tab of a row of MIMs (Metal5 from x0 to x1 at y0) to a stack at xs, beside it
-proc kw_ifamp_toptab {x0 x1 y0 w xs} {
+# top-plate tab of a row of MIMs (Metal5 from x0 to x1 at y0) to a stack at xs, beside it;
+# at the row's middle, or at height yt (a TopMetal1 strip over the units' top plates)
+proc kw_ifamp_toptab {x0 x1 y0 w xs {yt ""} {low m2}} {
     set yc [expr {$y0 + ($w + 1.2)/2.0}]
+    if {$yt ne ""} {set yc $yt}
     if {$xs < $x0} {
         kw_ifamp_rect m6 [expr {$xs-1.0}] [expr {$yc-1.0}] [expr {$x0+0.8+1.0}] [expr {$yc+1.0}]
     } else {
         kw_ifamp_rect m6 [expr {$x1-0.8-1.0}] [expr {$yc-1.0}] [expr {$xs+1.0}] [expr {$yc+1.0}]
     }
-    kw_ifamp_stack $xs $yc m6
+    kw_ifamp_stack $xs $yc m6 $low
     return $yc
 }
 
 # bottom-plate tab: Metal5 carried out to a stack at xs
-proc kw_ifamp_bottab {x0 x1 y0 w xs {dy 0}} {
+proc kw_ifamp_bottab {x0 x1 y0 w xs {dy 0} {low m2}} {
     set yc [expr {$y0 + ($w + 1.2)/2.0 + $dy}]
     if {$xs < $x0} {
         kw_ifamp_rect m5 [expr {$xs-1.0}] [expr {$yc-1.0}] $x0 [expr {$yc+1.0}]
     } else {
         kw_ifamp_rect m5 $x1 [expr {$yc-1.0}] [expr {$xs+1.0}] [expr {$yc+1.0}]
     }
-    kw_ifamp_stack $xs $yc m5
+    kw_ifamp_stack $xs $yc m5 $low
     return $yc
 }
 
@@ -236,19 +262,27 @@ proc kw_ifamp_port {name layer x1 y1 x2 y2 idx} {
 }
 
 # ---------------------------------------------------------------- channel heights (um)
+# The signal nets (the stage outputs and gates) have tracks of their own, 1.3 um or more from
+# any other: neighbours 0.5 um apart couple about 83 aF/um on Metal3, against 66 aF/um for a
+# lone track's whole load, and p next to n counts twice for the differential signal.
 # channel A (global, full width under the stages)
 set yA(vbn_if) 2.8; set yA(settle) 3.6; set yA(settle_b) 4.4; set yA(vcm) 5.2
 set yT 6.0
-# channel B: tracks reached from row T (vss, tail) lie below those of row P
-set yB(vss) 9.2; set yB(tail) 10.0; set yB(outn) 10.8; set yB(outp) 11.6
-set yB(settle) 12.4; set yB(settle_b) 13.2; set yB(vssp) 14.0; set yB(x1) 14.8; set yB(x2) 15.6
-set yP 16.4
-set yPp 16.86
-# channel C: row P reaches up to vdd and x; row R's lower pads only reach jp and jn
-set yC(vss) 22.8; set yC(gp) 23.6; set yC(gn) 24.4; set yC(vcm) 25.2; set yC(vdd) 26.0
-set yC(x) 26.8; set yC(jp) 27.6; set yC(jn) 28.4
-set yR 29.2
-set yD(jp) 56.8; set yD(jn) 57.6; set yD(gp) 58.4; set yD(gn) 59.2; set yD(vcm) 60.0; set yD(x) 60.8
+# channel B: tracks reached from row T (vss, tail) lie below those of row P; the outputs on top,
+# from the pair's drains to the right (their tracks do not run over row T)
+set yB(vss) 9.2; set yB(tail) 10.0; set yB(settle) 10.8; set yB(settle_b) 11.6
+set yB(vssp) 12.4; set yB(x1) 13.2; set yB(outn) 14.6; set yB(outp) 16.2
+set yP 17.6
+set yPp 18.06
+# channel C: quiet tracks, then the gates, then the lower links of the bias resistors
+set yC(vss) 24.0; set yC(vcm) 24.8; set yC(vdd) 25.6; set yC(x) 26.4
+set yC(gn) 28.0; set yC(gp) 29.8; set yC(jp) 31.6; set yC(jn) 32.4
+set yR 33.2
+# the LO filter's resistor keeps its own row (mix port height)
+set yRf 29.2
+set yD(jp) 58.8; set yD(jn) 59.6; set yD(x) 60.8
+# the interface's output ports
+set yIfp 11.6; set yIfn 10.8
 set yVdd 62.0
 
 foreach n {vbn_if settle settle_b vcm} { kw_ifamp_track A.$n $yA($n) }
@@ -256,9 +290,9 @@ foreach n {vbn_if settle settle_b vcm} { kw_ifamp_track A.$n $yA($n) }
 proc kw_ifamp_stage_tracks {k} {
     global yB yC yD
     set s s$k
-    foreach n {vss tail outn outp settle settle_b vssp x1 x2} { kw_ifamp_track $s.B.$n $yB($n) }
+    foreach n {vss tail outn outp settle settle_b vssp x1} { kw_ifamp_track $s.B.$n $yB($n) }
     foreach n {vss gp gn vcm vdd x} { kw_ifamp_track $s.C.$n $yC($n) }
-    foreach n {gp gn vcm x} { kw_ifamp_track $s.D.$n $yD($n) }
+    kw_ifamp_track $s.D.x $yD(x)
 }
 
 # ---------------------------------------------------------------- one IF stage column
@@ -276,14 +310,12 @@ proc kw_ifamp_stage {k X inp inn outp outn nrb {extra 0}} {
     foreach n {vss vssp} { kw_ifamp_tvia $s.B.$n $r0 }
     kw_ifamp_tvia $s.C.vss $r0
     set r1 [expr {$X+1.3}]
-    kw_ifamp_col $r1 $yA(vcm) $yD(vcm)
-    foreach {key y} [list A.vcm $yA(vcm) $s.C.vcm $yC(vcm) $s.D.vcm $yD(vcm)] {
+    kw_ifamp_col $r1 $yA(vcm) $yC(vcm)
+    foreach {key y} [list A.vcm $yA(vcm) $s.C.vcm $yC(vcm)] {
         kw_ifamp_tvia $key $r1
     }
     kw_ifamp_link A.settle $s.B.settle [expr {$X+2.1}]
     kw_ifamp_link A.settle_b $s.B.settle_b [expr {$X+2.9}]
-    kw_ifamp_link $s.C.gp $s.D.gp [expr {$X+3.7}]
-    kw_ifamp_link $s.C.gn $s.D.gn [expr {$X+4.5}]
     set r6 [expr {$X+5.3}]
     kw_ifamp_col $r6 $yC(vdd) [expr {$yVdd+1.0}]
     kw_ifamp_tvia $s.C.vdd $r6
@@ -356,22 +388,32 @@ proc kw_ifamp_stage {k X inp inn outp outn nrb {extra 0}} {
     set xPend [expr {$xp + 0.2}]
 
     # row R: bias resistors of p and n interleaved (p1 n1 p2 n2 ...), each a chain of 24 um
-    # units in series that starts and ends on top (channel D): lower pads joined in pairs
-    # (1-2, 3-4, ...) in channel C, upper pads (2-3, 4-5, ...) in channel D
-    set xr $x0
+    # units in series that starts and ends at the bottom (channel C, beside the gate tracks):
+    # upper pads joined in pairs (1-2, 3-4, ...) in channel D, lower pads (2-3, 4-5, ...) in C.
+    # The row starts 1.2 um in, so that the stubs down to gp and gn miss row P's columns; the
+    # last units' vcm ends, when they sit above row P, meet on a piece of track beside the
+    # links and go down to vcm at x0+10.8, clear of the switches and the pair
+    set xr [expr {$x0 + 1.2}]
+    set vlast [expr {$x0 + 1.2 + 4.0*($nrb-1) + 2.25 < $x0 + 23.0}]
+    if {$vlast} {
+        kw_ifamp_track $s.C.vcmr $yC(jp)
+        kw_ifamp_link $s.C.vcmr $s.C.vcm [expr {$x0 + 10.8}]
+    }
     for {set i 1} {$i <= $nrb} {incr i} {
         foreach side {p n} {
             set t [kw_ifamp_res xrb${k}${side}_$i $xr $yR 0.5 24]
             set g [expr {$side eq "p" ? "gp" : "gn"}]
-            if {$i == 1} { kw_ifamp_pin $s.D.$g [lindex $t 2] [lindex $t 3] }
-            if {$i == $nrb} { kw_ifamp_pin $s.D.vcm [lindex $t 2] [lindex $t 3] }
+            if {$i == 1} { kw_ifamp_pin $s.C.$g [lindex $t 0] [lindex $t 1] }
+            if {$i == $nrb} {
+                kw_ifamp_pin [expr {$vlast ? "$s.C.vcmr" : "$s.C.vcm"}] [lindex $t 0] [lindex $t 1]
+            }
             set b [expr {($i + 1) / 2}]
-            if {![info exists ::kw_ifamp_ty($s.C.j$side$b)]} { kw_ifamp_track $s.C.j$side$b $yC(j$side) }
-            kw_ifamp_pin $s.C.j$side$b [lindex $t 0] [lindex $t 1]
+            if {![info exists ::kw_ifamp_ty($s.D.j$side$b)]} { kw_ifamp_track $s.D.j$side$b $yD(j$side) }
+            kw_ifamp_pin $s.D.j$side$b [lindex $t 2] [lindex $t 3]
             if {$i > 1 && $i < $nrb} {
                 set u [expr {$i / 2}]
-                if {![info exists ::kw_ifamp_ty($s.D.j$side$u)]} { kw_ifamp_track $s.D.j$side$u $yD(j$side) }
-                kw_ifamp_pin $s.D.j$side$u [lindex $t 2] [lindex $t 3]
+                if {![info exists ::kw_ifamp_ty($s.C.j$side$u)]} { kw_ifamp_track $s.C.j$side$u $yC(j$side) }
+                kw_ifamp_pin $s.C.j$side$u [lindex $t 0] [lindex $t 1]
             }
             set xr [expr {$xr + 2.0}]
         }
@@ -389,7 +431,7 @@ proc kw_ifamp_stage {k X inp inn outp outn nrb {extra 0}} {
 
 # ---------------------------------------------------------------- LO filter (left end, at mix)
 # R_f runs up from mix (its lower pad) to lof; C_f hangs on lof beside it
-set t [kw_ifamp_res xrf 2.0 $yR 0.5 15.4]
+set t [kw_ifamp_res xrf 2.0 $yRf 0.5 15.4]
 set ymix [lindex $t 1]
 kw_ifamp_via2 [lindex $t 0] $ymix
 kw_ifamp_port mix m3 0.0 [expr {$ymix-0.15}] [lindex $t 0] [expr {$ymix+0.15}] 3
@@ -406,15 +448,16 @@ kw_ifamp_col 5.4 35.0 1.0
 
 # ---------------------------------------------------------------- stage-1 MIMs
 # upper row: C_c1 (lof to g1p, bottom plates on g1p), lower row: C_g1 (g1n to vss, bottom
-# plates on vss); lof enters on the left, g1p and g1n leave on the right towards stage 1
+# plates on vss); lof enters on the left, g1p and g1n leave on the right towards stage 1:
+# g1n's tab at its own track's height, g1p's near the row's lower edge and down on Metal4
 set xb 12.0
 set xr1 [kw_ifamp_mims {xcc1a xcc1b} 24.45 $xb 35.5]
 kw_ifamp_mims {xcg1a xcg1b} 24.45 $xb 6.5
 set yc [kw_ifamp_toptab $xb $xr1 35.5 24.45 [expr {$xb-1.6}]]
 kw_ifamp_rect m3 [lindex $t 0] [expr {$ylof-0.15}] [expr {$xb-1.6}] [expr {$ylof+0.15}]
 kw_ifamp_rect m3 [expr {$xb-1.75}] [expr {$ylof-0.15}] [expr {$xb-1.45}] $yc
-set ycp [kw_ifamp_bottab $xb $xr1 35.5 24.45 [expr {$xr1+1.6}]]
-set ycn [kw_ifamp_toptab $xb $xr1 6.5 24.45 [expr {$xr1+4.2}]]
+set ycp [kw_ifamp_bottab $xb $xr1 35.5 24.45 [expr {$xr1+4.2}] [expr {37.0 - 35.5 - 25.65/2.0}] m4]
+kw_ifamp_toptab $xb $xr1 6.5 24.45 [expr {$xr1+1.6}] $yC(gn) m3
 set ycv [kw_ifamp_bottab $xb $xr1 6.5 24.45 [expr {$xb-4.2}]]
 kw_ifamp_col [expr {$xb-4.2}] $ycv 1.0
 
@@ -423,8 +466,8 @@ set X1 [expr {$xr1 + 6.0}]
 kw_ifamp_stage_tracks 1
 kw_ifamp_track s1.B.rvcm $yB(tail)
 kw_ifamp_track s1.B.rvt $yB(outn)
-kw_ifamp_pin s1.C.gp [expr {$xr1+1.6}] $ycp
-kw_ifamp_pin s1.C.gn [expr {$xr1+4.2}] $ycn
+kw_ifamp_pin4 s1.C.gp [expr {$xr1+4.2}] $ycp
+kw_ifamp_reach s1.C.gn [expr {$xr1+1.6}]
 set r [kw_ifamp_stage 1 $X1 g1p g1n d1p d1n 8 13.0]
 set Xe1 [expr {max([lindex $r 0], [lindex $r 1]) + 1.0}]
 
@@ -464,7 +507,9 @@ kw_ifamp_reach A.vbn_if $xvbn
 # ---------------------------------------------------------------- stages 2 and 3 with their MIMs
 # each coupling block: p units in the upper row, n units in the lower row, mirror images about
 # the block's middle; the drains of the stage before enter on the left (top plates), the gates
-# of the stage after leave on the right (bottom plates)
+# of the stage after leave on the right (bottom plates). The n row's tabs sit at the height of
+# their tracks (outn, gn); the p row's near its lower edge, joined to outp and gp by Metal4
+# columns that keep 4 um from the n row.
 set Xprev $Xe1
 foreach k {2 3} {
     set j [expr {$k - 1}]
@@ -472,16 +517,16 @@ foreach k {2 3} {
     set xr [kw_ifamp_mims [list xcc${k}pa xcc${k}pb xcc${k}pc xcc${k}pd] 24.47 $xb 35.5]
     kw_ifamp_mims [list xcc${k}na xcc${k}nb xcc${k}nc xcc${k}nd] 24.47 $xb 6.5
     kw_ifamp_stage_tracks $k
-    set y [kw_ifamp_toptab $xb $xr 35.5 24.47 [expr {$xb-1.6}]]
-    kw_ifamp_pin s$j.B.outp [expr {$xb-1.6}] $y
-    set y [kw_ifamp_toptab $xb $xr 6.5 24.47 [expr {$xb-4.2}]]
-    kw_ifamp_pin s$j.B.outn [expr {$xb-4.2}] $y
+    set y [kw_ifamp_toptab $xb $xr 35.5 24.47 [expr {$xb-4.2}] 37.5 m4]
+    kw_ifamp_pin4 s$j.B.outp [expr {$xb-4.2}] $y
+    kw_ifamp_toptab $xb $xr 6.5 24.47 [expr {$xb-1.6}] $yB(outn) m3
+    kw_ifamp_reach s$j.B.outn [expr {$xb-1.6}]
     set X [expr {$xr + 6.0}]
     kw_ifamp_stage_tracks $k
-    set y [kw_ifamp_bottab $xb $xr 35.5 24.47 [expr {$xr+1.6}]]
-    kw_ifamp_pin s$k.C.gp [expr {$xr+1.6}] $y
-    set y [kw_ifamp_bottab $xb $xr 6.5 24.47 [expr {$xr+4.2}]]
-    kw_ifamp_pin s$k.C.gn [expr {$xr+4.2}] $y
+    set y [kw_ifamp_bottab $xb $xr 35.5 24.47 [expr {$xr+4.2}] [expr {37.0 - 35.5 - 25.67/2.0}] m4]
+    kw_ifamp_pin4 s$k.C.gp [expr {$xr+4.2}] $y
+    kw_ifamp_bottab $xb $xr 6.5 24.47 [expr {$xr+1.6}] [expr {$yC(gn) - 6.5 - 25.67/2.0}] m3
+    kw_ifamp_reach s$k.C.gn [expr {$xr+1.6}]
     set r [kw_ifamp_stage $k $X g${k}p g${k}n d${k}p d${k}n 4]
     set Xprev [expr {max([lindex $r 0], [lindex $r 1]) + 1.0}]
 }
@@ -492,15 +537,16 @@ set XE [expr {$Xprev + 1.0}]
 foreach {n y} [list settle $yB(settle) dly $yB(settle_b) hold $yB(vssp) holdb $yB(x1)] {
     kw_ifamp_track e.B.$n $y
 }
-foreach {n y} [list vss $yC(vss) settle_b $yC(gp) dly $yC(gn) hold $yC(vcm) vdd $yC(vdd) \
-                   holdb $yC(x) ifp $yC(jp) ifn $yC(jn)] {
+# the clamp's tracks (if_n, if_p) on top, apart from each other and from the logic's
+foreach {n y} [list vss 24.0 hold 24.8 vdd 25.6 holdb 26.4 dly 27.2 settle_b 28.0 \
+                   ifn 29.6 ifp 31.4] {
     kw_ifamp_track e.C.$n $y
 }
-kw_ifamp_col [expr {$XE+0.5}] 1.0 $yC(vss)
+kw_ifamp_col [expr {$XE+0.5}] 1.0 $kw_ifamp_ty(e.C.vss)
 kw_ifamp_tvia e.C.vss [expr {$XE+0.5}]
 kw_ifamp_link A.settle e.B.settle [expr {$XE+1.3}]
 kw_ifamp_link A.settle_b e.C.settle_b [expr {$XE+3.0}]
-kw_ifamp_col [expr {$XE+5.5}] $yC(vdd) [expr {$yVdd+1.0}]
+kw_ifamp_col [expr {$XE+5.5}] $kw_ifamp_ty(e.C.vdd) [expr {$yVdd+1.0}]
 kw_ifamp_tvia e.C.vdd [expr {$XE+5.5}]
 
 # C_d of the release delay above the logic: top plate (dly_b) down at XE+4.5, bottom (vss) at XE+2
@@ -549,20 +595,20 @@ kw_ifamp_pin e.C.ifn [lindex $t 2] [lindex $t 3]
 kw_ifamp_pin e.B.holdb [lindex $t 4] [lindex $t 5]
 kw_ifamp_pin e.C.vdd [lindex $t 6] [lindex $t 7]
 set xq [expr {$xq + 3.6}]
-kw_ifamp_link e.C.ifp s3.B.outp $xq
-kw_ifamp_link e.C.ifn s3.B.outn [expr {$xq + 0.8}]
+kw_ifamp_link e.C.ifn s3.B.outn $xq
+kw_ifamp_link e.C.ifp s3.B.outp [expr {$xq + 2.2}]
 # substrate tie under the logic, on vss
 kw_ifamp_ptap [expr {$XE+6.5}] 7.6 [expr {$xq-1.0}] 8.2
 kw_ifamp_via1 [expr {$XE+6.8}] 7.9
 kw_ifamp_col [expr {$XE+6.8}] 7.9 1.0
 # settle enters from the bottom edge
-set xs [expr {$xq + 1.6}]
+set xs [expr {$xq + 1.1}]
 kw_ifamp_port settle m3 [expr {$xs-0.15}] 0.0 [expr {$xs+0.15}] $yA(settle) 4
 kw_ifamp_reach A.settle $xs
 
 # ---------------------------------------------------------------- vcm MIMs at the right end
 # two units over vss; top plates (vcm) down to channel A, bottom plates to the vss strap
-set XC [expr {$xq + 7.0}]
+set XC [expr {$xq + 8.0}]
 kw_ifamp_dev cap_cmim xcvcmb $XC 6.5 "w 25.44 l 25.44"
 kw_ifamp_dev cap_cmim xcvcma $XC 35.5 "w 25.44 l 25.44"
 set u [expr {25.44 + 1.2}]
@@ -575,13 +621,22 @@ kw_ifamp_col [expr {$XC-4.2}] $y 1.0
 
 # ---------------------------------------------------------------- straps, outputs, ports
 set W [expr {$XC + $u + 1.0}]
-kw_ifamp_reach s3.B.outp $W
-kw_ifamp_reach s3.B.outn $W
+# the outputs keep their tracks 1.6 um apart up to the edge, then step down to the ports
+set xpp [expr {$W-1.0}]
+set xpn [expr {$W-2.4}]
+kw_ifamp_tvia s3.B.outp $xpp
+kw_ifamp_col $xpp $yB(outp) $yIfp
+kw_ifamp_via2 $xpp $yIfp
+kw_ifamp_tvia s3.B.outn $xpn
+kw_ifamp_col $xpn $yB(outn) $yIfn
+kw_ifamp_via2 $xpn $yIfn
+kw_ifamp_rect m3 [expr {$xpn-0.19}] [expr {$yIfn-0.15}] $W [expr {$yIfn+0.15}]
+kw_ifamp_rect m3 [expr {$xpp-0.19}] [expr {$yIfp-0.15}] $W [expr {$yIfp+0.15}]
 kw_ifamp_tracks_draw
 kw_ifamp_port vdd m2 0.0 $yVdd $W [expr {$yVdd+2.0}] 1
 kw_ifamp_port vss m2 0.0 0.0 $W 2.0 2
-kw_ifamp_port if_p m3 [expr {$W-0.5}] [expr {$yB(outp)-0.15}] $W [expr {$yB(outp)+0.15}] 5
-kw_ifamp_port if_n m3 [expr {$W-0.5}] [expr {$yB(outn)-0.15}] $W [expr {$yB(outn)+0.15}] 6
+kw_ifamp_port if_p m3 [expr {$W-0.5}] [expr {$yIfp-0.15}] $W [expr {$yIfp+0.15}] 5
+kw_ifamp_port if_n m3 [expr {$W-0.5}] [expr {$yIfn-0.15}] $W [expr {$yIfn+0.15}] 6
 
 select clear
 save kw_ifamp
