@@ -11,7 +11,11 @@
 #   channel C | row R: bias resistors and loads | channel D | 62-64 vdd strap (Metal2)
 # Wiring: every device terminal drops a Metal2 stub to its net's Metal3 track in the channel
 # beside its row; each channel's tracks and every stub's column are assigned by hand below.
-# The MIMs reach Metal3 through via stacks at their tabs (Metal4 only inside those stacks).
+# The coupling MIMs' tabs of the signal nets (stage outputs and gates) stop at Metal4 and join
+# their tracks by Metal4 columns or directly; Metal4 carries nothing else. At IF a coupling
+# MIM's two plates are one node, so its bottom plate (Metal5, about 26 fF to the substrate for a
+# row of four 24.47 um units) and its top plate's edge (about 9 fF) load that node whichever
+# plate sits where: the wiring around them is what the layout can cut.
 
 load kw_ifamp -force
 select top cell
@@ -278,6 +282,7 @@ set yPp 18.06
 set yC(vss) 24.0; set yC(vcm) 24.8; set yC(vdd) 25.6; set yC(x) 26.4
 set yC(gn) 28.0; set yC(gp) 29.8; set yC(jp) 31.6; set yC(jn) 32.4
 set yR 33.2
+set yL 19.6
 # the LO filter's resistor keeps its own row (mix port height)
 set yRf 29.2
 set yD(jp) 58.8; set yD(jn) 59.6; set yD(x) 60.8
@@ -300,7 +305,7 @@ proc kw_ifamp_stage_tracks {k} {
 # nrb: bias-resistor units a side (24 um each); extra: x offset left free in rows T, P, R
 # for the stage-1 replica. Returns the x of the column's right end.
 proc kw_ifamp_stage {k X inp inn outp outn nrb {extra 0}} {
-    global yA yB yC yD yT yP yPp yR yVdd
+    global yA yB yC yD yT yP yPp yR yL yVdd
     set s s$k
     kw_ifamp_stage_tracks $k
 
@@ -418,10 +423,11 @@ proc kw_ifamp_stage {k X inp inn outp outn nrb {extra 0}} {
             set xr [expr {$xr + 2.0}]
         }
     }
-    # loads right of the pair, clear of row P's columns: R_L of outn, then of outp
-    set xl [expr {max($xr, $xPend) + 0.6}]
+    # loads right of the pair, clear of row P's columns: R_L of outn, then of outp; low, just
+    # above the output tracks (short stubs), their upper ends up to the vdd strap
+    set xl [expr {$xr > $xPend ? $xr + 0.6 : $xPend + 1.2}]
     foreach out {outn outp} {
-        set t [kw_ifamp_res xrl${k}$out $xl $yR 1 26]
+        set t [kw_ifamp_res xrl${k}$out $xl $yL 1 26]
         kw_ifamp_pin $s.B.$out [lindex $t 0] [lindex $t 1]
         kw_ifamp_col [lindex $t 2] [lindex $t 3] [expr {$yVdd+1.0}]
         set xl [expr {$xl + 2.4}]
@@ -513,7 +519,7 @@ kw_ifamp_reach A.vbn_if $xvbn
 set Xprev $Xe1
 foreach k {2 3} {
     set j [expr {$k - 1}]
-    set xb [expr {$Xprev + 5.0}]
+    set xb [expr {$Xprev + 4.4}]
     set xr [kw_ifamp_mims [list xcc${k}pa xcc${k}pb xcc${k}pc xcc${k}pd] 24.47 $xb 35.5]
     kw_ifamp_mims [list xcc${k}na xcc${k}nb xcc${k}nc xcc${k}nd] 24.47 $xb 6.5
     kw_ifamp_stage_tracks $k
@@ -537,9 +543,10 @@ set XE [expr {$Xprev + 1.0}]
 foreach {n y} [list settle $yB(settle) dly $yB(settle_b) hold $yB(vssp) holdb $yB(x1)] {
     kw_ifamp_track e.B.$n $y
 }
-# the clamp's tracks (if_n, if_p) on top, apart from each other and from the logic's
+# the clamp's tracks (if_n, if_p) just above the clamp, below the logic's, so that its drain and
+# source stubs (0.56 um apart) stay short
 foreach {n y} [list vss 24.0 hold 24.8 vdd 25.6 holdb 26.4 dly 27.2 settle_b 28.0 \
-                   ifn 29.6 ifp 31.4] {
+                   ifn 22.2 ifp 23.4] {
     kw_ifamp_track e.C.$n $y
 }
 kw_ifamp_col [expr {$XE+0.5}] 1.0 $kw_ifamp_ty(e.C.vss)
@@ -596,19 +603,19 @@ kw_ifamp_pin e.B.holdb [lindex $t 4] [lindex $t 5]
 kw_ifamp_pin e.C.vdd [lindex $t 6] [lindex $t 7]
 set xq [expr {$xq + 3.6}]
 kw_ifamp_link e.C.ifn s3.B.outn $xq
-kw_ifamp_link e.C.ifp s3.B.outp [expr {$xq + 2.2}]
+kw_ifamp_link e.C.ifp s3.B.outp [expr {$xq + 1.6}]
 # substrate tie under the logic, on vss
 kw_ifamp_ptap [expr {$XE+6.5}] 7.6 [expr {$xq-1.0}] 8.2
 kw_ifamp_via1 [expr {$XE+6.8}] 7.9
 kw_ifamp_col [expr {$XE+6.8}] 7.9 1.0
 # settle enters from the bottom edge
-set xs [expr {$xq + 1.1}]
+set xs [expr {$xq + 1.6}]
 kw_ifamp_port settle m3 [expr {$xs-0.15}] 0.0 [expr {$xs+0.15}] $yA(settle) 4
 kw_ifamp_reach A.settle $xs
 
 # ---------------------------------------------------------------- vcm MIMs at the right end
 # two units over vss; top plates (vcm) down to channel A, bottom plates to the vss strap
-set XC [expr {$xq + 8.0}]
+set XC [expr {$xq + 7.0}]
 kw_ifamp_dev cap_cmim xcvcmb $XC 6.5 "w 25.44 l 25.44"
 kw_ifamp_dev cap_cmim xcvcma $XC 35.5 "w 25.44 l 25.44"
 set u [expr {25.44 + 1.2}]
