@@ -361,17 +361,59 @@ tt_hv_cold 1.462 to 2.404, tt_hv_hot 1.472 to 2.415. At each run above the LO sw
 layout/kw_ifamp.tcl draws kw_ifamp flat from the kit's generators (sg13_lv_nmos/pmos nf 1,
 rppd bar 0 guard 0, cap_cmim) with Metal2 stubs from each terminal to a Metal3 track per net in the
 channel beside its row; columns and tracks are assigned by hand in the script. 513 x 64 um
-(kw_ifamp.area_um2 32831), LO filter and mix at the left, stages 1 to 3 with their coupling MIMs
+(kw_ifamp.area_um2 32819), LO filter and mix at the left, stages 1 to 3 with their coupling MIMs
 in a row, the settle logic, clamp and vcm MIMs at the right; vdd and vss as full-width Metal2
-straps. Each pair is dummy A B B A dummy of 5 um fingers with substrate ties at both ends, the 14
-tail units in one row under it, the vcm replica beside the stage-1 tails, the R_b units of p and n
-interleaved, the p coupling units in the upper row and the n units mirrored in the lower one.
-The schematic now draws what the layout draws: R_b and R_t as chains of 24 um (25.95 um) units,
-each pair side as two 5 um fingers, and no `cparasitic` lines (wire loads and MIM bottom-plate
-estimates). Runs on commit f5bdfd2, scratch configuration build/lay/kw_ifamp.toml (not committed):
-`signoff run build/lay/kw_ifamp.toml --only drc` (zero errors) and `signoff extract
-build/lay/kw_ifamp.toml kw_ifamp` (circuits match uniquely; 65 devices, 28 nets after merging).
+straps; the ports (mix, settle, vbn_if, if_p, if_n) where the first cut had them. Each pair is
+dummy A B B A dummy of 5 um fingers with substrate ties at both ends, the 14 tail units in one
+row under it, the vcm replica beside the stage-1 tails, the R_b units of p and n interleaved, the
+p coupling units in the upper row and the n units mirrored in the lower one. The schematic draws
+what the layout draws: R_b and R_t as chains of 24 um (25.95 um) units, each pair side as two
+5 um fingers, and no `cparasitic` lines.
 
+Second cut (commit 83b64af), drawn to cut the capacitance on the IF nodes. At IF a coupling MIM is a
+short, so a stage's outputs and the next gates are one node against the 6.75 kohm load; which
+plate sits on which end does not change that node's load. What changed:
+- The signal tracks (outn, outp in channel B; gn, gp in channel C) keep 1.3 to 1.5 um from any
+  other track instead of 0.5 um; the outputs run from the pair's drains to the right only, above
+  row T's channel tracks, and the end zone's logic tracks sit under them.
+- The coupling MIMs' signal tabs stop at Metal4: the n row's tabs sit at the height of their
+  tracks (outn, gn) and drop onto them; the p row's sit near its lower edge and reach outp and gp
+  by Metal4 columns 4 um from the n row. Metal4 carries nothing else.
+- The R_b chains start and end at their lower pads beside the gate tracks (the g ends had run up
+  to channel D through 35 um risers); the loads sit low beside the output tracks, with their
+  upper ends taken to the vdd strap; the clamp's if_n and if_p tracks lie just above the clamp.
+- Runs on commit 83b64af, scratch configurations build/lay/kw_ifamp.toml and
+  build/lay/ifac_ext.toml (not committed): `signoff run build/lay/kw_ifamp.toml --only drc` (zero
+  errors), `signoff run build/lay/kw_ifamp.toml --only lvs,pex` (106 devices and 7 ports match;
+  kw_ifamp.wiring_fF 894.3 against 961.3 for the first cut), tests/faults/layout_swap.patch on a
+  copy: `signoff extract` fails (22 against 23 NMOS, the stage tails unmatched).
+- Extracted node loads (build/extracted/kw_ifamp.spice of that run, C lines summed; first cut in
+  brackets): d1p 29.4 fF (34.6), g2p 47.6 fF (55.4), d2p 29.0 fF (34.4), g3p 47.6 fF (55.4),
+  if_p 17.9 fF (28.4), g1p 29.7 fF (40.4). Of d1p's and g2p's, 10.5 fF is the MIM plates'
+  coupling, inside the node at IF. g2p to g2n 3.1 fF (7.1), d1p to d1n 3.9 fF (5.7), if_p to
+  if_n 5.5 fF (13.8).
+- if_ac ripple with the extracted kw_ifamp and the rest schematic (`signoff sim
+  build/lay/ifac_ext.toml if_ac --corner tt,ss_cold,ss_hot` on 83b64af): 2.78 dB at tt, 3.60 dB
+  at ss_cold, 3.15 dB at ss_hot (first cut: 3.42, 4.40, 3.84) against the 3 dB limit. The 50 MHz
+  gain is 34.86, 34.28, 33.23 dB. ff_hot and ff_lowv were not run on the extracted block.
+- What the layout cannot cut: a row of four 24.47 um cap_cmim units drawn alone (scratch probe
+  cell, `signoff extract`) carries 26.3 fF from its bottom plate to the substrate and 9.1 fF from
+  its top plate (Magic gives the MIM's edge 40 aF/um to the substrate), 35 fF of the 56 fF that
+  d1p and g2p hold together outside their coupling. With every wire on the signal nodes (lof, g1p,
+  mix, d, g, if) taken out of the extracted netlist of 83b64af and 34 fF put back on each stage
+  output, 18 fF on g1p and 8 fF on the outputs (scratch ngspice on the extracted deck), the ripple
+  is 2.06 / 2.69 / 2.36 dB at tt / ss_cold / ss_hot: 2.5 dB at ss_cold is out of reach of the
+  layout with these sizes. What each node's wires cost at ss_cold (removed one group at a time,
+  same scratch runs): lof, g1p and mix 0.71 dB, d1 and g2 0.45 dB, if 0.20 dB, the tails 0.11 dB.
+- What the circuit would need (scratch ngspice on the extracted netlist of 83b64af, tt / ss_cold /
+  ss_hot): without C_f (the extracted lof and g1p hold 33 fF outside C_c1; the LO filter was
+  sized for 8 kohm into about 45 fF, C_f and the stage-1 gate together) 2.57 / 3.32 / 2.87 dB;
+  coupling MIMs halved with R_b doubled (modelled as 17.6 fF less on each stage output)
+  2.56 / 3.30 / 2.92 dB; both 2.34 / 3.03 / 2.64 dB; R_L 0.85 times (l 22.1 um) 2.48 / 3.17 /
+  2.89 dB, with about 2.5 dB less gain over the band; R_L 0.85 times and no C_f 2.27 / 2.89 /
+  2.61 dB. None was applied: the sizes are the circuit's.
+
+Failures and fixes:
 - The kit's PMOS with its guard ring and the top gate contact off (topc 0) left pSD 0.22 um past
   the gate's end (pSD.i, 0.30). poverlap 1 fixes it, but draws a top gate contact whose Via1 and
   Metal2 sat 0.06 um from the drain and source stubs (M2.b); the script erases those two in the
@@ -381,12 +423,22 @@ build/lay/kw_ifamp.toml kw_ifamp` (circuits match uniquely; 65 devices, 28 nets 
 - The drain and source of one device, or a PMOS source and its ring, reach the same track 0.5 um
   apart: their via pads were 0.18 um apart (M2.b, M3.b) and a tail drain and a pair source 0.15 um
   (V2.b). A pin within 0.7 um of a via on its own track now joins it through a Metal2 bridge.
-- Extracted IF ripple (signoff sim of if_ac with kw_ifamp's GDS as its layout, scratch
-  configuration build/lay/ifac_ext.toml, the rest schematic): 3.42 dB at tt and 4.40 dB at
-  ss_cold against the 3 dB limit; the same deck on the schematic without the estimates gives
-  1.53 dB at tt. The extraction puts 55 fF on each stage-2 and stage-3 gate (30.7 fF of it to vss
-  on g2p, 7.1 fF from g2p to g2n, 3.6 fF to vcm) and 34 fF on each stage output (11.7 fF to vss on
-  d1p, 5.7 fF to d1n, 5.1 fF to the stage-1 tail), against the 16.8 fF and 10 fF of the estimate.
-  Not fixed in this cut: the p and n bottom-plate sheets face each other over 2.8 um along the
-  whole block, the bottom-plate tabs run 25 um of Metal2 down to channel C, and the output
-  tracks pass over the tail row.
+- First cut, extracted IF ripple 3.42 dB at tt and 4.40 dB at ss_cold: p and n tracks 0.5 um
+  apart, bottom-plate tabs on 25 um of Metal2, the R_b gate ends on risers to channel D. Fixed in
+  part by the second cut above (2.78 and 3.60 dB).
+- Second cut: Magic's ext2spice ran without end (an infinite coupling capacitance in the .ext) and
+  KLayout found M2.b: the R_b chains' new lower-end stubs ran 0.12 to 0.17 um from switch and pair
+  gate stubs. The R_b row now starts 1.2 um in, and in stages 2 and 3 the last units' vcm ends
+  meet on a piece of track beside the links and drop once, at x0 + 10.8 um.
+- Second cut: M2.b between R_t's upper pads and the via to channel D's x track, 0.2 um apart;
+  the track moved from 60.4 to 60.8 um.
+- Second cut: the outline grew 2.6 um and the settle port moved 1.3 um (wider stage 1, wider end
+  zone); narrower margins (stage-1 loads 0.6 um from R_b, MIM blocks 4.4 um after the stages)
+  restore the first cut's outline and port positions.
+
+Left open: if_flat with the extracted kw_ifamp misses at ss_cold (3.60 dB) and ss_hot (3.15 dB);
+tt (2.78 dB) meets without margin. The bottom plates and the Metal5 sheets facing across 3.3 um
+(p to n) stay; the pair's drain and source stubs 0.56 um apart give each output 3.9 fF to its
+tail; the p row's upper edge lies 0.8 um from the vdd strap (g2p to vdd 2.7 fF against 0.8 fF on
+g2n) and the n row's lower edge 1.2 um over channel A's vcm track (g2n to vcm 4.4 fF against
+2.9 fF).
