@@ -606,27 +606,33 @@ metal in the top cell and made a port in the subcircuit's order. `make layout` (
 runs it in batch Magic and then layout/fix_gds.py; `make picture` draws docs/kw_core_layout.png
 with layout/plot.py (KLayout's Python module, the kit's layer properties).
 
-Figures from `signoff run signoff/kw_core.toml -j 1` on commit d99d40b (the extracted core,
-capacitance only): zero DRC errors in the kit's KLayout deck, an LVS match, kw_core.area_um2
-120091 (914.98 x 131.25 um), kw_core.wiring_fF 2307.5 (all of Magic's capacitance, the MIM bottom
-plates included), the layout fault tests/faults/layout_swap.patch caught by lvs, and if_flat
-(if_ac on the extracted core alone) against its 3 dB limit:
+Figures from `signoff run signoff/kw_core.toml -j 1` on commit 3e81d57 (the blocks' second
+layout cuts; the extracted core, capacitance only): zero DRC errors in the kit's KLayout deck, an
+LVS match, kw_core.area_um2 125054 (952.79 x 131.25 um), kw_core.wiring_fF 2282.7 (all of
+Magic's capacitance, the MIM bottom plates included), the layout fault
+tests/faults/layout_swap.patch caught by lvs, and if_flat (if_ac on the extracted core alone)
+against its 3 dB limit, with the first cuts' run (commit d99d40b) below it:
 
 | corner | tt | ss_cold | ss_hot | ff_hot | ff_lowv |
 |---|---|---|---|---|---|
-| if_flat (dB), extracted | 3.588 | 4.581 | 3.996 | 2.557 | 3.307 |
-| stage gains at 50 MHz g1 / g2 / g3 (dB), extracted | 11.90 / 12.01 / 12.20 | 11.69 / 11.78 / 11.97 | 11.37 / 11.47 / 11.62 | 11.87 / 11.99 / 12.19 | 11.08 / 11.20 / 11.34 |
+| if_flat (dB), extracted, 3e81d57 | 3.049 | 3.900 | 3.404 | 2.169 | 2.805 |
+| stage gains at 50 MHz g1 / g2 / g3 (dB), 3e81d57 | 11.97 / 12.04 / 12.21 | 11.77 / 11.83 / 11.98 | 11.44 / 11.50 / 11.62 | 11.92 / 12.01 / 12.19 | 11.14 / 11.23 / 11.35 |
+| if_flat (dB), extracted, d99d40b (first cuts) | 3.588 | 4.581 | 3.996 | 2.557 | 3.307 |
 
 The same deck on the schematic gave 2.054 dB at tt (`signoff sim signoff/konari_wake.toml if_ac
---corner tt --schematic`, the blocks' split schematics with no wire loads). if_flat is missed at
-four of five corners on the drawn core; the loss is the IF amplifier's own wiring (the kw_ifamp
-notes above: 3.42 dB at tt with only kw_ifamp extracted). The IF nets carry mix 14.0 fF, if_p
-40.1 fF and if_n 46.2 fF in all (extracted, tt run above); the top level's own part of if_n is
-about 57 um of Metal4 column and 12 um of Metal3 stub, some 6 fF by a hand estimate from the kit's
-per-area and fringe figures (not separated in an extraction). The row stays unmet until the IF
-stages are re-centred on the extracted loads.
+--corner tt --schematic`, the first cuts' split schematics with no wire loads). if_flat is missed
+at three of five corners on the drawn core; the loss is the IF amplifier's own wiring (the
+kw_ifamp notes above). The IF nets carry mix 14.0 fF, if_p 32.2 fF and if_n 33.0 fF in all
+(extracted, tt, 3e81d57); the top level's own part of if_n is about 57 um of Metal4 column and
+12 um of Metal3 stub, some 6 fF by a hand estimate from the kit's per-area and fringe figures (not
+separated in an extraction). The row stays unmet until the IF stages are re-centred on the
+extracted loads. A scratch variant with one stage-2 coupling unit a side in place of four (layout
+script and schematic alike, LVS matched) gave 2.680 dB at tt and 1.880 at ff_hot against 3.049
+and 2.169: on the drawn stage the four units' bottom plates cost more at 100 MHz than the higher
+coupling corner costs at 5 MHz (`signoff sim signoff/kw_core.toml if_ac --corner tt,ff_hot` in a
+patched copy; the other corners not run).
 
-The receiver benches on the extracted core, one run each at tt, 1.2 V (`signoff sim
+The receiver benches on the extracted core of the first cuts, one run each at tt, 1.2 V (`signoff sim
 signoff/konari_wake.toml BENCH --corner tt -j 1`, bench code and layout of commit d99d40b; the
 same benches with `--schematic` for the schematic column, the blocks' split schematics with no
 wire loads):
@@ -662,9 +668,12 @@ configurations (those still list the schematic blocks).
 - The planted circuit fault if_coupling_ff patched only the schematic, which no bench simulates
   once kw_core is extracted, and its context lines (the wire loads) are gone. It now enters the
   stage-2 coupling units at the kit's smallest MIM (2 um) in layout/kw_ifamp.tcl and the schematic
-  alike, built by `make layout`: LVS still matches and if_flat reads 14.42 dB at tt (`signoff sim
-  signoff/kw_core.toml if_ac --corner tt` in a patched copy). While the clean core misses
-  if_flat, signoff can't count that fault as caught.
+  alike, built by `make layout`: on the first kw_ifamp cut LVS still matched and if_flat read
+  14.42 dB at tt (`signoff sim signoff/kw_core.toml if_ac --corner tt` in a patched copy). The
+  patch does not apply to the second cut, and redrawn there the 2 um units leave the n row's
+  tabs (at the outn and gn track heights, 14.6 and 28.0 um) unconnected, so LVS fails and the
+  stage-2 nets lose their names: it is not yet a working fault. While the clean core misses
+  if_flat, signoff can't count any if_flat fault as caught either.
 - The trim, dco_sweep and dco_mc instantiated kw_mixer, which the models configuration no longer
   lists (kw_core is listed in its place). dco_sweep and dco_mc include the mixer's schematic; the
   trim too, after a first cut with the extracted kw_core on the LO ran too slowly (below).
