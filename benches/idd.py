@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Supply current of the whole receiver at its trimmed word, divider and settle off."""
 
-
 import numpy as np
 
 import receiver
@@ -18,6 +17,7 @@ def deck(header, netlist, word, vdd):
 
 def main():
     workdir, header, netlist, vdd = receiver.setup(__doc__)
+    receiver.core(netlist)
     word, _ = receiver.trim_word(1.95, header, netlist, workdir, vdd)
     print(f"trim_word = {word}")
     waves = receiver.simulate(deck(header, netlist, word, vdd), workdir, "idd")

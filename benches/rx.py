@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Whole receiver for 1 us at its trimmed word, -60 dBm burst at 0.3 us: baseband step."""
 
-
 import receiver
 from receiver import EMF_60DBM, F_RF
 from meas.settle import BASELINE, SettlingError, baseband_step, drift
@@ -21,6 +20,7 @@ def deck(header, netlist, word, vdd):
 
 def main():
     workdir, header, netlist, vdd = receiver.setup(__doc__)
+    receiver.core(netlist)
     word, f_ghz = receiver.trim_word(1.95, header, netlist, workdir, vdd)
     print(f"trim_word = {word}")
     print(f"trim_f_ghz = {f_ghz:.4f}")

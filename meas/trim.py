@@ -1,5 +1,6 @@
 """DCO trim: the word whose frequency is nearest a target, by successive approximation on the
-transistors (kw_bias + kw_dco with the dco_sweep loads), in one ngspice run.
+transistors (kw_bias + kw_dco + kw_div16 with the dco_sweep loads: the mixer's schematic on the
+LO), in one ngspice run.
 
 python3 -m meas.trim --target-ghz 1.95 [--div-en 1]
 (reads SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR)
@@ -10,11 +11,12 @@ import os
 import re
 import sys
 
-from meas import spice
+from meas import corenet, spice
 
 STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                         "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 FRONT_END = os.path.join(spice.ROOT, "benches", "front_end.spice")
+MIXER_SCHEMATIC = os.path.join(spice.ROOT, "cells", "kw_mixer.spice")
 
 # one transient: the bias and ring settle, then each trial word holds for TRIAL_TIME and its
 # frequency is read over the last MEASURE_TIME. The warm-up is long because the ring's supply loop
@@ -28,9 +30,18 @@ TRIAL = re.compile(r"^trial_word\s*=\s*(\d+)\s+trial_f_ghz\s*=\s*([-+0-9.eE]+)\s
 
 
 def circuit(header, netlist, div_en):
-    """Bench around kw_dco: the loads of dco_sweep, word sources at 0 V to be altered."""
+    """Bench around kw_dco: the loads of dco_sweep, word sources at 0 V to be altered.
+
+    The LO drives the mixer's schematic, brought in here where the netlist has no kw_mixer of its
+    own (kw_core drawn and listed in its place). The extracted kw_core runs 2.8 times slower than
+    its schematic (60 ns of the receiver deck at tt: 89.5 s against 32.4 s), and on the LO it adds
+    only the drawn LO run's 3 fF beside the 20 fF LO wire load already here."""
     lines = [f".include {header}", f".include {netlist}",
              f".include {FRONT_END}", f".include {STDCELLS}"]
+    with open(netlist) as handle:
+        has_mixer = corenet.subckt_body(handle.read(), "kw_mixer") is not None
+    if not has_mixer:
+        lines.append(f".include {MIXER_SCHEMATIC}")
     for bit in range(8):
         lines.append(f"vw{bit} w{bit}s 0 dc 0")
         lines.append(f"rw{bit} w{bit}s w{bit} 1k")

@@ -380,3 +380,332 @@ make crossings on 2e9b46f (schematic) ran dco_sweep at all 16 crossings: every o
 step at the MSB carry (word 127 2.0253 GHz, word 128 2.0234 GHz). Bit 7's weight falls just short of
 bits 0 to 6 together there; a slightly larger bit 7 (super-binary at the carry, as the plan has it)
 is the next step. Open in signoff/pending.
+
+## Layout (kw_ifamp)
+
+layout/kw_ifamp.tcl draws kw_ifamp flat from the kit's generators (sg13_lv_nmos/pmos nf 1,
+rppd bar 0 guard 0, cap_cmim) with Metal2 stubs from each terminal to a Metal3 track per net in the
+channel beside its row; columns and tracks are assigned by hand in the script. 513 x 64 um
+(kw_ifamp.area_um2 32819), LO filter and mix at the left, stages 1 to 3 with their coupling MIMs
+in a row, the settle logic, clamp and vcm MIMs at the right; vdd and vss as full-width Metal2
+straps; the ports (mix, settle, vbn_if, if_p, if_n) where the first cut had them. Each pair is
+dummy A B B A dummy of 5 um fingers with substrate ties at both ends, the 14 tail units in one
+row under it, the vcm replica beside the stage-1 tails, the R_b units of p and n interleaved, the
+p coupling units in the upper row and the n units mirrored in the lower one. The schematic draws
+what the layout draws: R_b and R_t as chains of 24 um (25.95 um) units, each pair side as two
+5 um fingers, and no `cparasitic` lines.
+
+Second cut (commit 83b64af), drawn to cut the capacitance on the IF nodes. At IF a coupling MIM is a
+short, so a stage's outputs and the next gates are one node against the 6.75 kohm load; which
+plate sits on which end does not change that node's load. What changed:
+- The signal tracks (outn, outp in channel B; gn, gp in channel C) keep 1.3 to 1.5 um from any
+  other track instead of 0.5 um; the outputs run from the pair's drains to the right only, above
+  row T's channel tracks, and the end zone's logic tracks sit under them.
+- The coupling MIMs' signal tabs stop at Metal4: the n row's tabs sit at the height of their
+  tracks (outn, gn) and drop onto them; the p row's sit near its lower edge and reach outp and gp
+  by Metal4 columns 4 um from the n row. Metal4 carries nothing else.
+- The R_b chains start and end at their lower pads beside the gate tracks (the g ends had run up
+  to channel D through 35 um risers); the loads sit low beside the output tracks, with their
+  upper ends taken to the vdd strap; the clamp's if_n and if_p tracks lie just above the clamp.
+- Runs on commit 83b64af, scratch configurations build/lay/kw_ifamp.toml and
+  build/lay/ifac_ext.toml (not committed): `signoff run build/lay/kw_ifamp.toml --only drc` (zero
+  errors), `signoff run build/lay/kw_ifamp.toml --only lvs,pex` (106 devices and 7 ports match;
+  kw_ifamp.wiring_fF 894.3 against 961.3 for the first cut), tests/faults/layout_swap.patch on a
+  copy: `signoff extract` fails (22 against 23 NMOS, the stage tails unmatched).
+- Extracted node loads (build/extracted/kw_ifamp.spice of that run, C lines summed; first cut in
+  brackets): d1p 29.4 fF (34.6), g2p 47.6 fF (55.4), d2p 29.0 fF (34.4), g3p 47.6 fF (55.4),
+  if_p 17.9 fF (28.4), g1p 29.7 fF (40.4). Of d1p's and g2p's, 10.5 fF is the MIM plates'
+  coupling, inside the node at IF. g2p to g2n 3.1 fF (7.1), d1p to d1n 3.9 fF (5.7), if_p to
+  if_n 5.5 fF (13.8).
+- if_ac ripple with the extracted kw_ifamp and the rest schematic (`signoff sim
+  build/lay/ifac_ext.toml if_ac --corner tt,ss_cold,ss_hot` on 83b64af): 2.78 dB at tt, 3.60 dB
+  at ss_cold, 3.15 dB at ss_hot (first cut: 3.42, 4.40, 3.84) against the 3 dB limit. The 50 MHz
+  gain is 34.86, 34.28, 33.23 dB. ff_hot and ff_lowv were not run on the extracted block.
+- What the layout cannot cut: a row of four 24.47 um cap_cmim units drawn alone (scratch probe
+  cell, `signoff extract`) carries 26.3 fF from its bottom plate to the substrate and 9.1 fF from
+  its top plate (Magic gives the MIM's edge 40 aF/um to the substrate), 35 fF of the 56 fF that
+  d1p and g2p hold together outside their coupling. With every wire on the signal nodes (lof, g1p,
+  mix, d, g, if) taken out of the extracted netlist of 83b64af and 34 fF put back on each stage
+  output, 18 fF on g1p and 8 fF on the outputs (scratch ngspice on the extracted deck), the ripple
+  is 2.06 / 2.69 / 2.36 dB at tt / ss_cold / ss_hot: 2.5 dB at ss_cold is out of reach of the
+  layout with these sizes. What each node's wires cost at ss_cold (removed one group at a time,
+  same scratch runs): lof, g1p and mix 0.71 dB, d1 and g2 0.45 dB, if 0.20 dB, the tails 0.11 dB.
+- What the circuit would need (scratch ngspice on the extracted netlist of 83b64af, tt / ss_cold /
+  ss_hot): without C_f (the extracted lof and g1p hold 33 fF outside C_c1; the LO filter was
+  sized for 8 kohm into about 45 fF, C_f and the stage-1 gate together) 2.57 / 3.32 / 2.87 dB;
+  coupling MIMs halved with R_b doubled (modelled as 17.6 fF less on each stage output)
+  2.56 / 3.30 / 2.92 dB; both 2.34 / 3.03 / 2.64 dB; R_L 0.85 times (l 22.1 um) 2.48 / 3.17 /
+  2.89 dB, with about 2.5 dB less gain over the band; R_L 0.85 times and no C_f 2.27 / 2.89 /
+  2.61 dB. None was applied: the sizes are the circuit's.
+
+Failures and fixes:
+- The kit's PMOS with its guard ring and the top gate contact off (topc 0) left pSD 0.22 um past
+  the gate's end (pSD.i, 0.30). poverlap 1 fixes it, but draws a top gate contact whose Via1 and
+  Metal2 sat 0.06 um from the drain and source stubs (M2.b); the script erases those two in the
+  generated cell and keeps its Metal1.
+- The kit's NMOS under 1 um wide puts its gate Via1 0.12 um from the drain's Metal2 (M2.b); those
+  (w 0.5 um) take the gate on Metal1 to a via below the device (viagate 0).
+- The drain and source of one device, or a PMOS source and its ring, reach the same track 0.5 um
+  apart: their via pads were 0.18 um apart (M2.b, M3.b) and a tail drain and a pair source 0.15 um
+  (V2.b). A pin within 0.7 um of a via on its own track now joins it through a Metal2 bridge.
+- First cut, extracted IF ripple 3.42 dB at tt and 4.40 dB at ss_cold: p and n tracks 0.5 um
+  apart, bottom-plate tabs on 25 um of Metal2, the R_b gate ends on risers to channel D. Fixed in
+  part by the second cut above (2.78 and 3.60 dB).
+- Second cut: Magic's ext2spice ran without end (an infinite coupling capacitance in the .ext) and
+  KLayout found M2.b: the R_b chains' new lower-end stubs ran 0.12 to 0.17 um from switch and pair
+  gate stubs. The R_b row now starts 1.2 um in, and in stages 2 and 3 the last units' vcm ends
+  meet on a piece of track beside the links and drop once, at x0 + 10.8 um.
+- Second cut: M2.b between R_t's upper pads and the via to channel D's x track, 0.2 um apart;
+  the track moved from 60.4 to 60.8 um.
+- Second cut: the outline grew 2.6 um and the settle port moved 1.3 um (wider stage 1, wider end
+  zone); narrower margins (stage-1 loads 0.6 um from R_b, MIM blocks 4.4 um after the stages)
+  restore the first cut's outline and port positions.
+
+Left open: if_flat with the extracted kw_ifamp misses at ss_cold (3.60 dB) and ss_hot (3.15 dB);
+tt (2.78 dB) meets without margin. The bottom plates and the Metal5 sheets facing across 3.3 um
+(p to n) stay; the pair's drain and source stubs 0.56 um apart give each output 3.9 fF to its
+tail; the p row's upper edge lies 0.8 um from the vdd strap (g2p to vdd 2.7 fF against 0.8 fF on
+g2n) and the n row's lower edge 1.2 um over channel A's vcm track (g2n to vcm 4.4 fF against
+2.9 fF).
+
+## Layout (kw_mixer, kw_envdet)
+
+layout/kw_mixer.tcl and layout/kw_envdet.tcl draw each block as one Magic cell from the kit's
+generators (sg13_lv_nmos/pmos with no S/D vias, so Metal2 stays free for straps; cap_cmim; rppd
+with bar 0) and a few local procedures (place, rectangle, wire, via, via stack to a MIM plate,
+gate via, S/D strap, ptap/ntap row, series resistor, pin). Each script is sourced by Magic from
+build/layout/, deletes only its own stale .mag, and saves the cell; `gds write` and
+`$PYTHON_EXE layout/fix_gds.py CELL.gds` follow (the scratch driver used here: source the script,
+`gds write CELL.gds`, quit, then fix_gds.py). Wires use Metal1 to Metal3; Metal4 and Metal5 appear
+only as via landings under the MIM tabs and TopMetal1 only as the tabs themselves.
+
+Checked on the commit that carries this note, with scratch configurations (kind analog, tt, the
+cell alone, layout build/layout/{cell}.gds): `signoff run CONFIG --only drc` gives zero errors for
+both, and `signoff run CONFIG --only lvs,pex` and `signoff extract CONFIG CELL` match them (7 ports
+each). Figures from that lvs/pex run, extracted layout, capacitance only (per-net sums of
+the extracted netlist's coupling capacitors):
+
+| cell | area (um^2) | wiring C (fF) | largest added C per net (fF, extracted) |
+|---|---|---|---|
+| kw_mixer | 6834 (100.5 x 68) | 157.8 | rf_tank 51.8 (vdd 23.1, vss 21.9, gate 5.0, rf_in 1.6); gate 17.9 (vss 11.3); rf_in 16.3 (vss 14.4); mix 12.5 (vss 9.4, mid 1.6); vg1 12.1; mid 7.9; lo 1.6 |
+| kw_envdet | 30210 (285 x 106) | 457.0 | bb_out 92.9 (vss 66.1, bb_ref 21.1); bb_ref 92.3; vref 24.2; ap 12.0; an 12.2; if_n 8.9; if_p 8.3; gp 5.4; gn 5.0 |
+
+The first cut (commit 59688bb, same runs) had rf_tank 56.2 (vdd 25.4, vss 23.6), gate 18.6,
+rf_in 15.4, mix 12.5, 161.4 fF in all; kw_envdet 26182 um^2, 433.9 fF, bb_out 93.5 (bb_ref 29.5),
+if_p 6.6, if_n 11.2, ap 12.1, an 9.6, gp 5.6, gn 5.1.
+The schematic estimates these replace: mix 10 fF, gate 20 fF, rf_in 20 fF, mid 5 fF, rf_tank
+10.2 fF (bottom plates), ap/an 2.3 fF, bb_out/bb_ref 10 fF each. The kw_mixer row is for
+M_C at 66 fingers of 2.97 um (the match re-centred on the extracted cell, below); with 60 of 3 um
+(commit a6c1b30) it was 155.8 fF, rf_tank 49.6 (vss 21.8, vdd 21.0). The only bench run on these
+extracted netlists is the match's scratch .ac below. The kw_envdet row is for the C_ac pair
+stacked on the left edge (below); a6c1b30 had 30316 um^2 (wires stuck out 0.5 um past both side
+edges), 453.0 fF, if_n 11.0, if_p 6.7, ap 12.6, an 10.2, vref 22.8.
+
+- rf_tank (a6c1b30, 60 fingers): 49.6 fF extracted against the 10.2 fF budgeted. Where it sits, from scratch Magic
+  extractions of the flat cell with devices taken out (same extraction style as signoff):
+  M_C's two rows of fingers about 16 fF (one row alone, 3 um fingers, l 0.25 um: 11.2 fF with
+  full-length S/D contacts, 8.2 fF with diffcov 50, 7.8 fF at diffcov 30; the rest is the poly
+  end caps over the n-well and the fingers' own fringe to their S/D metal); C_blk's bottom plates
+  about 12 fF to vss plus 5 fF to gate (the last in parallel with C_blk's 2 pF, so harmless); M_C's
+  gate strap about 6 fF to vdd; the rf_tank bus and tabs the rest. The gate node is on the tank
+  too through C_blk (2 pF against about 100 fF), so rf_tank plus gate, 67.5 fF against 30.2 fF
+  budgeted, is the figure that moves the match: about 37 fF more than the schematic holds,
+  roughly 1.7 % of frequency low on a tank near 1.05 pF (an estimate from the numbers). The
+  simulation showed the opposite: the extracted tank sat high (below).
+- Match on the extracted kw_mixer (scratch .ac from the source EMF to M1's gate, LO held high,
+  tt, 1.2 V, 27 C, the bench front end, kw_bias, the extracted cell unmodified; decks
+  build/match/ext_mc66w297_{typ,bcs,wcs}.sp made by build/match/sweep.py, scratch, not
+  committed): 9.72 / 9.43 / 9.34 dB
+  at 2.00 GHz with MIM typ / bcs / wcs, gain peak 9.72 dB at 1.9995 GHz (typ; 2.0100 bcs, 1.9835
+  wcs). At ss MOS 9.85 / 9.01 / 9.88 dB, at ff 8.67 / 8.71 / 8.21 dB (same decks, mos_ss, mos_ff).
+  Extracted rf_tank 51.8 fF, gate 17.9 fF. The extracted cell of a6c1b30 (60 x 3 um) gave 8.48 /
+  6.85 / 9.54 dB, peak 2.0125 GHz, and the schematic gave 9.77 / 9.83 / 8.96 dB: extracted devices
+  carry pre_layout=0, which in the kit's model shortens M_C's charge length and overlap (dlq,
+  lov) and takes 0.6 fF/um of width off its capacitance (0.547 to 0.430 pF at 60 x 3 um, tt, an
+  .ac on the device alone), more than the extraction's wiring adds. M_C is now 66 fingers of
+  2.97 um, two rows of 33 (cells/kw_mixer.spice gives the choice among 2.96 to 2.98 um). C1 and
+  C2 are kept: about 0.9 of their area with more M_C peaked 0.2 dB lower and left bcs and wcs
+  27 MHz apart. This schematic alone now peaks at 1.974 GHz (8.81 / 9.47 / 7.99 dB at 2.00 GHz,
+  same decks with cells/kw_mixer.spice): schematic benches of the receiver under-read the match
+  by up to 1.3 dB at the gate, and the schematic figures in "Front end" above predate this.
+- Open risk in that centring: the gain at 2.00 GHz moves about 0.2 dB per 7 fF on rf_tank (one
+  3 um finger, extracted), while the two views of M_C differ by 117 fF, of which Magic's
+  extraction puts back about 16 fF (the fingers' fringe to their S/D metal and poly end caps,
+  above). If the kit's pre_layout term is silicon capacitance that a fuller extraction would
+  find (gate to contact fringe), the drawn tank holds up to about 100 fF (10 %) more than
+  this centre assumes and peaks up to about 5 % low. Half of that, seven 3 um fingers appended
+  to the extracted cell (same decks), gives 6.80 / 7.62 / 6.04 dB at 2.00 GHz, peak 1.9465 GHz.
+  Not resolved here; a measured or field-solved figure for M_C's gate fringe with diffcov 50
+  would settle it.
+- What was done for rf_tank: M_C's S/D contacts cover the middle half of each finger (diffcov 50),
+  which keeps the vdd strips clear of the gate bars (-6 fF); both rows' bottom gate bars carry a
+  Via1/Via2 under every second gate up to a 1 um Metal3 strap that meets the rf_tank bus between the
+  rows and runs on to the rf_tank pin on the left edge (the first cut fed each 19 um gate bar at
+  one point through 12 um of 0.4 um Metal2, several ohms in series with M_C); S/D go to vdd on a
+  0.6 um Metal2 strap and five 0.8 um risers a row; C1's top plate is now on rf_tank and its bottom
+  plate on rf_in, where C2 swamps it; the rf_in, rf_tank and gate buses are 0.8 to 1 um instead of
+  1.6 um; the rf_tank bus ends at the lower C_blk's tab, moved near its top. Left as is: both gate
+  bars (one bar would save about 2.5 fF a row but give each finger one-sided gate feed, about four
+  times the poly resistance) and 3 um fingers (6 um fingers halve the end-cap share but double the
+  gate resistance); wire resistance is not extracted (parasitics "c"), so the strap's gain in Q is
+  not in these figures.
+- bb_out and bb_ref: the buses are 4 um apart with a vss Metal3 line between them. The 21.1 fF
+  left between the two nets is the C_f/C_r columns' top plates side by side: taking two C_r
+  columns out of a scratch extraction (two of the five F/R neighbours) took 8.1 fF off it, so the
+  buses now carry about 1 fF of it. 21 fF is 0.2 % of C_f; it is the price of interleaving.
+- Matching as drawn: C_f and C_r are twelve 24.25 um units each (7057 um^2, as nine 28 um units)
+  in eight columns of three, F R R F R F F R: both centroids at the array's centre (every column
+  spans the same rows). The tails xt and xu sit side by side in one row, drains on the outer
+  strips, sources joined between them. R_c, R_h and the LO-filter pair are each one rppd array with
+  p on the even fingers and n on the odd ones (centroids one 0.98 um pitch apart); R_c and R_h sit
+  inside a ring of substrate ties. The followers' row is unchanged (D xmp xrp xrn xmn D).
+- if_p and if_n (a6c1b30: 6.7 and 11.0 fF, C_ac(n) right of C_ac(p) with if_n's lines across
+  C_ac(p)) are now 8.3 and 8.9 fF, with 1.3 fF between them (1.05 before); ap and an 12.0 and
+  12.2 fF (12.6 and 10.2). The two C_ac are stacked on the left edge, p below, n above, mirrored
+  about the 7.5 um gap between them: both top-plate tabs come into the gap and run left on
+  Metal3 to the pins (if_p at y 67.46, if_n at 71.0, both on the left edge as before, at new
+  heights); R_c's two ends run up the edge on Metal2 1.4 um apart (26 and 29.5 um long); the
+  bottom-plate tabs go right, 8 um towards the gap, to Metal3 lines down to R_h and the LO
+  filters. C_ref moved from the top left to the channel right of R_h and below the followers'
+  ring, drawn 22.6 x 29.92 um (676 um^2 as before, perimeter 105 um against 104), over the
+  vref and vbn_det lines; its top plate lands on the vref line and no longer has its own wire
+  to the reference gates. vref rose from 22.8 to 24.2 fF (vss 19.9, bb_out 1.1, bb_ref 0.9:
+  C_ref's top plate now faces the first C_f column). Same runs as the table, commit that
+  carries this note.
+- Stacking the two C_ac with both top tabs on the left edge (if_n's Metal3 line up the edge
+  past C_ac(p)) gave if_p 6.85, if_n 8.79 fF: the n line was 22 um longer. Mirroring about the
+  gap evens the lengths.
+- The two lines from R_c up the edge 0.4 um apart carried 3.15 fF between if_p and if_n (9.99
+  and 10.57 fF in all); 1.4 um apart, 1.29 fF.
+- The cap_cmim generator stops l at its lmax of 30 um: C_ref asked as 22 x 30.73 um came out
+  31.2 um tall. It is now 22.6 x 29.92 um.
+- kw_envdet stuck out 0.5 um past its left and right edges (the if_n line and the bb buses were
+  drawn to the edge with a wire's end extension). They now stop at the edge; the vss line
+  between the bb buses stops 1.2 um short of it.
+- Magic's snake rppd (snake 1) extracted as one resistor from R1 to R1 with w 3.5 um. Every long
+  resistor is drawn as the generator's straight nx units joined at alternate ends on Metal1.
+- Magic's rppd has no EXTBlock (111/0), so the extraction found no resistor. layout/fix_gds.py
+  adds one rectangle over each rppd cell's GatPoly, 0.18 um larger (Rppd.d).
+- R_b's vg1 wire crossed the other units' end pads, which carry the generator's Metal2, and
+  shorted two units (LVS: L 77 against 25.67). The wire now leaves the end straight down first.
+- The rppd end pads' Metal2 (0.133 um^2) failed M2.d (0.144 um^2, 13 places). Each end pad
+  is now widened to 0.4 x 0.46 um.
+- The cap_cmim generator clamps w and l to its 2 um default minimum, so the 1.6 um LO-filter caps
+  were drawn at 2 um (LVS area 4 against 2.56). The scripts now pass wmin/lmin 1.14 (MIM.a).
+- The generator's cap array (ny 3) grows down from the box, so the first C_f/C_r came out below
+  the cell. The array is now placed by its top unit.
+- LVS merges series rppd units. The schematics are still split into the drawn units, with the
+  same total lengths (R4 5 x 20 um, R_b 3 x 25.667, R_c 11 x 35, R_h 7 x 35, R_f 3 x 19.2333),
+  so that they simulate the contact heads the layout has. The kit's rz of 35 ohm um is 70 ohm
+  a head at 0.5 um: about +0.7 % on R_c, R_h and R_b, +0.9 % on R_f, +1.1 % on R4. No bench was
+  rerun after this.
+- Both scripts set Magic's units to microns; the setting stayed in force for whatever script
+  sourced them. Each now saves `units` at the start and restores it after `save`.
+- kw_mixer: the rf_tank bus was drawn with the strap's height before M_C (which sets it) was
+  placed: Magic stopped on "can't read yg" and the scratch driver went on with the old GDS. The
+  bus is drawn after M_C, and the scratch driver deletes CELL.gds before running Magic.
+- kw_envdet: the vss line between the bb buses did not bring bb_out-bb_ref much below 29.5 fF
+  (21.1 fF): the coupling is mostly the F/R columns' plates (see above), not the buses.
+- The extracted match peaked at 2.013 GHz (8.48 / 6.85 / 9.54 dB): pre_layout=0 on the extracted
+  M_C drops 117 fF; M_C went from 60 x 3 um to 66 x 2.97 um (9.72 / 9.43 / 9.34 dB).
+- M_C first redrawn at 66 x 2.98 um gave 9.69 / 9.47 / 9.27 dB (wcs short of 9.3): the six new
+  fingers brought 2.2 fF more wiring on rf_tank than the scratch runs with fingers appended held;
+  2.97 um.
+- LVS compares W within a tolerance: a schematic M_C of 198 um passed against 196.68 um drawn
+  (0.7 %, about 0.15 dB of match), 180 um failed. A wrong finger count fails; a 0.01 um finger
+  width does not.
+- Not run: density and antenna rules (signoff does not run them on these cells), any simulation
+  of the extracted blocks other than the match's .ac, and the rest of the receiver's benches with
+  the re-centred M_C.
+
+## Layout (kw_core)
+
+layout/kw_core.tcl places the three drawn blocks in a line (kw_mixer, kw_ifamp, kw_envdet, bottom
+edges aligned, 14 um gaps), brings rf_in and rf_tank out on the left edge, bb_out and bb_ref on
+the right edge, lo, settle and the three bias nets down to the bottom edge (Metal3 across the
+rings; the LO run between two Metal3 vss shields down to the vss ring), joins mix, if_p and if_n
+across the gaps (Metal3 stubs, one Metal4 column a net), and draws vss (inner, over a ring of
+substrate ties) and vdd (outer) as 3 um rings on Metal1 and Metal2, with 2 um Metal2 stubs from
+each block's straps (vdd's crossing the vss ring on Metal3). Every kw_core port is labelled on
+metal in the top cell and made a port in the subcircuit's order. `make layout` (layout/build.sh)
+runs it in batch Magic and then layout/fix_gds.py; `make picture` draws docs/kw_core_layout.png
+with layout/plot.py (KLayout's Python module, the kit's layer properties).
+
+Figures from `signoff run signoff/kw_core.toml -j 1` on commit 3e81d57 (the blocks' second
+layout cuts; the extracted core, capacitance only): zero DRC errors in the kit's KLayout deck, an
+LVS match, kw_core.area_um2 125054 (952.79 x 131.25 um), kw_core.wiring_fF 2282.7 (all of
+Magic's capacitance, the MIM bottom plates included), the layout fault
+tests/faults/layout_swap.patch caught by lvs, and if_flat (if_ac on the extracted core alone)
+against its 3 dB limit, with the first cuts' run (commit d99d40b) below it:
+
+| corner | tt | ss_cold | ss_hot | ff_hot | ff_lowv |
+|---|---|---|---|---|---|
+| if_flat (dB), extracted, 3e81d57 | 3.049 | 3.900 | 3.404 | 2.169 | 2.805 |
+| stage gains at 50 MHz g1 / g2 / g3 (dB), 3e81d57 | 11.97 / 12.04 / 12.21 | 11.77 / 11.83 / 11.98 | 11.44 / 11.50 / 11.62 | 11.92 / 12.01 / 12.19 | 11.14 / 11.23 / 11.35 |
+| if_flat (dB), extracted, d99d40b (first cuts) | 3.588 | 4.581 | 3.996 | 2.557 | 3.307 |
+
+The same deck on the schematic gave 2.054 dB at tt (`signoff sim signoff/konari_wake.toml if_ac
+--corner tt --schematic`, the first cuts' split schematics with no wire loads). if_flat is missed
+at three of five corners on the drawn core; the loss is the IF amplifier's own wiring (the
+kw_ifamp notes above). The IF nets carry mix 14.0 fF, if_p 32.2 fF and if_n 33.0 fF in all
+(extracted, tt, 3e81d57); the top level's own part of if_n is about 57 um of Metal4 column and
+12 um of Metal3 stub, some 6 fF by a hand estimate from the kit's per-area and fringe figures (not
+separated in an extraction). The row stays unmet until the IF stages are re-centred on the
+extracted loads. A scratch variant with one stage-2 coupling unit a side in place of four (layout
+script and schematic alike, LVS matched) gave 2.680 dB at tt and 1.880 at ff_hot against 3.049
+and 2.169: on the drawn stage the four units' bottom plates cost more at 100 MHz than the higher
+coupling corner costs at 5 MHz (`signoff sim signoff/kw_core.toml if_ac --corner tt,ff_hot` in a
+patched copy; the other corners not run).
+
+The receiver benches on the extracted core of the first cuts, one run each at tt, 1.2 V (`signoff sim
+signoff/konari_wake.toml BENCH --corner tt -j 1`, bench code and layout of commit d99d40b; the
+same benches with `--schematic` for the schematic column, the blocks' split schematics with no
+wire loads):
+
+| bench | extracted kw_core | schematic kw_core | wall time (extracted / schematic) |
+|---|---|---|---|
+| idd | idd_ma 1.0572 | 1.058 (run before the trim change) | 379 s / not timed |
+| core_gain, if_mhz 50 | no figure: bb_out's baseline moved -3.511 mV over 0.2 to 0.3 us (1 mV allowed); read from its raw file anyway, 48.30 dB | gain_db 49.73, drift 0.018 mV, lo_if1_mv 28.02 | 912 s / 383 s |
+| rx (rx_typ) | no figure: the same -3.511 mV drift; read from its raw file anyway, a 17.35 mV step | bb_step_mv 35.21, drift 0.018 mV | 1573 s / 648 s |
+
+The two figures read past the drift guard are not results (the guard refuses them); they show the
+size of the loss. rx_typ (20 mV) and conv_gain give no figure at tt on the drawn core. The rx run
+also printed lo_if_out_mv 4.71 on the extracted core against 142.87 on the schematic: the drawn
+chain passes far less LO to the detector, whose rectified LO the schematic's baseband step may
+partly lean on (not separated here). Not run on the extracted core: the other corners, supply
+ends and IF frequencies of these benches, dco_sweep, and the crossings and mismatch
+configurations (those still list the schematic blocks).
+
+- Block scripts sourced into one Tcl interpreter share its globals: kw_ifamp.tcl stopped on
+  `can't set "yD(jp)": variable isn't array`, a scalar left by an earlier block. The top script
+  now removes each block script's new globals after it runs and sets its own variables only after
+  all three blocks are drawn.
+- The IF amplifier's if_p and if_n pins sit 0.8 um apart on its right edge, in the other order
+  from the detector's left edge. The first cut (shared Metal4 runs with Metal3 jogs, 0.8 um via
+  pads at 0.8 um pitch) shorted them: LVS "the ports if_p and if_n are shorted" and one M4.b error
+  in the gap. Each net now has its own Metal4 column, the stubs are as wide as the pin (0.3 um),
+  and every rectangle drawn in a gap is checked against the other nets' (0.22 um) before the cell
+  is written.
+- A failing layout script exited 0 (`quit -noprompt` ran before `exit 1`), so make layout saw only
+  the missing GDS. The script now exits 1 directly and build.sh checks both.
+- rf_tank's label runs 29 um along the mixer's own wire; stubs now start at a label's outer end,
+  not its centre.
+- The planted circuit fault if_coupling_ff patched only the schematic, which no bench simulates
+  once kw_core is extracted, and its context lines (the wire loads) are gone. It now enters the
+  stage-2 coupling units at the kit's smallest MIM (2 um) in layout/kw_ifamp.tcl and the schematic
+  alike, built by `make layout`: on the first kw_ifamp cut LVS still matched and if_flat read
+  14.42 dB at tt (`signoff sim signoff/kw_core.toml if_ac --corner tt` in a patched copy). The
+  patch does not apply to the second cut, and redrawn there the 2 um units leave the n row's
+  tabs (at the outn and gn track heights, 14.6 and 28.0 um) unconnected, so LVS fails and the
+  stage-2 nets lose their names: it is not yet a working fault. While the clean core misses
+  if_flat, signoff can't count any if_flat fault as caught either.
+- The trim, dco_sweep and dco_mc instantiated kw_mixer, which the models configuration no longer
+  lists (kw_core is listed in its place). dco_sweep and dco_mc include the mixer's schematic; the
+  trim too, after a first cut with the extracted kw_core on the LO ran too slowly (below).
+- The extracted core simulates 2.8 times slower than its schematic: 60 ns of the receiver deck at
+  tt took 89.5 s against 32.4 s (standalone ngspice, one thread, build/speed, not committed).
+  Magic extracts each finger as its own device: 180 MOS (60 of them M_C's fingers, 44 tail units)
+  and 92 rppd against a schematic that writes M_C as one ng=60 device.
+- if_ac probed xcore.xifamp.d1p, which the flat extracted netlist names xcore.xifamp_d1p; a
+  missing vector is an ngspice error that voids the run. The deck now writes its 50 MHz point and
+  meas.corenet prints the stage gains under the netlist's names, and which kw_core ran.
