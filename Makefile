@@ -23,15 +23,17 @@ test:
 	echo "wall time: $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 
-build: logic layout
+build: logic extract
 
 # kw_core drawn in Magic from layout/kw_core.tcl and the block scripts: build/layout/kw_core.gds
 layout:
 	bash layout/build.sh
 
-# kw_core's extracted netlist for runs outside signoff (make sim): build/extracted/kw_core.spice
+# kw_core's extracted netlist (Magic's, build/extracted/kw_core.spice) and the same circuit
+# reduced for simulation (build/extracted/kw_core_sim.spice), which both configurations simulate
 extract: layout
-	signoff extract $(CORE_CONFIG) kw_core
+	signoff extract layout/extract.toml kw_core
+	$(PYTHON) layout/reduce.py build/extracted/kw_core.spice build/extracted/kw_core_sim.spice
 
 # docs/kw_core_layout.png from the GDS (KLayout's Python module)
 picture: layout
@@ -60,7 +62,7 @@ ifeq ($(CORE),schematic)
 	$(PYTHON) benches/rx.py --corner $(CORNER) --temp $(TEMP) --core schematic
 else
 	$(MAKE) --no-print-directory extract
-	$(PYTHON) benches/rx.py --corner $(CORNER) --temp $(TEMP) --core build/extracted/kw_core.spice
+	$(PYTHON) benches/rx.py --corner $(CORNER) --temp $(TEMP) --core build/extracted/kw_core_sim.spice
 endif
 
 # Outside CI. A run that ends SIGNOFF FAIL still writes its page, then make stops with an error.

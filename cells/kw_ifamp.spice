@@ -4,10 +4,12 @@
 
 * of their area until the core is drawn; the others sit on vss.
 
-* LO filter: 8 kohm into about 45 fF with the stage-1 gate, near 440 MHz; kept small against
-* R_b1 (100 kohm) so that its divider costs 0.7 dB
-xrf mix lof vss rppd w=0.5u l=15.4u b=0
-xcf lof vss cap_cmim w=2.6u l=2.6u
+* LO filter: 2 kohm into lof and the stage-1 gate network (about 60 fF drawn: lof's and g1p's
+* wires, C_c1's bottom plates, the gate), near 1.3 GHz. On the drawn core the IF nodes carry about
+* twice the first estimate, and 8 kohm with a 10 fF C_f put a 310 MHz pole into the IF band: 0.8 dB
+* of droop at 100 MHz, ss_cold (if_ac on the extracted core, scratch). The LO reaching the chain
+* is filtered by C_L at mix and by each stage's own roll-off (near -18 dB a stage at 1.95 GHz)
+xrf mix lof vss rppd w=0.5u l=3.85u b=0
 
 * stage 1: single-ended drive on g1p, g1n held by C_g; 1.8 pF x 100 kohm: 0.84 MHz at tt
 * two 24.45 um units each; bottom plates (Metal5, MINUS) on g1p, 8.4 fF there, and on vss

@@ -48,9 +48,11 @@ xm1 mid gate vss vss sg13_lv_nmos w=30u l=0.13u ng=12
 xm2 mix lo mid vss sg13_lv_nmos w=10u l=0.13u ng=4
 
 * load: 3.5 kohm, (1/pi) gm0 R_L near 2.4 (+7.8 dB). The LO ripple at mix grows with R_L in step
-* with the IF; C_L (59 fF, bottom plate on vdd) holds the mix pole near 500 MHz.
+* with the IF; C_L (29 fF, bottom plate on vdd) with the drawn mix net (about 30 fF of wires and
+* drains) and the stage-1 input behind R_f holds the mix pole near 600 MHz. 59 fF had put it near
+* 400 MHz on the drawn core, 0.2 dB more IF droop at 100 MHz, ss_cold (scratch, extracted)
 xrl vdd mix vss rppd w=1u l=13.5u b=0
-xcl mix vdd cap_cmim w=6.27u l=6.27u
+xcl mix vdd cap_cmim w=4.43u l=4.43u
 
 * M1 replica: one unit from vbn_mix turned round by a PMOS mirror, 10 uA into one M1 finger
 xmn pd vbn_mix vss vss sg13_lv_nmos w=2u l=1u ng=1

@@ -270,7 +270,7 @@ proc kw_ifamp_port {name layer x1 y1 x2 y2 idx} {
 # any other: neighbours 0.5 um apart couple about 83 aF/um on Metal3, against 66 aF/um for a
 # lone track's whole load, and p next to n counts twice for the differential signal.
 # channel A (global, full width under the stages)
-set yA(vbn_if) 2.8; set yA(settle) 3.6; set yA(settle_b) 4.4; set yA(vcm) 5.2
+set yA(vbn_if) 2.8; set yA(settle) 3.6; set yA(vcm) 4.4; set yA(settle_b) 5.2
 set yT 6.0
 # channel B: tracks reached from row T (vss, tail) lie below those of row P; the outputs on top,
 # from the pair's drains to the right (their tracks do not run over row T)
@@ -436,21 +436,13 @@ proc kw_ifamp_stage {k X inp inn outp outn nrb {extra 0}} {
 }
 
 # ---------------------------------------------------------------- LO filter (left end, at mix)
-# R_f runs up from mix (its lower pad) to lof; C_f hangs on lof beside it
-set t [kw_ifamp_res xrf 2.0 $yRf 0.5 15.4]
+# R_f runs up from mix (its lower pad) to lof
+set t [kw_ifamp_res xrf 2.0 $yRf 0.5 3.85]
 set ymix [lindex $t 1]
 kw_ifamp_via2 [lindex $t 0] $ymix
 kw_ifamp_port mix m3 0.0 [expr {$ymix-0.15}] [lindex $t 0] [expr {$ymix+0.15}] 3
 set ylof [lindex $t 3]
 kw_ifamp_via2 [lindex $t 0] $ylof
-# C_f: top plate to lof through a stack above it, bottom plate to vss through a stack below
-kw_ifamp_dev cap_cmim xcf 3.5 38.0 "w 2.6 l 2.6"
-kw_ifamp_rect m6 4.4 40.0 6.4 45.4
-kw_ifamp_stack 5.4 44.4 m6
-kw_ifamp_rect m3 5.25 44.4 5.55 [expr {$ylof+0.15}]
-kw_ifamp_rect m5 4.4 35.0 6.4 38.0
-kw_ifamp_stack 5.4 35.0 m5
-kw_ifamp_col 5.4 35.0 1.0
 
 # ---------------------------------------------------------------- stage-1 MIMs
 # upper row: C_c1 (lof to g1p, bottom plates on g1p), lower row: C_g1 (g1n to vss, bottom

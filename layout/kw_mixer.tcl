@@ -440,8 +440,9 @@ lassign [kw_mixer_res xrl 86.5 48.0 1.0 13.5 1] xa ya xb yb
 kw_mixer_wire metal2 $xa $ya $xa [expr {$H - 1.0}] 0.4
 kw_mixer_wire metal2 $xb $yb 98.9 $yb 0.4
 kw_mixer_via v2 98.9 $yb
-set cl [kw_mixer_cap xcl 89.5 50.0 6.27]
-kw_mixer_captop $cl r
+set cl [kw_mixer_cap xcl 89.5 50.0 4.43]
+lassign [kw_mixer_captop $cl r] xt yt
+kw_mixer_wire metal3 $xt $yt 98.9 $yt 0.6
 lassign [kw_mixer_capbot $cl t] xv yv
 kw_mixer_wire metal3 $xv $yv $xv [expr {$H - 1.0}] 0.6
 kw_mixer_via v2 $xv [expr {$H - 1.0}]
