@@ -6,13 +6,15 @@
 
 * AC coupling: the pair rectifies any difference of if_p and if_n, so stage 3's output offset
 * (sigma about 24 mV under mismatch) and the slow differential tail that opening settle leaves in
-* the chain (30 to 35 mV over 0.2 to 0.3 us at ss, 1.32 V, -20 C) would both move bb_out. C_ac
-* 500 fF with R_h 127 kohm to vref puts a 2.5 MHz corner ahead of the pair (0.07 dB at 20 MHz);
-* bb_out's baseline drift there fell from 1.42 to 0.35 mV (scratch transient, schematic). R_h is
-* the larger part of the cost, about 0.3 dB of load on stage 3; C_ac against about 20 fF behind it
-* another 0.3 dB. Bottom plates (Metal5, MINUS) on ap and an (in the extraction).
-xacp if_p ap cap_cmim w=18.26u l=18.26u
-xacn if_n an cap_cmim w=18.26u l=18.26u
+* the chain would both move bb_out. C_ac 250 fF with R_h 127 kohm to vref puts a 5 MHz corner
+* ahead of the pair (0.26 dB at 20 MHz, 0.04 dB at 50 MHz). On the drawn core the tail after
+* settle reaches about 90 mV at if_p - if_n (the LO rectified at the stage-1 gate, tt); the 2.5 MHz
+* corner of 500 fF passed twice as much of it, and its bottom plate loaded stage 3 (if_flat at
+* ss_cold 2.85 dB with 500 fF and R_f 2 kohm, 2.87 dB with 250 fF and R_f 3 kohm; extracted,
+* scratch). R_h is the larger part of the signal cost, about 0.3 dB of load on stage 3; C_ac
+* against about 20 fF behind it another 0.6 dB. Bottom plates (Metal5, MINUS) on ap and an.
+xacp if_p ap cap_cmim w=12.91u l=12.91u
+xacn if_n an cap_cmim w=12.91u l=12.91u
 * R_h as seven 35 um units in series, as drawn
 xrhpa ap rhpn1 vss rppd w=0.5u l=35u b=0
 xrhpb rhpn1 rhpn2 vss rppd w=0.5u l=35u b=0

@@ -4,12 +4,13 @@
 
 * of their area until the core is drawn; the others sit on vss.
 
-* LO filter: 2 kohm into lof and the stage-1 gate network (about 60 fF drawn: lof's and g1p's
-* wires, C_c1's bottom plates, the gate), near 1.3 GHz. On the drawn core the IF nodes carry about
-* twice the first estimate, and 8 kohm with a 10 fF C_f put a 310 MHz pole into the IF band: 0.8 dB
-* of droop at 100 MHz, ss_cold (if_ac on the extracted core, scratch). The LO reaching the chain
-* is filtered by C_L at mix and by each stage's own roll-off (near -18 dB a stage at 1.95 GHz)
-xrf mix lof vss rppd w=0.5u l=3.85u b=0
+* LO filter: 3 kohm into lof and the stage-1 gate network (about 60 fF drawn: lof's and g1p's
+* wires, C_c1's bottom plates, the gate), near 900 MHz, 8 dB of LO rejection from mix to g1p. On
+* the drawn core the IF nodes carry about twice the first estimate: 8 kohm with a 10 fF C_f put a
+* 310 MHz pole into the IF band (0.8 dB of droop at 100 MHz, ss_cold, extracted). A 2 kohm R_f
+* alone let 74 mV of LO onto g1p, which the stage-1 settle switch rectified while closed; its
+* slow release moved bb_out 1.2 mV over the rx baseline (tt, extracted; design notes)
+xrf mix lof vss rppd w=0.5u l=5.8u b=0
 
 * stage 1: single-ended drive on g1p, g1n held by C_g; 1.8 pF x 100 kohm: 0.84 MHz at tt
 * two 24.45 um units each; bottom plates (Metal5, MINUS) on g1p, 8.4 fF there, and on vss

@@ -6,7 +6,7 @@
 #   mix | LO filter | stage-1 MIMs | stage 1 (+ vcm replica) | stage-2 MIMs | stage 2 |
 #   stage-3 MIMs | stage 3 | clamp, settle logic | vcm MIMs | if_p, if_n
 # Rows of every stage column, bottom to top (um):
-#   0-2 vss strap (Metal2) | channel A: global tracks vbn_if, settle, settle_b, vcm |
+#   0-2 vss strap (Metal2) | channel A: global tracks vbn_if, vcm, settle, settle_b |
 #   row T: the tail units (gates down to vbn_if) | channel B | row P: pair, switches |
 #   channel C | row R: bias resistors and loads | channel D | 62-64 vdd strap (Metal2)
 # Wiring: every device terminal drops a Metal2 stub to its net's Metal3 track in the channel
@@ -270,7 +270,10 @@ proc kw_ifamp_port {name layer x1 y1 x2 y2 idx} {
 # any other: neighbours 0.5 um apart couple about 83 aF/um on Metal3, against 66 aF/um for a
 # lone track's whole load, and p next to n counts twice for the differential signal.
 # channel A (global, full width under the stages)
-set yA(vbn_if) 2.8; set yA(settle) 3.6; set yA(vcm) 4.4; set yA(settle_b) 5.2
+# vbn_if lowest (its port comes up from the bottom edge through no other track), vcm above it:
+# the IF tails' bias next to settle took a 24 mV kick when settle fell (31 fF over the stages),
+# and bb_out rose 13 mV after the switches opened on the extracted core
+set yA(vbn_if) 2.8; set yA(vcm) 3.6; set yA(settle) 4.4; set yA(settle_b) 5.2
 set yT 6.0
 # channel B: tracks reached from row T (vss, tail) lie below those of row P; the outputs on top,
 # from the pair's drains to the right (their tracks do not run over row T)
@@ -437,7 +440,7 @@ proc kw_ifamp_stage {k X inp inn outp outn nrb {extra 0}} {
 
 # ---------------------------------------------------------------- LO filter (left end, at mix)
 # R_f runs up from mix (its lower pad) to lof
-set t [kw_ifamp_res xrf 2.0 $yRf 0.5 3.85]
+set t [kw_ifamp_res xrf 2.0 $yRf 0.5 5.8]
 set ymix [lindex $t 1]
 kw_ifamp_via2 [lindex $t 0] $ymix
 kw_ifamp_port mix m3 0.0 [expr {$ymix-0.15}] [lindex $t 0] [expr {$ymix+0.15}] 3
@@ -602,7 +605,11 @@ kw_ifamp_via1 [expr {$XE+6.8}] 7.9
 kw_ifamp_col [expr {$XE+6.8}] 7.9 1.0
 # settle enters from the bottom edge
 set xs [expr {$xq + 1.6}]
-kw_ifamp_port settle m3 [expr {$xs-0.15}] 0.0 [expr {$xs+0.15}] $yA(settle) 4
+# settle's Metal3 port stops under channel A and steps onto Metal2 past the vcm track
+kw_ifamp_port settle m3 [expr {$xs-0.15}] 0.0 [expr {$xs+0.15}] 2.69 4
+kw_ifamp_via2 $xs 2.5
+kw_ifamp_rect m2 [expr {$xs-0.15}] 2.5 [expr {$xs+0.15}] $yA(settle)
+kw_ifamp_via2 $xs $yA(settle)
 kw_ifamp_reach A.settle $xs
 
 # ---------------------------------------------------------------- vcm MIMs at the right end
