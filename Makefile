@@ -65,8 +65,9 @@ else
 	$(PYTHON) benches/rx.py --corner $(CORNER) --temp $(TEMP) --core build/extracted/kw_core_sim.spice
 endif
 
-# Outside CI. A run that ends SIGNOFF FAIL still writes its page, then make stops with an error.
-crossings:
+# Outside CI, on the extracted core (make extract first). A run that ends SIGNOFF FAIL still
+# writes its page, then make stops with an error.
+crossings: extract
 	@commit=$$(git describe --always --dirty); \
 	signoff run $(CROSSINGS) -j $(JOBS) --out build/signoff/crossings; status=$$?; \
 	if [ $$status -gt 1 ]; then exit $$status; fi; \

@@ -6,15 +6,14 @@
 
 * AC coupling: the pair rectifies any difference of if_p and if_n, so stage 3's output offset
 * (sigma about 24 mV under mismatch) and the slow differential tail that opening settle leaves in
-* the chain would both move bb_out. C_ac 250 fF with R_h 127 kohm to vref puts a 5 MHz corner
-* ahead of the pair (0.26 dB at 20 MHz, 0.04 dB at 50 MHz). On the drawn core the tail after
-* settle reaches about 90 mV at if_p - if_n (the LO rectified at the stage-1 gate, tt); the 2.5 MHz
-* corner of 500 fF passed twice as much of it, and its bottom plate loaded stage 3 (if_flat at
-* ss_cold 2.85 dB with 500 fF and R_f 2 kohm, 2.87 dB with 250 fF and R_f 3 kohm; extracted,
-* scratch). R_h is the larger part of the signal cost, about 0.3 dB of load on stage 3; C_ac
-* against about 20 fF behind it another 0.6 dB. Bottom plates (Metal5, MINUS) on ap and an.
-xacp if_p ap cap_cmim w=12.91u l=12.91u
-xacn if_n an cap_cmim w=12.91u l=12.91u
+* the chain would both move bb_out. C_ac 500 fF with R_h 127 kohm to vref puts a 2.5 MHz corner
+* ahead of the pair (0.07 dB at 20 MHz). On the drawn core the tail after settle (the LO rectified
+* at the stage-1 gate) relaxes with the couplings' 90 ns; a 5 MHz corner (250 fF) passed half as
+* much of it but cost 1 dB of baseband step (design notes). R_h is the larger part of the signal
+* cost, about 0.3 dB of load on stage 3; C_ac against about 20 fF behind it another 0.3 dB.
+* Bottom plates (Metal5, MINUS) on ap and an (in the extraction).
+xacp if_p ap cap_cmim w=18.26u l=18.26u
+xacn if_n an cap_cmim w=18.26u l=18.26u
 * R_h as seven 35 um units in series, as drawn
 xrhpa ap rhpn1 vss rppd w=0.5u l=35u b=0
 xrhpb rhpn1 rhpn2 vss rppd w=0.5u l=35u b=0

@@ -4,20 +4,22 @@
 
 * of their area until the core is drawn; the others sit on vss.
 
-* LO filter: 3 kohm into lof and the stage-1 gate network (about 60 fF drawn: lof's and g1p's
-* wires, C_c1's bottom plates, the gate), near 900 MHz, 8 dB of LO rejection from mix to g1p. On
-* the drawn core the IF nodes carry about twice the first estimate: 8 kohm with a 10 fF C_f put a
-* 310 MHz pole into the IF band (0.8 dB of droop at 100 MHz, ss_cold, extracted). A 2 kohm R_f
-* alone let 74 mV of LO onto g1p, which the stage-1 settle switch rectified while closed; its
-* slow release moved bb_out 1.2 mV over the rx baseline (tt, extracted; design notes)
-xrf mix lof vss rppd w=0.5u l=5.8u b=0
+* LO filter: 8 kohm into lof and the stage-1 gate network (about 60 fF drawn: lof's and g1p's
+* wires, C_c1's bottom plate, the gate), near 330 MHz: 14 dB of LO rejection from mix to g1p at
+* 1.95 GHz, 0.4 dB of IF droop at 100 MHz (ss_cold, extracted). No shunt MIM: on the drawn core
+* the 10 fF C_f cost another 0.3 dB of droop. The LO that reaches the stages compresses them and
+* the detector: with 3 kohm (5.5 dB less rejection) rx at ff, 1.08 V, 85 C read 7.48 mV with 81 mV
+* of LO at the chain's output, and the stage-1 settle switch rectified the LO on g1p into a slow
+* tail after release (design notes)
+xrf mix lof vss rppd w=0.5u l=15.4u b=0
 
-* stage 1: single-ended drive on g1p, g1n held by C_g; 1.8 pF x 100 kohm: 0.84 MHz at tt
-* two 24.45 um units each; bottom plates (Metal5, MINUS) on g1p, 8.4 fF there, and on vss
+* stage 1: single-ended drive on g1p, g1n held by C_g; 0.9 pF x 100 kohm: 1.8 MHz at tt, 90 ns.
+* One 24.45 um unit each; bottom plates (Metal5, MINUS) on g1p and on vss. Two units (0.84 MHz)
+* cost the drawn stage 0.2 dB more droop at 100 MHz in their bottom plates, and held the slow
+* tail that opening settle leaves on g1p for 180 ns (design notes); the 5 MHz end of the band
+* keeps 0.6 dB to spare at ss_cold with every coupling at 1.8 MHz
 xcc1a lof g1p cap_cmim w=24.45u l=24.45u
-xcc1b lof g1p cap_cmim w=24.45u l=24.45u
 xcg1a g1n vss cap_cmim w=24.45u l=24.45u
-xcg1b g1n vss cap_cmim w=24.45u l=24.45u
 xrb1p_1 g1p rb1p_1 vss rppd w=0.5u l=24u b=0
 xrb1p_2 rb1p_1 rb1p_2 vss rppd w=0.5u l=24u b=0
 xrb1p_3 rb1p_2 rb1p_3 vss rppd w=0.5u l=24u b=0
@@ -38,16 +40,13 @@ xs1p g1p vcm settle settle_b vdd vss kw_ifamp_tg
 xs1n g1n vcm settle settle_b vdd vss kw_ifamp_tg
 xst1 vdd vss g1p g1n d1p d1n vbn_if kw_ifamp_stage
 
-* stage 2: 3.6 pF x 50 kohm (0.88 MHz); the shorter R_b halves its parasitic load on the gate
-* four 24.47 um units a side; bottom plates on the gates, 16.8 fF each
+* stage 2: 1.8 pF x 50 kohm (1.8 MHz, 90 ns); the shorter R_b halves its parasitic load on the
+* gate. Two 24.47 um units a side (four until the drawn core: their bottom plates, about 26 fF,
+* cost more at 100 MHz than the corner costs at 5 MHz); bottom plates on the gates
 xcc2pa d1p g2p cap_cmim w=24.47u l=24.47u
 xcc2pb d1p g2p cap_cmim w=24.47u l=24.47u
-xcc2pc d1p g2p cap_cmim w=24.47u l=24.47u
-xcc2pd d1p g2p cap_cmim w=24.47u l=24.47u
 xcc2na d1n g2n cap_cmim w=24.47u l=24.47u
 xcc2nb d1n g2n cap_cmim w=24.47u l=24.47u
-xcc2nc d1n g2n cap_cmim w=24.47u l=24.47u
-xcc2nd d1n g2n cap_cmim w=24.47u l=24.47u
 xrb2p_1 g2p rb2p_1 vss rppd w=0.5u l=24u b=0
 xrb2p_2 rb2p_1 rb2p_2 vss rppd w=0.5u l=24u b=0
 xrb2p_3 rb2p_2 rb2p_3 vss rppd w=0.5u l=24u b=0
@@ -61,15 +60,11 @@ xs2n g2n vcm settle settle_b vdd vss kw_ifamp_tg
 xst2 vdd vss g2p g2n d2p d2n vbn_if kw_ifamp_stage
 
 * stage 3 drives the detector directly
-* four 24.47 um units a side; bottom plates on the gates, 16.8 fF each
+* two 24.47 um units a side, as stage 2; bottom plates on the gates
 xcc3pa d2p g3p cap_cmim w=24.47u l=24.47u
 xcc3pb d2p g3p cap_cmim w=24.47u l=24.47u
-xcc3pc d2p g3p cap_cmim w=24.47u l=24.47u
-xcc3pd d2p g3p cap_cmim w=24.47u l=24.47u
 xcc3na d2n g3n cap_cmim w=24.47u l=24.47u
 xcc3nb d2n g3n cap_cmim w=24.47u l=24.47u
-xcc3nc d2n g3n cap_cmim w=24.47u l=24.47u
-xcc3nd d2n g3n cap_cmim w=24.47u l=24.47u
 xrb3p_1 g3p rb3p_1 vss rppd w=0.5u l=24u b=0
 xrb3p_2 rb3p_1 rb3p_2 vss rppd w=0.5u l=24u b=0
 xrb3p_3 rb3p_2 rb3p_3 vss rppd w=0.5u l=24u b=0

@@ -376,15 +376,15 @@ kw_envdet_wire metal3 $xvb [expr {$ygt - 0.4}] $xvb 0.2 0.4
 #    apart) and a Metal3 line runs left from it to its input pin on the edge; the two lines from
 #    R_c run up on Metal2 along the edge, 1.4 um apart, 26 and 29.5 um long; each bottom plate's
 #    tab (ap, an) goes right to a Metal3 line down to the resistors; no wire crosses the other
-#    capacitor; those tabs sit 4 um towards the gap, so that ap's and an's lines differ less
-set cap [kw_envdet_cap xacp 3.0 46.0 12.91]
-set can [kw_envdet_cap xacn 3.0 73.0 12.91]
+#    capacitor; those tabs sit 8 um towards the gap, so that ap's and an's lines differ less
+set cap [kw_envdet_cap xacp 3.0 46.0 18.26]
+set can [kw_envdet_cap xacn 3.0 73.0 18.26]
 lassign [kw_envdet_captop $cap t] xip yip
 lassign [kw_envdet_captop $can b] xin yin
 kw_envdet_wire metal3 0.2 $yip $xip $yip 0.4
 kw_envdet_wire metal3 0.2 $yin $xin $yin 0.4
-lassign [kw_envdet_capbot $cap r 4.0] xap yap
-lassign [kw_envdet_capbot $can r -4.0] xan yan
+lassign [kw_envdet_capbot $cap r 8.0] xap yap
+lassign [kw_envdet_capbot $can r -8.0] xan yan
 
 # -- R_c (if_p, if_n to vref), eleven 35 um units each, and R_h (ap, an to vref), seven 35 um
 #    units each, each pair interleaved finger by finger, along the bottom inside a ring of

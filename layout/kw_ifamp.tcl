@@ -440,7 +440,7 @@ proc kw_ifamp_stage {k X inp inn outp outn nrb {extra 0}} {
 
 # ---------------------------------------------------------------- LO filter (left end, at mix)
 # R_f runs up from mix (its lower pad) to lof
-set t [kw_ifamp_res xrf 2.0 $yRf 0.5 5.8]
+set t [kw_ifamp_res xrf 2.0 $yRf 0.5 15.4]
 set ymix [lindex $t 1]
 kw_ifamp_via2 [lindex $t 0] $ymix
 kw_ifamp_port mix m3 0.0 [expr {$ymix-0.15}] [lindex $t 0] [expr {$ymix+0.15}] 3
@@ -452,8 +452,8 @@ kw_ifamp_via2 [lindex $t 0] $ylof
 # plates on vss); lof enters on the left, g1p and g1n leave on the right towards stage 1:
 # g1n's tab at its own track's height, g1p's near the row's lower edge and down on Metal4
 set xb 12.0
-set xr1 [kw_ifamp_mims {xcc1a xcc1b} 24.45 $xb 35.5]
-kw_ifamp_mims {xcg1a xcg1b} 24.45 $xb 6.5
+set xr1 [kw_ifamp_mims {xcc1a} 24.45 $xb 35.5]
+kw_ifamp_mims {xcg1a} 24.45 $xb 6.5
 set yc [kw_ifamp_toptab $xb $xr1 35.5 24.45 [expr {$xb-1.6}]]
 kw_ifamp_rect m3 [lindex $t 0] [expr {$ylof-0.15}] [expr {$xb-1.6}] [expr {$ylof+0.15}]
 kw_ifamp_rect m3 [expr {$xb-1.75}] [expr {$ylof-0.15}] [expr {$xb-1.45}] $yc
@@ -515,8 +515,8 @@ set Xprev $Xe1
 foreach k {2 3} {
     set j [expr {$k - 1}]
     set xb [expr {$Xprev + 4.4}]
-    set xr [kw_ifamp_mims [list xcc${k}pa xcc${k}pb xcc${k}pc xcc${k}pd] 24.47 $xb 35.5]
-    kw_ifamp_mims [list xcc${k}na xcc${k}nb xcc${k}nc xcc${k}nd] 24.47 $xb 6.5
+    set xr [kw_ifamp_mims [list xcc${k}pa xcc${k}pb] 24.47 $xb 35.5]
+    kw_ifamp_mims [list xcc${k}na xcc${k}nb] 24.47 $xb 6.5
     kw_ifamp_stage_tracks $k
     set y [kw_ifamp_toptab $xb $xr 35.5 24.47 [expr {$xb-4.2}] 37.5 m4]
     kw_ifamp_pin4 s$j.B.outp [expr {$xb-4.2}] $y

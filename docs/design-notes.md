@@ -700,8 +700,10 @@ configurations (those still list the schematic blocks).
   stage-2 nets lose their names: it is not yet a working fault. While the clean core misses
   if_flat, signoff can't count any if_flat fault as caught either.
 - The trim, dco_sweep and dco_mc instantiated kw_mixer, which the models configuration no longer
-  lists (kw_core is listed in its place). dco_sweep and dco_mc include the mixer's schematic; the
-  trim too, after a first cut with the extracted kw_core on the LO ran too slowly (below).
+  lists (kw_core is listed in its place). dco_sweep and dco_mc include the mixer's schematic. The
+  trim of the receiver benches runs on the receiver's own circuit (review D5), so it holds the
+  extracted core; the reduced netlist (below, re-centred section) makes that as fast as the
+  schematic.
 - The extracted core simulates 2.8 times slower than its schematic: 60 ns of the receiver deck at
   tt took 89.5 s against 32.4 s (standalone ngspice, one thread, build/speed, not committed).
   Magic extracts each finger as its own device: 180 MOS (60 of them M_C's fingers, 44 tail units)
@@ -709,3 +711,90 @@ configurations (those still list the schematic blocks).
 - if_ac probed xcore.xifamp.d1p, which the flat extracted netlist names xcore.xifamp_d1p; a
   missing vector is an ngspice error that voids the run. The deck now writes its 50 MHz point and
   meas.corenet prints the stage gains under the netlist's names, and which kw_core ran.
+
+## Drawn core re-centred on its extraction
+
+Work on the merged drawn core (lay-md, lay-if and lay-top merged into main as 1475729). Every
+figure below is from the extracted core (capacitance only) unless it says schematic. Scratch runs
+are standalone ngspice on copies of the extracted netlist in /tmp (scripts not committed); the
+others name their signoff command.
+
+Simulation speed. The extracted core ran 2.8 times slower than its schematic. On 60 ns of the
+receiver deck at tt (one thread): Magic's netlist 98.3 s, with parallel fingers merged 71.2 s, the
+schematic 35.1 s. The rest of the cost was the 92 floating nets that Magic writes for the rppd
+bodies (the poly under the salicide block, tied to ground through 1e15 ohm by signoff), joined to
+their neighbours by capacitors of a few aF. layout/reduce.py (run by `make extract`) merges
+parallel MOS fingers and MIM units with m (the model multiplies ad, as, pd and ps back) and
+eliminates each floating net by the star-mesh transform, which is exact for a node that only
+capacitors touch; both configurations name the result as kw_core's `extracted` netlist
+(layout/extract.toml only runs Magic's extraction for it). The same 60 ns took 33.4 s, and bb_out,
+if_p and the LO of the reduced and the full netlist agreed within 1e-9, 2e-8 and 6e-8 V over the
+run; if_flat at ss_cold read 3.89994 dB on both. The reduced netlist holds 1979 fF of Magic's
+2283 fF (the rest sat on the floating bodies; the rppd model carries its own body capacitance).
+Under mismatch a merged instance draws once: the kit scales its threshold spread by 1/sqrt(m), as
+for m separate fingers, but its width and length errors are shared by the fingers, which overstates
+their part. A trim on the DCO alone (the mixer's schematic on the LO) instead of the receiver's
+circuit found the same words (161 at tt 1.2 V, 146 at 1.08 V) in no less time (145 s against 133 s
+under load), so the trim stays on the receiver's own circuit.
+
+IF flatness. Where the ss_cold response fell from 5 to 105 MHz on the first merged core (if_ac,
+nodes read one by one): the mix node 0.94 dB, the LO filter 0.81 dB, stage 1 0.72 dB, stage 2
+0.71 dB, stage 3 with the detector's input 1.24 dB (3.90 dB ripple in all); each node holds about
+twice the first estimate. Tried in scratch on the extracted netlist (ss_cold): no C_f 3.62 dB; R_f
+4 kohm without C_f 3.20 dB, with C_L halved as well 3.04 dB; R_f 2 kohm, no C_f, C_L halved 2.86 dB
+(built: the first re-centring); a second RC section (2 kohm, 60 to 90 fF, 2 kohm) 3.7 to 4.2 dB, as
+its capacitor loads the 3.5 kohm mix node; IF tails +15 % through kw_bias with R_t shortened: the
+pairs at ff_lowv fell out of saturation (50 MHz gain 98.1 against 101.3 dB). What freed the band
+was the coupling: at 5 MHz the response sat only 0.1 dB below its peak, so the corners had room
+to rise, and half the coupling units (stage 1 one unit a side, stages 2 and 3 two) take half the
+bottom plates off the stage nodes: 2.40 dB at ss_cold with R_f 3 kohm. With that room R_f went back
+to 8 kohm (below). if_flat now 2.143 / 2.777 / 2.363 / 1.517 / 1.969 dB at tt / ss_cold / ss_hot /
+ff_hot / ff_lowv (`signoff run signoff/kw_core.toml`, build/s_core11), 50 MHz gain 34.45 dB at tt.
+Twice the R_b with one coupling unit a side gave 0.1 to 0.3 dB more gain at ap - an and was not
+taken.
+
+Baseline drift. On the first merged core rx and core_gain gave no figure at tt: bb_out moved
+-3.5 mV (1.2 V), -2.6 to -4.5 mV over the supply, across the 0.2 to 0.3 us baseline. Causes:
+- The IF tails' bias vbn_if ran next to the settle track over the whole IF amplifier (31 fF): when
+  settle fell, vbn_if dipped 24 mV for about 10 ns, the stage outputs jumped, and bb_out rose 13 mV
+  and sank back over the baseline. The tracks of channel A are now vbn_if (lowest, its port comes up
+  through no other track), vcm, settle, settle_b: vbn_if to settle 1.4 fF. settle's port steps onto
+  Metal2 to pass the vcm track. vcm takes a 12 mV kick from settle that its replica removes in 40 ns.
+- The LO at the stage-1 gate: with R_f 2 kohm and no C_f, 74 mV of LO (128 mV at mix) sat on g1p.
+  While settle is closed the stage-1 switch rectifies it (g1p 4.6 mV below g1n, about 1.8 uA
+  through its 2.6 kohm); after release g1p relaxes through R_b1 C_c1 (then 180 ns), and the chain
+  carried 90 to 130 mV of slow differential signal into the detector. With 300 fF put on lof in
+  scratch (14 mV at g1p) bb_out stayed within 0.1 mV.
+- At ss, 1.08 V, -20 C the tail after release was 180 to 230 mV at if_p - if_n and decayed over
+  the whole baseline even with the LO taken off lof (scratch), and rx gave no figure (-2.43 mV).
+Fixes: couplings at 1.8 MHz (90 ns, above), R_f 8 kohm, settle released at 0.1 us instead of
+0.15 us (the switches only need to hold the chain while the bias, the LO and the mixer's DC settle,
+a few ns from the operating point). rx's baseline drift is now -0.08 to 0.26 mV at tt and at the
+four corners at 1.08 V (signoff sim rx, below). A detector corner of 5 MHz (C_ac 250 fF) passed half
+the slow tail but cost 1 dB of step; C_ac stays at 500 fF.
+
+The LO in the chain and rx. With R_f 3 kohm the LO reached the detector at up to 81 mV (rx's
+lo_if_out_mv at ff, 1.08 V, 85 C) and compressed the stages and the detector: there half the
+coupling units raised the 50 MHz gain at ap - an by 0.4 dB in if_ac but lowered rx from 8.95 to
+7.48 mV. R_f 8 kohm rejects 5.5 dB more LO (14 dB from mix to g1p at 1.95 GHz). The LO at the
+stage-1 gate is still above the 15 mV target (signoff/pending, target_lo_if1).
+
+rx at 1.08 V, `signoff sim signoff/konari_wake.toml rx --corner ss_cold,ss_hot,ff_hot,ff_lowv --at
+vdd=1.08` and at tt (1.2 V), in mV (ss_cold / ss_hot / ff_hot / ff_lowv / tt):
+- first merged core: no figure at tt (drift -3.5 mV);
+- R_f 3 kohm, C_ac 250 fF, four coupling units, tracks reordered, settle at 0.1 us: no figure
+  (drift -2.43 mV) / 9.82 / 8.95 / 12.25 / 25.89;
+- two coupling units, C_ac 500 fF: 12.78 / 9.70 / 7.48 / 10.65 / 24.52;
+- with R_f 8 kohm (built): 12.58 / 9.93 / 8.77 / 11.36 / 27.19;
+- scratch on that core (rx deck, standalone): M2 at half its width 11.29 / 8.50 / 7.74 / - / -.
+The schematic gave 19.01 / 13.70 / 14.98 / 20.19 / 24.84 at 1.08 V (CI run of 3824617). The
+extracted core converts about as much at the IF (conv_gain 49.64 dB at tt and 50 MHz against
+50.68 dB on the schematic) but its detector sees more LO and its stages less bandwidth; rx at ss_hot
+and ff_hot at 1.08 V stays under 10 mV (signoff/pending, with these attempts).
+
+Fault. The planted if_coupling_ff patch no longer applied to the second kw_ifamp cut. Its
+replacement if_lofilter_long enters R_f 30.8 um long (16 kohm against 8) in the layout script and
+the schematic alike, so LVS matches; in a patched copy if_flat read 3.57 dB at ss_cold (`make
+extract; signoff sim signoff/konari_wake.toml if_ac`, all five corners). A first choice, R_L at
+half its width, starved the pairs instead (gain 22.5 dB, ripple 1.25 dB: caught by no if_flat),
+and LVS compares resistor sizes, so a slip in the layout alone fails the build.
