@@ -47,11 +47,16 @@ xm1 mid gate vss vss sg13_lv_nmos w=30u l=0.13u ng=12
 * LO cascode: 10 um keeps mid near vdd - 0.6 V at ss and -20 C; a wider one couples more LO
 xm2 mix lo mid vss sg13_lv_nmos w=10u l=0.13u ng=4
 
-* load: 3.5 kohm, (1/pi) gm0 R_L near 2.4 (+7.8 dB). The LO ripple at mix grows with R_L in step
+* load: 4.5 kohm, (1/pi) gm0 R_L near 3.1 (+9.9 dB). The LO ripple at mix grows with R_L in step
 * with the IF; C_L (29 fF, bottom plate on vdd) with the drawn mix net (about 30 fF of wires and
-* drains) and the stage-1 input behind R_f holds the mix pole near 600 MHz. 59 fF had put it near
-* 400 MHz on the drawn core, 0.2 dB more IF droop at 100 MHz, ss_cold (scratch, extracted)
-xrl vdd mix vss rppd w=1u l=13.5u b=0
+* drains) and the stage-1 input behind R_f holds the mix pole near 500 MHz. 3.5 kohm left rx at
+* ff, 1.08 V, 85 C at 8.77 mV and at ss, 1.08 V, 85 C at 9.93 mV on the drawn core; 4.5 kohm gave
+* 10.64 and 14.85 mV (scratch rx decks, extracted), at 0.18 dB more IF droop at ss_cold (if_flat
+* 2.96 dB there). C_L at 20 fF gave the droop back (2.90 dB) but let more LO through: 9.71 mV at
+* ff, 1.08 V, 85 C. The drop (0.63 V at 140 uA) leaves M2 in triode at ff and 1.08 V, where the
+* LO's high level sets mid near 0.45 V; a narrower M2 gave less (7.74 mV there), a wider one a
+* little more (9.31 mV with 3.5 kohm)
+xrl vdd mix vss rppd w=1u l=17.5u b=0
 xcl mix vdd cap_cmim w=4.43u l=4.43u
 
 * M1 replica: one unit from vbn_mix turned round by a PMOS mirror, 10 uA into one M1 finger

@@ -435,8 +435,8 @@ lassign [kw_mixer_captop $cd t [expr {$xd2 - [lindex $cd 0]}]] xt yt
 kw_mixer_wire metal3 $xd2 $yd2 $xd2 $yt 0.4
 kw_mixer_wire metal3 66.9 43.2 $xt 43.2 0.6
 
-# -- load: R_L (3.5 kohm) from vdd to mix and C_L (bottom plate on vdd) beside the mix bus
-lassign [kw_mixer_res xrl 86.5 48.0 1.0 13.5 1] xa ya xb yb
+# -- load: R_L (4.5 kohm) from vdd to mix and C_L (bottom plate on vdd) beside the mix bus
+lassign [kw_mixer_res xrl 86.5 44.5 1.0 17.5 1] xa ya xb yb
 kw_mixer_wire metal2 $xa $ya $xa [expr {$H - 1.0}] 0.4
 kw_mixer_wire metal2 $xb $yb 98.9 $yb 0.4
 kw_mixer_via v2 98.9 $yb

@@ -117,8 +117,8 @@ The BAW and the on-chip capacitive transformer (C1, C2) with the 6 nH off-chip i
 capacitance is a PMOS in inversion rather than MIM, because the MIM corner (+-10 %) would detune the
 tank against the fixed inductor while the gate oxide moves only about +-4 %. M1 converts the RF to
 current, and M2, switched by the LO on its gate, chops that current at 1.95 GHz into R_L, so the IF
-appears at mix with a conversion gain of (1/pi) gm0 R_L. An RC section removes most of the LO before
-the first IF stage. The three IF stages (about 12 dB each, coupling corners below 1 MHz) bring the
+appears at mix with a conversion gain of (1/pi) gm0 R_L. An RC section (8 kohm into the stage-1 gate network) removes most of the LO before
+the first IF stage. The three IF stages (about 12 dB each, coupling corners near 1.8 MHz) bring the
 IF to a few hundred millivolts. The detector takes it through a 2.5 MHz high-pass (500 fF into
 127 kohm), so neither stage 3's output offset nor the slow tail that opening settle leaves in the
 stages reaches it, and its weak-inversion source-follower pair rectifies the IF onto a 10.6 pF
@@ -143,13 +143,23 @@ about 15 ns after the stage switches, so their release step never reaches the de
 ## Using it
 
 `make test` is the test command (CI runs it through `.ci/run`). It builds and runs the logic
-benches, runs pytest on the measurement code, runs `signoff run signoff/konari_wake.toml`, and
-prints signoff/pending and the wall time.
+benches, draws and extracts kw_core, runs pytest on the measurement code, runs `signoff run
+signoff/kw_core.toml` and `signoff run signoff/konari_wake.toml`, and prints signoff/pending and
+the wall time.
 
-`make sim CORNER=tt TEMP=27` simulates the whole receiver on transistors for 1 us: the DCO word is
-trimmed for 1.95 GHz at that corner, settle is held to 0.15 us, and a -60 dBm burst starts at
-0.3 us. It prints the word and the baseband step (mean bb_out over 0.8 to 1.0 us minus its mean over
-0.2 to 0.3 us). CORNER is tt, ss or ff.
+`make layout` draws kw_core in batch Magic from layout/kw_core.tcl and the three block scripts
+(build/layout/kw_core.gds; nothing drawn is committed). `make extract` runs Magic's extraction of it
+(`signoff extract layout/extract.toml kw_core`, capacitance only) and reduces that netlist for
+simulation with layout/reduce.py: parallel fingers merged with m and the floating resistor-body nets
+eliminated, the same circuit three times faster to simulate (build/extracted/kw_core_sim.spice,
+which both configurations name as kw_core's extracted netlist). `make picture` draws
+docs/kw_core_layout.png from the GDS.
+
+`make sim CORNER=tt TEMP=27` simulates the whole receiver for 1 us with the extracted kw_core
+(`CORE=schematic` for its schematic): the DCO word is trimmed for 1.95 GHz at that corner, settle is
+held to 0.1 us, and a -60 dBm burst starts at 0.3 us. It prints which kw_core it ran, the word and
+the baseband step (mean bb_out over 0.8 to 1.0 us minus its mean over 0.2 to 0.3 us). CORNER is tt,
+ss or ff.
 
 `make logic` runs the calibration logic's self-checking bench and its reset test in Icarus.
 
@@ -164,8 +174,11 @@ hour on 8 cores. A run that misses a row still writes its page, and make then en
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on these machines (`signoff help`).
-The configuration is signoff/konari_wake.toml, which includes the specification's locked limits
-(signoff/konari_wake.limits.toml). The last line of a run is its verdict, and only SIGNOFF PASS is
+There are two configurations: signoff/kw_core.toml (kind analog: the drawn core's DRC in the kit's
+KLayout deck, its LVS against the schematic with its children, the extracted netlist and if_flat on
+kw_core alone, with the locked signoff/kw_core.limits.toml) and signoff/konari_wake.toml (every
+transistor bench, with the locked signoff/konari_wake.limits.toml; every bench that holds kw_core
+simulates its extracted netlist). The last line of a run is its verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI
 prints: rows not met yet with their best figure, and every row, cell and fault of the specification
 that is not built yet.
@@ -177,7 +190,8 @@ that is not built yet.
 | cells/ | one block a file: kw_bias, kw_mixer, kw_ifamp, kw_envdet, kw_dco, kw_div16, and the parents kw_core, kw_rx |
 | benches/ | ngspice decks and the command benches (front_end.spice holds the source, BAW, inductor and pads) |
 | meas/ | measurement code: raw reader, FFT conversion gain, settling check, tuning curve, trim, and the tables of a run's values.csv |
+| layout/ | kw_core.tcl and the block scripts (kw_mixer, kw_ifamp, kw_envdet) for Magic, build.sh, fix_gds.py, reduce.py (the extracted netlist for simulation), extract.toml, plot.py (the picture) |
 | rtl/, tb/ | kw_cal.sv, its self-checking bench and its reset test |
-| signoff/ | the configuration, the locked limits, the pending list, and the two configurations run outside CI (crossings.toml, rx_mismatch.toml) |
-| tests/ | pytest cases; cases/ holds inputs written here |
-| docs/ | review.md (design review and its status), design-notes.md (design failures, cause and fix), crossings.md and rx-mismatch.md (made by meas/crossings.py) |
+| signoff/ | the two configurations (kw_core.toml, konari_wake.toml), the locked limits, the pending list, and the two configurations run outside CI (crossings.toml, rx_mismatch.toml) |
+| tests/ | pytest cases; cases/ holds inputs written here; faults/ holds the planted bugs |
+| docs/ | review.md (design review and its status), design-notes.md (design failures, cause and fix), crossings.md (extracted core) with crossings-schematic.md (the earlier schematic run) and rx-mismatch.md (made by meas/crossings.py), kw_core_layout.png (layout/plot.py) |
