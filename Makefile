@@ -9,9 +9,10 @@ PYTHON_EXE ?= python3
 CORE ?= extracted
 JOBS ?= 8
 CROSSINGS := signoff/crossings.toml
+CROSSING_CORNERS := $(shell sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"/\1/p}' $(CROSSINGS) | paste -sd, -)
 MISMATCH := signoff/rx_mismatch.toml
 
-.PHONY: test build pytest logic layout extract picture signoff pending sim crossings mc clean
+.PHONY: test build pytest logic layout extract picture signoff pending sim crossings crossings-core mc clean
 
 test:
 	@start=$$(date +%s); \
@@ -75,6 +76,18 @@ crossings: extract
 		--out docs/crossings.md --report build/signoff/crossings/report.json \
 		--commit $$commit --run "signoff run $(CROSSINGS) -j $(JOBS)" || exit 1; \
 	echo "docs/crossings.md written from build/signoff/crossings/spec/values.csv"; \
+	exit $$status
+
+# Outside CI: only the benches that hold kw_core (if_ac, rx, det_offset) at every crossing, on the
+# extracted core; docs/crossings.md holds their rows (the DCO's and the bias's are make crossings')
+crossings-core: extract
+	@commit=$$(git describe --always --dirty); \
+	signoff sim $(CROSSINGS) if_ac rx det_offset --corner $(CROSSING_CORNERS) -j $(JOBS) \
+		--out build/signoff/crossings_core; status=$$?; \
+	$(PYTHON) -m meas.crossings $(CROSSINGS) build/signoff/crossings_core/spec/values.csv \
+		--out docs/crossings.md --rows if_flat,rx,det_offset --commit $$commit \
+		--run "signoff sim $(CROSSINGS) if_ac rx det_offset --corner (all 16) -j $(JOBS)" || exit 1; \
+	echo "docs/crossings.md written from build/signoff/crossings_core/spec/values.csv"; \
 	exit $$status
 
 mc:

@@ -1,11 +1,12 @@
 """Tables of a signoff run's spec/values.csv against the rows of its configuration.
 
 python3 -m meas.crossings CONFIG VALUES_CSV --out docs/crossings.md [--by corner|row]
-    [--report REPORT_JSON] [--commit COMMIT] [--run "signoff run ..."]
+    [--report REPORT_JSON] [--commit COMMIT] [--run "signoff run ..."] [--rows ROW,ROW]
 
 --by corner (crossings) puts a corner on each line, --by row (the README's results) a row on
-each line. A missing or garbled values.csv, or a line that does not fit the configuration, stops
-the script with no table written.
+each line. --rows keeps only the named rows of the configuration (a run of some of its benches);
+the page says which. A missing or garbled values.csv, a line that does not fit the configuration,
+or a --rows name that is no row of it, stops the script with no table written.
 """
 
 import argparse
@@ -306,6 +307,9 @@ def document(args, settings, rows, values, netlists):
         " with several figures lists the row's at points in the order its heading gives.",
         "",
     ]
+    if args.rows:
+        lines += [f"Only the rows {', '.join(args.rows)} were run; the configuration's other rows are"
+                  " not on this page.", ""]
     if args.report:
         lines += report_lines(args.report) + [""]
     if args.by == "corner":
@@ -325,12 +329,20 @@ def main(argv=None):
     parser.add_argument("--commit", default="an unnamed commit")
     parser.add_argument("--run", help="the signoff command of the run")
     parser.add_argument("--title", default="Crossings")
+    parser.add_argument("--rows", type=lambda text: text.split(","),
+                        help="only these rows, comma-separated (a run of some of the benches)")
     args = parser.parse_args(argv)
     args.argv = sys.argv[1:] if argv is None else argv
     try:
         settings, rows = load_config(args.config)
         corners = [corner["name"] for corner in settings]
         values, netlists = read_values(args.values, corners, rows)
+        if args.rows:
+            unknown = sorted(set(args.rows) - {row["name"] for row in rows})
+            if unknown:
+                raise ValueError(f"--rows names no row of {args.config}: {', '.join(unknown)}")
+            rows = [row for row in rows if row["name"] in args.rows]
+            values = {name: found for name, found in values.items() if name in args.rows}
         check_points(rows, corners, values)
         text = document(args, settings, rows, values, netlists)
     except (OSError, ValueError, KeyError, TypeError, csv.Error, json.JSONDecodeError,

@@ -147,3 +147,19 @@ def test_row_twice_fails(tmp_path):
     status, out = make(tmp_path, str(values))
     assert status == 1
     assert not out.exists()
+
+
+def test_some_rows_only(tmp_path):
+    status, out = make(tmp_path, case("values.csv"), "--rows", "rx,if_flat")
+    assert status == 0
+    text = out.read_text()
+    assert "Only the rows rx, if_flat were run" in text
+    assert "| corner | if_flat (dB) | rx (mV; vdd 1.08 / 1.32) |" in text
+    assert "det_offset" not in text
+    assert "| ss_lv_cold_bcs | **3.25 missed** | **9.5 missed** / 12.25 |" in text
+
+
+def test_unknown_row_fails(tmp_path):
+    status, out = make(tmp_path, case("values.csv"), "--rows", "rx,nosuchrow")
+    assert status == 1
+    assert not out.exists()

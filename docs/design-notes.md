@@ -786,11 +786,19 @@ vdd=1.08` and at tt (1.2 V), in mV (ss_cold / ss_hot / ff_hot / ff_lowv / tt):
   (drift -2.43 mV) / 9.82 / 8.95 / 12.25 / 25.89;
 - two coupling units, C_ac 500 fF: 12.78 / 9.70 / 7.48 / 10.65 / 24.52;
 - with R_f 8 kohm (built): 12.58 / 9.93 / 8.77 / 11.36 / 27.19;
-- scratch on that core (rx deck, standalone): M2 at half its width 11.29 / 8.50 / 7.74 / - / -.
+- scratch on that core (rx deck, standalone, the word of the signoff run): M2 at half its width
+  11.29 / 8.50 / 7.74 / - / -; M2 at 1.5 times its width - / 10.15 / 9.31 / - / -; mixer R_L
+  4 kohm - / 12.38 / 9.81 / - / -; R_L 4.5 kohm 18.85 / 14.85 / 10.64 / - / -;
+- R_L 4.5 kohm with C_L 20 fF (to give back the mix node's droop): - / 14.50 / 9.71 / 12.65 / -
+  (signoff sim), the LO at the chain's output 52 mV at ff_hot against 48 mV;
+- built: R_L 4.5 kohm, C_L 29 fF (if_flat 2.960 dB at ss_cold, build/s_core14); its figures at
+  every corner are the README's, from the CI run.
 The schematic gave 19.01 / 13.70 / 14.98 / 20.19 / 24.84 at 1.08 V (CI run of 3824617). The
 extracted core converts about as much at the IF (conv_gain 49.64 dB at tt and 50 MHz against
-50.68 dB on the schematic) but its detector sees more LO and its stages less bandwidth; rx at ss_hot
-and ff_hot at 1.08 V stays under 10 mV (signoff/pending, with these attempts).
+50.68 dB on the schematic, with R_L 3.5 kohm) but its detector sees more LO and its stages less
+bandwidth. At ff and 1.08 V the mixer is short of headroom: with the LO high, mid sits near 0.45 V
+and mix near 0.5 to 0.6 V, so M2 is in triode, and a larger R_L lowers mix further; there the
+larger R_L bought 1.9 mV, against 4.9 mV at ss, 1.08 V, 85 C.
 
 Fault. The planted if_coupling_ff patch no longer applied to the second kw_ifamp cut. Its
 replacement if_lofilter_long enters R_f 30.8 um long (16 kohm against 8) in the layout script and
