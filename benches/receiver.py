@@ -61,14 +61,14 @@ def word_sources(word, vdd):
     return "\n".join(lines)
 
 
-def settle_source(vdd, release_s=0.1e-6):
-    """settle high from the start, released at 0.1 us with a 100 ps edge.
+def settle_source(vdd, release_s=0.15e-6):
+    """settle high from the start, released at 0.15 us with a 100 ps edge.
 
-    The switches hold the chain while the bias, the LO and the mixer's DC settle (a few ns from
-    the operating point). On the drawn core the LO rectified at the stage-1 gate leaves a slow
-    differential tail after release (time constant about 100 ns): released at 0.15 us it moved
-    bb_out 0.4 mV over the 0.2 to 0.3 us baseline at tt, released at 0.1 us 0.1 mV (scratch
-    transients on the extracted core)."""
+    The switches hold the chain while the bias, the LO and the mixer's DC settle from the
+    operating point. On the drawn core, at ss, 1.32 V, -20 C, the chain's differential tail after
+    a release at 0.1 us swung to -98 mV at if_p - if_n across the 0.2 to 0.3 us baseline and moved
+    bb_out 4.67 mV (rx gave no figure in the CI run of 29ba71f); released at 0.15 us it moved
+    -0.46 mV (scratch transients on the extracted core)."""
     return (f"vsettle settle_src 0 pwl(0 {vdd:g} {release_s:g} {vdd:g} {release_s + 100e-12:g} 0)\n"
             "rsettle settle_src settle 1k")
 

@@ -155,12 +155,19 @@ def parse_trials(log):
     return trials
 
 
+# ngspice echoes a trial's frequency to six significant digits: within this of the target the
+# printed figure can't tell which way the run decided (2.0 GHz read as 1.98 against a 1.98 target)
+PRINT_TOL_GHZ = 1e-5
+
+
 def pick(trials, target_ghz):
     """Word nearest the target among the final word and the one above it.
 
     trials are in run order: eight successive-approximation trials, the final word, and word + 1
-    unless the word is 255. Raises ValueError when the list does not have that shape or the
-    decisions disagree with the frequencies."""
+    unless the word is 255. Each decision is read from the word the run tried next (or its final
+    word) and must agree with the trial's frequency, except where that frequency lies within the
+    print resolution of the target. Raises ValueError when the list does not have that shape or a
+    decision disagrees with its frequency."""
     if len(trials) not in (9, 10):
         raise ValueError(f"{len(trials)} trials, expected 9 or 10")
     word = 0
@@ -168,7 +175,14 @@ def pick(trials, target_ghz):
         trial_word, f_ghz = trials[step]
         if trial_word != word | (1 << bit):
             raise ValueError(f"trial {step} ran word {trial_word}, expected {word | (1 << bit)}")
-        if f_ghz <= target_ghz:
+        next_word = trials[step + 1][0]
+        if next_word & ~((1 << bit) - 1) not in (word, trial_word):
+            raise ValueError(f"trial {step + 1} ran word {next_word} after {trial_word}")
+        kept = bool(next_word & (1 << bit))
+        if abs(f_ghz - target_ghz) > PRINT_TOL_GHZ and kept != (f_ghz <= target_ghz):
+            raise ValueError(f"trial {step} ({trial_word}, {f_ghz} GHz) was "
+                             f"{'kept' if kept else 'dropped'} against a {target_ghz} GHz target")
+        if kept:
             word = trial_word
     final_word, final_f = trials[8]
     if final_word != word:

@@ -103,3 +103,18 @@ def test_deck_on_a_benchs_own_circuit_reads_its_lo():
     assert "xdco vdd 0" not in text
     assert text.count("when v(xrx.lo)=$&vmid") == 20
     assert "when v(lo)=" not in text
+
+
+def test_trial_at_the_target_follows_the_run():
+    # typed in from a run at ff, 1.08 V, 85 C: word 218 printed 1.98 GHz against a 1.98 GHz
+    # target, and the run dropped it (its own figure lay just above)
+    trials = [(128, 1.63827), (192, 1.86359), (224, 2.00401), (208, 1.93442), (216, 1.97083),
+              (220, 1.98847), (218, 1.98), (217, 1.9755), (217, 1.9757), (218, 1.98)]
+    assert trim.pick(trials, 1.98) == (218, 1.98)
+
+
+def test_trial_near_but_beyond_resolution_must_agree():
+    trials = [(128, 1.63827), (192, 1.86359), (224, 2.00401), (208, 1.93442), (216, 1.97083),
+              (220, 1.98847), (218, 1.979), (217, 1.9755), (217, 1.9757), (218, 1.979)]
+    with pytest.raises(ValueError):
+        trim.pick(trials, 1.98)

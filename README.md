@@ -157,7 +157,7 @@ docs/kw_core_layout.png from the GDS.
 
 `make sim CORNER=tt TEMP=27` simulates the whole receiver for 1 us with the extracted kw_core
 (`CORE=schematic` for its schematic): the DCO word is trimmed for 1.95 GHz at that corner, settle is
-held to 0.1 us, and a -60 dBm burst starts at 0.3 us. It prints which kw_core it ran, the word and
+held to 0.15 us, and a -60 dBm burst starts at 0.3 us. It prints which kw_core it ran, the word and
 the baseband step (mean bb_out over 0.8 to 1.0 us minus its mean over 0.2 to 0.3 us). CORNER is tt,
 ss or ff.
 

@@ -767,11 +767,14 @@ Baseline drift. On the first merged core rx and core_gain gave no figure at tt: 
   scratch (14 mV at g1p) bb_out stayed within 0.1 mV.
 - At ss, 1.08 V, -20 C the tail after release was 180 to 230 mV at if_p - if_n and decayed over
   the whole baseline even with the LO taken off lof (scratch), and rx gave no figure (-2.43 mV).
-Fixes: couplings at 1.8 MHz (90 ns, above), R_f 8 kohm, settle released at 0.1 us instead of
-0.15 us (the switches only need to hold the chain while the bias, the LO and the mixer's DC settle,
-a few ns from the operating point). rx's baseline drift is now -0.08 to 0.26 mV at tt and at the
-four corners at 1.08 V (signoff sim rx, below). A detector corner of 5 MHz (C_ac 250 fF) passed half
-the slow tail but cost 1 dB of step; C_ac stays at 500 fF.
+Fixes: couplings at 1.8 MHz (90 ns, above) and R_f 8 kohm. For a while settle was released at
+0.1 us instead of 0.15 us, which took the drift at tt from -0.4 to -0.1 mV (scratch, R_f 3 kohm);
+but the CI run of 29ba71f then gave no rx figure at ss, 1.32 V, -20 C: after a release at 0.1 us the
+chain's differential tail swung from +54 to -98 mV at if_p - if_n across the baseline and bb_out
+moved 4.67 mV (a scratch transient gave the same 4.667 mV); released at 0.05 us it moved -12.3 mV,
+at 0.15 us -0.46 mV. At that corner the chain is still settling from the LO's start at 0.1 us
+(vcm creeps 12 mV over the first 0.3 us), so settle is back at 0.15 us. A detector corner of 5 MHz
+(C_ac 250 fF) passed half the slow tail but cost 1 dB of step; C_ac stays at 500 fF.
 
 The LO in the chain and rx. With R_f 3 kohm the LO reached the detector at up to 81 mV (rx's
 lo_if_out_mv at ff, 1.08 V, 85 C) and compressed the stages and the detector: there half the

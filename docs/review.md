@@ -35,10 +35,10 @@ needs is not there yet, listed in signoff/pending).
 | X1 | dco_sweep at ff, 1.32 V, 85 C, wcs: 1.084 to 1.570 GHz, no word reaches 1.95 GHz; the starving current went as x / R of rppd | high | kw_dco sets its own ring current with a supply loop, I = 8 vh / R_1 (32 PMOS sources against four reference units into R_1), so f ~ 1/(R_1 C); the bank re-trimmed for the new ring; trim and sweep start 300 ns after the operating point, where the loop near its limit has stopped creeping | dco rows at ff_lowv and every locked corner at both supply ends; dco_sweep at every crossing (make crossings) | shown at every locked corner and supply end in the CI run of a88daab (f 1.279 to 2.644 GHz, steps 8.996 MHz or less, no reversal) and at 15 of 16 crossings in make crossings on 2e9b46f (steps 10.97 MHz or less); ff, 1.08 V, -20 C, bcs has one reversed step of -1.85 MHz at the MSB carry (open, listed); f_min 1.873 GHz at ss, 1.08 V, 85 C, bcs misses the 1.85 aim (listed) |
 | X2 | rx 4.23 mV at ss, 1.08 V, -20 C, bcs; 4.88 mV at ff, 1.08 V, 85 C, bcs; 7.08 mV at ff_lowv: the match detuned with the MIM corner, and the detector is square-law at -60 dBm | high | most of the tank capacitance on a PMOS in inversion (its oxide moves +-4 %, against the MIM's +-10 %), C1 and C2 smaller; R_L 3.5 kohm; IF stages with 14 tail units and 6.75 kohm loads | rx at every locked corner at both supply ends; rx at every crossing (make crossings) | shown at every locked corner and supply end in the CI run of a88daab (rx 14.63 to 63.24 mV; was 4.23 to 7.08 mV at the failing crossings); ss, 1.08 V, 85 C, bcs gives 9.04 mV (listed with four attempts); the 15 mV aim is missed at ss_hot and ff_hot at 1.08 V (14.63, 14.98 mV, listed) |
 | X3 | rx at ss, 1.32 V, -20 C, wcs: bb_out rose 3 to 5 mV after settle opened, baseline moved 1.28 mV, no figure | high | the detector's inputs AC-coupled at 2.5 MHz (C_ac 500 fF, R_h 127 kohm to vref): the slow differential tail that the release leaves in the stages (30 to 35 mV at if_p - if_n over 0.2 to 0.3 us, from the mixer's DC step when the LO starts) no longer reaches the pair | rx at ss_cold 1.32 V (the locked row) and at ss_hv_cold_wcs (crossings) | shown at every locked corner in the CI run of a88daab: rx at ss_cold and 1.32 V gives 63.24 mV with a baseline drift of -0.150 mV (was no figure, 1.42 mV), the largest drift at a locked point is -0.730 mV (ss_hot, 1.08 V); in make crossings on 2e9b46f ss_hv_cold_wcs gives 63.24 mV (-0.150 mV), but ss, 1.08 V, -20 C with bcs resistors gives no figure (-1.22 and -3.46 mV, vcm near the settle switches' dead zone: open, listed) |
-| L1 | the extraction adds MIM bottom plates (Metal5, about 7 aF/um^2) that the schematic lacks: if_ac 3.12 dB at ss_cold with them | medium | a cparasitic for each cap_cmim's bottom plate (MINUS, Metal5) on its node, kept until the core is drawn; stages re-centred with it | if_flat at every corner and crossing with the estimate | shown: if_flat 1.37 to 2.76 dB at the locked corners with the estimate (CI run of a88daab); the drawn core replaces it with the extraction |
-| R10 | the receiver benches list leaf cells and include kw_core themselves, so a drawn kw_core never reaches them, and inner probes break on the flat extracted names | high | kw_core in every receiver bench's cell, probes by extracted names or top-cell labels, each bench names the kw_core it ran | core_gain, rx, idd on the extracted core | not built yet (the core is not drawn) |
-| R11 | no bench holds kw_core alone for the kind-analog row, and LVS lacks the children's files | high | if_ac includes the bias schematic itself; kw_core's schematic entry names its children | signoff run on kw_core.toml | not built yet |
-| R12 | capacitors above 30 um a side can't be drawn by the kit's MIM generator (84.1 um C_f and C_r, 49 um couplings) | high | every cap_cmim above 30 um written as separate units of 30 um or less, sides re-centred for the added perimeter | DRC and LVS of kw_core | schematic written in units (no cap_cmim above 30 um in cells/); DRC and LVS not built yet |
+| L1 | the extraction adds MIM bottom plates (Metal5, about 7 aF/um^2) that the schematic lacks: if_ac 3.12 dB at ss_cold with them | medium | a cparasitic for each cap_cmim's bottom plate on its node until the core was drawn; on the drawn core the extraction carries them, and the IF amplifier was re-centred on it (half the coupling units, R_f 8 kohm without C_f, C_L 29 fF; see L6) | if_flat on the extracted core at every corner (signoff/kw_core.toml and signoff/konari_wake.toml) | shown: if_flat 1.554 to 2.960 dB on the extracted core at the five corners (kw_core.toml in the CI run of 29ba71f); the estimates are gone from the schematics |
+| R10 | the receiver benches list leaf cells and include kw_core themselves, so a drawn kw_core never reaches them, and inner probes break on the flat extracted names | high | kw_core in every receiver bench's cell, probes by extracted names (meas/corenet.py), each bench prints which kw_core it ran | core_gain, rx, idd on the extracted core; pytest tests/test_corenet.py | shown: every receiver bench in the CI run of 29ba71f printed kw_core: extracted; if_ac's stage gains come under the extracted names |
+| R11 | no bench holds kw_core alone for the kind-analog row, and LVS lacks the children's files | high | if_ac includes the bias schematic itself; kw_core's schematic entry names its children | signoff run on kw_core.toml | shown: SIGNOFF PASS on kw_core.toml in the CI run of 29ba71f (DRC 0 errors, LVS match, if_flat at five corners, the layout fault caught by lvs) |
+| R12 | capacitors above 30 um a side can't be drawn by the kit's MIM generator (84.1 um C_f and C_r, 49 um couplings) | high | every cap_cmim above 30 um written as separate units of 30 um or less, sides re-centred for the added perimeter | DRC and LVS of kw_core | shown: kw_core (MIM units of 30 um or less) has zero DRC errors and matches its schematic (CI run of 29ba71f) |
 | R13 | OpenVAF can't hold a 256-point tuning table | medium | the DCO model by its equation with a few scalar parameters a corner, fitted to about 16 transistor codes | model residual printed by the cal bench; cal_lo | not built yet |
 | R14 | five corners and rx at both supply ends take about 35 minutes of CI | medium | core_gain's FFT window cut to 5.5 IF cycles and at least 0.2 us; dco_sweep at 3 ns a word | the wall time that .ci/run prints; bench times in the README | open: the CI run of a88daab took 2701 s (three layout helpers shared the machine); dco_sweep is the longest bench (9.7 to 17.3 min a run); four attempts on the simulator settings (listed) moved figures or gave wrong waveforms and were not taken |
 | D1 | under mismatch the whole DCO curve moved 7.2 % rms (word 128 from 1.629 to 1.990 GHz over 8 samples at tt), because one reference unit set the current of 32 | medium | four separate reference units: 2.4 % rms | dco_mc prints f_128_ghz for each sample | shown: dco_mc 8 samples at tt, word 128 at 1.727 to 1.855 GHz (scratch run of dco_mc, schematic), steps 6.06 to 9.57 MHz in the CI run |
@@ -46,6 +46,12 @@ needs is not there yet, listed in signoff/pending).
 | D3 | the detector rectified stage 3's output offset (sigma about 24 mV under mismatch): det_offset reached 9.77 mV against the +-5 mV stretch bound | medium | the detector AC-coupled (X3), so only its four followers' mismatch is left; followers 12u/0.6u (four times the area) | det_offset, 8 samples at every corner | shown: det_offset -0.77 to 2.13 mV at tt in the CI run of a88daab (8 samples); -0.78 to 2.17 mV over the five corners (signoff sim det_offset, 8 samples a corner, schematic, before the LO filter's MIM went from 8 to 4 fF) |
 | D4 | a lower vcm (for the IF pairs' headroom at ff, 1.08 V, 85 C) puts vcm in the settle switches' dead zone at ss, 1.08 V, -20 C, where neither half of a 1u/2u gate conducts well near 0.65 V: with 24 kohm in the replica, rx at ss, 1.08 V, -20 C, bcs gave no figure (baseline -1.24 mV) | medium | the replica at 27 kohm: vcm 20 to 30 mV higher there; a 4 um PMOS in each switch also worked but its junctions cost 0.12 dB of if_flat at ss_cold | rx at ss_lv_cold_bcs (crossings); if_flat | shown at the crossing by signoff sim of crossings rx (27 kohm: -0.87 mV, 10.87 mV); if_flat 2.76 dB at ss_cold in the CI run of a88daab |
 | D5 | under mismatch the receiver benches trimmed the DCO in a separate ngspice run on the DCO-alone circuit, which draws other devices than the receiver run: make mc's sample 7 ran its LO at 2.168 GHz at the word trimmed for 1.950 GHz and gave 7.72 mV | high (for every mismatch run of a receiver bench) | rx, core_gain and idd trim on the receiver's own circuit (benches/receiver.py trim_word), so the draws are the same | make mc; pytest tests/test_trim.py | shown: rx under 8 mismatch samples at tt gives 29.69 to 52.15 mV with the trim on the receiver's own circuit (docs/rx-mismatch.md, commit 4c85ce0); each sample's LO in the receiver run lies within 2 MHz of its trimmed frequency |
+| L2 | Magic writes each finger, MIM unit and rppd body on its own: the extracted core simulated 2.8 times slower than its schematic, which the CI time could not carry | high | layout/reduce.py merges parallel devices with m and eliminates the rppd bodies' floating nets by the star-mesh transform (exact for a node that only capacitors touch); both configurations name the result as kw_core's extracted netlist | 60 ns of the receiver deck on both netlists; pytest tests/test_reduce.py | shown: 33.4 s against 98.3 s, waveforms within 1e-9 to 6e-8 V, if_flat equal to 1e-5 dB (scratch, design notes) |
+| L3 | the IF tails' bias track ran next to settle's for the whole IF amplifier (31 fF): settle's fall kicked vbn_if 24 mV and bb_out rose 13 mV after release, so rx and core_gain gave no figure at tt | high | channel A reordered: vbn_if lowest, then vcm, settle, settle_b (vbn_if to settle 1.4 fF); settle's port steps onto Metal2 past vcm | rx and core_gain baselines on the extracted core | shown: rx drift within 0.3 mV at every locked point in the CI run of 29ba71f |
+| L4 | the LO on the stage-1 gate (74 mV with R_f at 2 kohm) is rectified by the closed settle switch; after release the gate relaxes through R_b1 C_c1 and the chain carries 90 to 230 mV of slow differential tail into the detector; the LO reaching the detector (up to 81 mV) compresses the stages and the pair | high | R_f 8 kohm (14 dB of LO rejection to g1p), couplings at 1.8 MHz (90 ns); settle stays released at 0.15 us (at 0.1 us the tail swung across the baseline at ss, 1.32 V, -20 C: 4.67 mV, no rx figure in the CI run of 29ba71f) | rx and core_gain at every locked point; crossings | shown at the locked points (CI run of 29ba71f); the LO at g1p stays above the 15 mV target (listed) |
+| L5 | the kit's pre_layout=0 drops about 0.6 fF/um of M_C's gate capacitance (117 fF at 66 x 2.97 um), of which Magic's extraction adds back about 16 fF, so the tank capacitance the drawn core is centred on is uncertain by about 100 fF | medium | M_C centred on the extracted cell (9.72 / 9.43 / 9.34 dB at 2.00 GHz over the MIM corner); the schematic alone peaks at 1.974 GHz | the match on the extracted kw_mixer (scratch .ac) | open: which capacitance silicon has is not settled here; a 100 fF error would move the tank by about 8 % in C and the peak by about 80 MHz (listed) |
+| L6 | on the drawn core if_flat read 3.05 / 3.90 / 3.40 dB at tt / ss_cold / ss_hot: every IF node holds about twice the first estimate (MIM bottom plates, tracks) | high | the coupling corners raised to 1.8 MHz with half the MIM units (the 5 MHz end had 1 dB to spare), R_f 8 kohm without C_f, C_L 29 fF; the mixer's R_L 4.5 kohm for rx at 1.08 V | if_flat on kw_core.toml and konari_wake.toml | shown: 1.554 to 2.960 dB at the locked corners (CI run of 29ba71f) |
 
 X1 to X3 and L1 come from the crossings of the first receiver, R10 to R14 from a reading of the
-plan, D1 and D2 from runs made while mending X1, D3 and D4 from runs made while mending X3, and D5 from make mc.
+plan, D1 and D2 from runs made while mending X1, D3 and D4 from runs made while mending X3, D5 from
+make mc, and L2 to L6 from the drawn core's extraction.
