@@ -24,36 +24,46 @@ the 1 MHz baseband. The target is -60 dBm sensitivity in 1 MHz.
 
 ## Results
 
-Every figure below comes from the schematic (kit models, junction areas, `cparasitic` wire loads and
-an estimate of each MIM's bottom plate; no block is drawn into these runs yet) in one clean-clone run
-of `.ci/run` on commit 3824617 (`make test`, then `signoff run signoff/konari_wake.toml`) on an
-8-core machine; no figure here comes from a model or an extracted layout. That run ended SIGNOFF
-OPEN: every transistor row was met at every corner it names, and what failed is on the pending list
-(the rows whose model, calibration bench or flow is not built yet). Its wall time was 2887 s (48
-minutes, against the 30-minute aim); for its first 21 minutes a mismatch run of rx (three ngspice
-processes) shared the machine, and the receiver benches now trim on the whole receiver's circuit,
-about two minutes a run more than the DCO-alone trim. The table was made by `python3 -m
-meas.crossings signoff/konari_wake.toml build/signoff/konari_wake/spec/values.csv --by row` from that
-run; the margin is the worst figure's distance inside its limit. The run before it, on a88daab with
-the DCO-alone trim, gave the same figures within 4.5 mV of rx (ss_cold at 1.32 V: 63.24 against 58.77 mV; 1.2 mV or less elsewhere) and 0.4 dB of conv_gain.
+The drawn core. kw_core (the mixer, IF amplifier and detector) is drawn in Magic from the kit's
+device generators (docs/kw_core_layout.png, made by layout/plot.py from the GDS): 821.5 x 131.3 um,
+kw_core.area_um2 107817, kw_core.wiring_fF 1716.6 (the capacitance of the reduced netlist that the
+benches simulate; Magic's netlist holds 2021.0 fF, the rest on the floating resistor bodies). In the
+clean-clone run of `.ci/run` on commit 29ba71f, `signoff run signoff/kw_core.toml` ended SIGNOFF
+PASS: zero DRC errors in the kit's KLayout deck, an LVS match against kw_core's schematic and its
+children, the extracted netlist (capacitance only), if_flat on kw_core alone at the five corners,
+and the planted layout fault (tests/faults/layout_swap.patch) caught by lvs.
+
+The receiver. Every figure of the table below comes from that run's `signoff run
+signoff/konari_wake.toml`: the extracted kw_core with the schematics of kw_bias, kw_dco and kw_div16
+(kit models; no figure here comes from a model). That run ended SIGNOFF FAIL, in 3887 s (65 minutes,
+against the 30-minute aim; nothing else ran on the machine). Two runs gave no figure, so signoff
+left the conv_gain and rx rows out of values.csv whole (the table shows no figure for them): rx at
+ss_cold, 1.32 V (bb_out's baseline moved 4.67 mV: settle was then released at 0.1 us) and
+core_gain at ff_lowv, 20 MHz (the trim's log reader refused a trial printed equal to its target).
+Both are mended in the commits after it (settle released at 0.15 us, as before; the trim reads each
+decision from the run's next word) but no full CI run has been made of them: scratch transients of
+the rx deck on the extracted core gave baseline drifts of -0.46 to 0.23 mV at the nine points they
+covered (the locked points but ff_lowv), and pytest covers the trim case. The table was made by
+`python3 -m meas.crossings signoff/konari_wake.toml build/signoff/konari_wake/spec/values.csv --by
+row` from that run.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | ff_lowv | margin | status |
 |---|---|---|---|---|---|---|---|---|
-| det_offset (mV) | >= -5, <= 5 | -0.7656 to 2.131 (8 samples) |  |  |  |  | 2.869 | stretch, gates nothing: met |
-| conv_gain (dB; if_mhz 20 / 50 / 80) | >= 34 | 52.42 / 50.68 / 48.13 | 48.35 / 46.2 / 43.44 | 48.81 / 46.35 / 44.34 | 51.3 / 50.58 / 49.61 | 49.27 / 47.8 / 46.15 | 9.44 | met |
-| if_flat (dB) | <= 3 | 2.054 | 2.76 | 2.432 | 1.369 | 1.821 | 0.2398 | met |
+| det_offset (mV) | >= -5, <= 5 | -1.442 to 3.374 (8 samples) |  |  |  |  | 1.626 | stretch, gates nothing: met |
+| conv_gain (dB; if_mhz 20 / 50 / 80) | >= 34 | **no figure** / **no figure** / **no figure** | **no figure** / **no figure** / **no figure** | **no figure** / **no figure** / **no figure** | **no figure** / **no figure** / **no figure** | **no figure** / **no figure** / **no figure** |  | **no figure at 15 of 15** |
+| if_flat (dB) | <= 3 | 2.212 | 2.96 | 2.49 | 1.554 | 2.014 | 0.04043 | met |
 | dco_low (GHz; vdd 1.08 / 1.32) | <= 1.9 | 1.575 / 1.44 | 1.498 / 1.362 | 1.502 / 1.353 | 1.639 / 1.571 | 1.32 / 1.279 | 0.2614 | met |
-| dco_high (GHz; vdd 1.08 / 1.32) | >= 2 | 2.37 / 2.382 | 2.136 / 2.162 | 2.175 / 2.169 | 2.635 / 2.644 | 2.158 / 2.168 | 0.1357 | met |
-| dco_step (MHz; vdd 1.08 / 1.32) | <= 12 | 7.455 / 7.772 | 7.532 / 6.797 | 7.278 / 7.503 | 8.877 / 8.996 | 7.107 / 6.266 | 3.004 | met |
+| dco_high (GHz; vdd 1.08 / 1.32) | >= 2 | 2.369 / 2.382 | 2.136 / 2.162 | 2.175 / 2.169 | 2.636 / 2.645 | 2.158 / 2.168 | 0.1358 | met |
+| dco_step (MHz; vdd 1.08 / 1.32) | <= 12 | 7.166 / 7.83 | 6.894 / 6.708 | 7.46 / 6.926 | 8.97 / 8.57 | 7.17 / 6.409 | 3.03 | met |
 | dco_monotonic (codes; vdd 1.08 / 1.32) | <= 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 | met |
 | cal_lo (MHz) | <= 30 | **no figure** | **no figure** | **no figure** | **no figure** | **no figure** |  | **no figure at 5 of 5** |
 | cal_time (us) | <= 25 | **no figure** | **no figure** | **no figure** | **no figure** | **no figure** |  | **no figure at 5 of 5** |
-| idd (mA) | <= 1.3 | 1.058 |  |  |  |  | 0.242 | met |
+| idd (mA) | <= 1.3 | 1.067 |  |  |  |  | 0.2334 | met |
 | mds (dBm) | <= -60 | **no figure** | **no figure** | **no figure** | **no figure** | **no figure** |  | **no figure at 5 of 5** |
 | mds_stretch (dBm) | <= -66 | **no figure** | **no figure** | **no figure** | **no figure** | **no figure** |  | stretch, gates nothing: **no figure at 5 of 5** |
-| rx_typ (mV) | >= 20 | 41.14 |  |  |  |  | 21.14 | met |
-| rx (mV; vdd 1.08 / 1.32) | >= 10 | 24.84 / 57.24 | 19.01 / 58.77 | 13.7 / 46.35 | 14.98 / 35.88 | 20.19 / 44.95 | 3.7 | met |
-| dco_mc_step (MHz) | <= 12 | 6.062 to 9.573 (8 samples) |  |  |  |  | 2.427 | met |
+| rx_typ (mV) | >= 20 | 32.56 |  |  |  |  | 12.56 | met |
+| rx (mV; vdd 1.08 / 1.32) | >= 10 | **no figure** / **no figure** | **no figure** / **no figure** | **no figure** / **no figure** | **no figure** / **no figure** | **no figure** / **no figure** |  | **no figure at 10 of 10** |
+| dco_mc_step (MHz) | <= 12 | 6.11 to 9.225 (8 samples) |  |  |  |  | 2.775 | met |
 | dco_mc_monotonic (codes) | <= 0 | 0 to 0 (8 samples) |  |  |  |  | 0 | met |
 | bias_start (us; ramp_us 1 / 100) | <= 5 | 0.05 / 0 | 0.25 / 0 | 0.002 / 0 | 0 / 0 | 0.002 / 0 | 4.75 | met |
 | bias_loop | <= 0.8 | 0.3454 | 0.3478 | 0.3533 | 0.3481 | 0.3414 | 0.4467 | met |
@@ -64,51 +74,60 @@ the DCO-alone trim, gave the same figures within 4.5 mV of rx (ss_cold at 1.32 V
 | flow_hold (ns) | >= 0 | **no figure** |  |  |  |  |  | **no figure at 1 of 1** |
 | flow_violations | <= 0 | **no figure** |  |  |  |  |  | **no figure at 1 of 1** |
 
+The rows that the core touches, figure by figure from the same run's logs (extracted) beside the
+schematic's (the CI run of 3824617, before the core was drawn):
+
+| row | limit | view | tt | ss_cold | ss_hot | ff_hot | ff_lowv |
+|---|---|---|---|---|---|---|---|
+| conv_gain (dB; if_mhz 20 / 50 / 80) | >= 34 | extracted | 50.61 / 49.92 / 48.45 | 48.72 / 46.52 / 43.96 | 49.06 / 46.85 / 44.97 | 49.72 / 49.15 / 48.28 | no figure / 46.59 / 45.57 |
+| | | schematic | 52.42 / 50.68 / 48.13 | 48.35 / 46.2 / 43.44 | 48.81 / 46.35 / 44.34 | 51.3 / 50.58 / 49.61 | 49.27 / 47.8 / 46.15 |
+| if_flat (dB) | <= 3 | extracted | 2.212 | 2.960 | 2.490 | 1.554 | 2.014 |
+| | | schematic | 2.054 | 2.76 | 2.432 | 1.369 | 1.821 |
+| rx (mV; vdd 1.08 / 1.32) | >= 10 | extracted | 23.91 / 38.61 | 18.85 / no figure | 14.85 / 34.96 | 10.64 / 24.55 | 13.63 / 30.64 |
+| | | schematic | 24.84 / 57.24 | 19.01 / 58.77 | 13.7 / 46.35 | 14.98 / 35.88 | 20.19 / 44.95 |
+| rx_typ (mV) | >= 20 | extracted | 32.56 | | | | |
+| | | schematic | 41.14 | | | | |
+| idd (mA) | <= 1.3 | extracted | 1.067 | | | | |
+| | | schematic | 1.058 | | | | |
+
+The extracted core's mixer load is 4.5 kohm (3.5 kohm on the schematic run), its couplings sit at
+1.8 MHz with half the MIM units, and its LO filter has no shunt MIM (docs/design-notes.md, "Drawn
+core re-centred on its extraction"). rx at ff_hot and 1.08 V (10.64 mV) and if_flat at ss_cold
+(2.960 dB) are met with little margin.
+
 Bench times in that run, each the wall time of one run under the run's own parallel load:
 - bias_loop: 5 runs, 0.0 to 0.0 min, mean 0.0
 - bias_start: 10 runs, 0.0 to 0.1 min, mean 0.0
-- core_gain: 15 runs, 7.2 to 9.2 min, mean 8.0
-- dco_mc: 8 runs, 0.9 to 1.3 min, mean 1.1
-- dco_sweep: 10 runs, 10.0 to 15.1 min, mean 12.8
-- det_offset: 8 runs, 0.0 to 0.0 min, mean 0.0
-- idd: 1 run, 3.6 min
+- core_gain: 15 runs, 3.0 to 15.7 min, mean 11.1
+- dco_mc: 8 runs, 0.9 to 1.5 min, mean 1.2
+- dco_sweep: 10 runs, 11.4 to 16.1 min, mean 13.6
+- det_offset: 8 runs, 0.0 to 0.1 min, mean 0.0
+- idd: 1 run, 4.7 min
 - if_ac: 5 runs, 0.0 to 0.0 min, mean 0.0
 - logic_reset: 1 run, 0.0 min
-- rx: 11 runs, 8.4 to 10.0 min, mean 9.3
+- rx: 11 runs, 12.6 to 14.5 min, mean 13.4
 
-The same run printed, outside the rows: the baseline drift of bb_out over 0.2 to 0.3 us (the
-settling check; a run over 1 mV gives no figure) of -0.736 to 0.102 mV in rx and -0.809 to 0.171 mV
-in core_gain, the largest at ss_hot; the LO at the stage-1 gate (core_gain.lo_if1_mv) of 16.83 to
-24.00 mV at tt and 28.49 to 38.80 mV at ff_hot, against a 15 mV target; stage 1's gain with the LO
-running (core_gain.stage1_gain_db) of 11.83 to 11.92 dB at ff_hot; and the LO at the IF output
-before the burst (rx.lo_if_out_mv) of 6.78 to 70.48 mV peak differential.
+The same run printed, outside the rows: the LO at the stage-1 gate (core_gain.lo_if1_mv) of 32.77
+to 42.63 mV at tt and 17.60 to 57.22 mV over the corners, against a 15 mV target; stage 1's gain
+with the LO running (core_gain.stage1_gain_db) of 10.95 to 11.85 dB; the LO at the IF output before
+the burst (rx.lo_if_out_mv) of 10.75 to 69.89 mV peak differential; rx's baseline drift of -0.23 to
+0.60 mV where it gave a figure.
 
-The crossings of process, passives, supply and temperature that the locked corners leave out are
-in docs/crossings.md, made by `make crossings` (outside CI; signoff/crossings.toml, 16 crossings,
-schematic) on commit 2e9b46f, which holds the same circuits as the CI run above. That run ended
-SIGNOFF FAIL. if_flat holds at every crossing (1.30 to 2.83 dB), and so do dco_low, dco_high,
-dco_step (at most 10.97 MHz), bias_start and bias_loop; dco_monotonic fails at ff, 1.08 V, -20 C
-with bcs passives (one step of -1.85 MHz at the MSB carry). signoff leaves the rx row out of the
-page because two of its runs printed no figure; the figures from the same run's logs (mV):
-ff_lv_hot_bcs 14.98, ff_lv_cold_bcs 32.63, ff_lv_hot_wcs 23.09, ff_hv_hot_wcs 44.94,
-ff_hv_hot_rw_cb 44.95, ff_hv_cold_bcs 58.68, ss_hv_cold_wcs 63.24, ss_hv_hot_wcs 46.35,
-ss_lv_cold_rw_cb 13.99, ss_lv_hot_bcs **9.26** (below 10), tt_lv_cold 25.49, tt_lv_hot 18.18,
-tt_hv_cold 60.53, tt_hv_hot 40.93; ss_lv_cold_bcs and ss_lv_cold_rb_cw gave **no figure** (their
-baselines moved -1.22 and -3.46 mV). Each miss is listed in signoff/pending with its attempts.
+Crossings. The crossings of process, passives, supply and temperature that the locked corners leave
+out: docs/crossings-schematic.md holds the full run of `make crossings` on the schematic (commit
+2e9b46f: if_flat 1.30 to 2.83 dB, the DCO and bias rows, rx; one reversed DCO step at ff, 1.08 V,
+-20 C, bcs, and three rx points missed). docs/crossings.md holds `make crossings-core`, the benches
+that hold kw_core (if_ac, rx, det_offset) at all 16 crossings on the extracted core; the DCO's and
+the bias's cells are unchanged since 2e9b46f and were not re-run there.
 
-The receiver under mismatch at tt (signoff/rx_mismatch.toml: rx under 8 mismatch samples with
-fixed seeds, outside CI) is in docs/rx-mismatch.md: the baseband step ranges from 29.69 to 52.15 mV
-(nominal 41.14 mV in the CI run of 3824617), with baselines within 0.51 mV, from `signoff sim
-signoff/rx_mismatch.toml rx --samples 8 -j 3` on commit 4c85ce0 (schematic); `make mc` runs the
-same through `signoff run`. An earlier run, before the receiver benches trimmed on their own
-circuit, read 7.72 mV at one sample, whose LO ran at 2.168 GHz instead of the trimmed 1.950 GHz
-(docs/review.md, D5).
+The receiver under mismatch at tt (signoff/rx_mismatch.toml, outside CI) is in docs/rx-mismatch.md:
+29.69 to 52.15 mV over 8 samples on the schematic blocks (commit 4c85ce0); it has not been re-run
+on the drawn core.
 
 Not built yet, and so not measured: cal_lo and cal_time (the cal bench on the Verilog-A DCO model),
 mds and its stretch row (the sensitivity model), model_match, logic_bench (on the DCO model), and
 the flow rows of kw_cal. The calibration logic is meanwhile checked by its own Icarus bench
-(`make logic`: 11 cases on typed tuning curves, 0 failures). No layout or model exists yet;
-signoff/pending lists each of them.
+(`make logic`: 11 cases on typed tuning curves, 0 failures). signoff/pending lists each of them.
 
 ## How it works
 
@@ -163,13 +182,15 @@ ss or ff.
 
 `make logic` runs the calibration logic's self-checking bench and its reset test in Icarus.
 
-Two longer runs stay outside CI, and their results are recorded. `make crossings` runs
+Longer runs stay outside CI, and their results are recorded. `make crossings` runs
 signoff/crossings.toml, the crossings of process, passives, supply and temperature that the five
 locked corners leave out (if_ac, dco_sweep, rx, bias_start at the 1 us ramp, bias_loop and the
-detector offset at each), and writes docs/crossings.md from that run's spec/values.csv with
-meas/crossings.py. `make mc` runs rx at tt under 8 fixed-seed mismatch samples
-(signoff/rx_mismatch.toml) and writes docs/rx-mismatch.md the same way. Both take about half an
-hour on 8 cores. A run that misses a row still writes its page, and make then ends with an error.
+detector offset at each, on the extracted core), and writes docs/crossings.md from that run's
+spec/values.csv with meas/crossings.py. `make crossings-core` runs only the benches that hold
+kw_core (if_ac, rx, det_offset) at every crossing and writes docs/crossings.md with their rows.
+`make mc` runs rx at tt under 8 fixed-seed mismatch samples (signoff/rx_mismatch.toml) and writes
+docs/rx-mismatch.md the same way. A run that misses a row still writes its page, and make then ends
+with an error.
 
 ## Sign-off
 

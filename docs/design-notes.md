@@ -809,3 +809,13 @@ the schematic alike, so LVS matches; in a patched copy if_flat read 3.57 dB at s
 extract; signoff sim signoff/konari_wake.toml if_ac`, all five corners). A first choice, R_L at
 half its width, starved the pairs instead (gain 22.5 dB, ripple 1.25 dB: caught by no if_flat),
 and LVS compares resistor sizes, so a slip in the layout alone fails the build.
+
+Trim reading. In the CI run of 29ba71f core_gain at ff_lowv and 20 MHz gave no figure: the trim's
+trial of word 218 printed 1.98 GHz against a 1.98 GHz target (ngspice echoes six digits), ngspice
+had dropped it (its own figure lay just above), and meas/trim.py, which re-derived each decision
+from the printed figure, expected the other branch. pick() now reads each decision from the word
+the run tried next and checks it against the printed figure only beyond 1e-5 GHz of the target
+(pytest cases with that run's trials typed in, and one just outside the resolution that must fail).
+
+CI run of 29ba71f (clean clone, nothing else on the machine): 3887 s; kw_core.toml SIGNOFF PASS;
+konari_wake.toml SIGNOFF FAIL on the two points above; every other transistor row met (README).
