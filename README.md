@@ -114,11 +114,17 @@ the burst (rx.lo_if_out_mv) of 10.75 to 69.89 mV peak differential; rx's baselin
 0.60 mV where it gave a figure.
 
 Crossings. The crossings of process, passives, supply and temperature that the locked corners leave
-out: docs/crossings-schematic.md holds the full run of `make crossings` on the schematic (commit
-2e9b46f: if_flat 1.30 to 2.83 dB, the DCO and bias rows, rx; one reversed DCO step at ff, 1.08 V,
--20 C, bcs, and three rx points missed). docs/crossings.md holds `make crossings-core`, the benches
-that hold kw_core (if_ac, rx, det_offset) at all 16 crossings on the extracted core; the DCO's and
-the bias's cells are unchanged since 2e9b46f and were not re-run there.
+out: docs/crossings.md holds `make crossings-core` on commit 4cb1621 (its working tree differed
+only in docs), the benches that hold kw_core (if_ac, rx, det_offset) at all 16 crossings on the
+extracted core. Its netlist column reads schematic, as `signoff sim` labels its runs; each rx log
+prints kw_core: extracted, and every run's cells.spice holds the project's extracted kw_core. rx
+gives a figure at every crossing, 10.22 mV (ss, 1.08 V, 85 C, bcs) to 50.51 mV, with baselines
+within 0.46 mV (the two crossings that gave no figure on the schematic now read 11.70 and 17.20 mV,
+and ss_lv_hot_bcs 10.22 against 9.26); if_flat reads 1.48 to 3.03 dB and misses at ss, 1.32 V,
+-20 C, wcs (3.032 dB, listed); det_offset (no mismatch) stays under 1 uV. docs/crossings-schematic.md
+holds the full run of `make crossings` on the schematic (commit 2e9b46f), whose DCO and bias rows
+stand: those cells are unchanged since, and dco_sweep, bias_start and bias_loop were not re-run at
+the crossings (one reversed DCO step at ff, 1.08 V, -20 C, bcs, listed).
 
 The receiver under mismatch at tt (signoff/rx_mismatch.toml, outside CI) is in docs/rx-mismatch.md:
 29.69 to 52.15 mV over 8 samples on the schematic blocks (commit 4c85ce0); it has not been re-run

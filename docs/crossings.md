@@ -1,0 +1,51 @@
+# Crossings
+
+This page was made by `python3 -m meas.crossings signoff/crossings.toml build/signoff/crossings_core/spec/values.csv --out docs/crossings.md --rows if_flat,rx,det_offset --commit 4cb1621-dirty --run 'signoff sim signoff/crossings.toml if_ac rx det_offset --corner (all 16) -j 8'` from build/signoff/crossings_core/spec/values.csv, which `signoff sim signoff/crossings.toml if_ac rx det_offset --corner (all 16) -j 8` wrote on commit 4cb1621-dirty. Every figure in it is one of the schematic figures of that run, as values.csv names them. It is generated: edit the configuration or the script, not this page.
+
+A figure outside its row's limit is marked missed. A figure that values.csv does not hold is marked no figure: signoff leaves a row out of values.csv whole when any of its runs printed none, and the run logs are under the run's spec folder. The margin is the distance of the row's worst figure inside its limit, negative when outside. A cell with several figures lists the row's at points in the order its heading gives.
+
+Only the rows if_flat, rx, det_offset were run; the configuration's other rows are not on this page.
+
+| corner | if_flat (dB) | rx (mV) | det_offset (mV) |
+|---|---|---|---|
+| ff_lv_hot_bcs | 1.476 | 10.67 | 0.0004088 |
+| ff_lv_cold_bcs | 1.933 | 27.74 | 2.234e-05 |
+| ff_lv_hot_wcs | 2.105 | 16.48 | 0.0001911 |
+| ff_hv_hot_wcs | 2.263 | 34.21 | 0.0006878 |
+| ff_hv_hot_rw_cb | 2.169 | 30.53 | 0.0006878 |
+| ff_hv_cold_bcs | 1.928 | 39.3 | 3.088e-05 |
+| ss_hv_cold_wcs | **3.032 missed** | 50.51 | -7.387e-06 |
+| ss_lv_cold_bcs | 2.003 | 11.7 | -6.33e-06 |
+| ss_lv_hot_bcs | 1.7 | 10.22 | 1.254e-05 |
+| ss_lv_cold_rw_cb | 2.837 | 12.26 | -6.576e-06 |
+| ss_lv_cold_rb_cw | 2.104 | 17.2 | -6.33e-06 |
+| ss_hv_hot_wcs | 2.453 | 34.93 | 2.207e-05 |
+| tt_lv_cold | 2.415 | 24.6 | -5.624e-06 |
+| tt_lv_hot | 1.901 | 14.99 | 8.55e-05 |
+| tt_hv_cold | 2.438 | 42.47 | -5.211e-06 |
+| tt_hv_hot | 1.955 | 28.13 | 0.0001202 |
+
+| row | limit | worst | at | margin | status |
+|---|---|---|---|---|---|
+| if_flat (dB) | <= 3 | 3.032 | ss_hv_cold_wcs | -0.0317 | **missed at 1 of 16** |
+| rx (mV) | >= 10 | 10.22 | ss_lv_hot_bcs | 0.22 | met |
+| det_offset (mV) | >= -5, <= 5 | 0.0006878 | ff_hv_hot_wcs | 4.999 | stretch, gates nothing: met |
+
+| corner | process | vdd (V) | temp (C) | resistors | MIM |
+|---|---|---|---|---|---|
+| ff_lv_hot_bcs | ff | 1.08 | 85 | bcs | bcs |
+| ff_lv_cold_bcs | ff | 1.08 | -20 | bcs | bcs |
+| ff_lv_hot_wcs | ff | 1.08 | 85 | wcs | wcs |
+| ff_hv_hot_wcs | ff | 1.32 | 85 | wcs | wcs |
+| ff_hv_hot_rw_cb | ff | 1.32 | 85 | wcs | bcs |
+| ff_hv_cold_bcs | ff | 1.32 | -20 | bcs | bcs |
+| ss_hv_cold_wcs | ss | 1.32 | -20 | wcs | wcs |
+| ss_lv_cold_bcs | ss | 1.08 | -20 | bcs | bcs |
+| ss_lv_hot_bcs | ss | 1.08 | 85 | bcs | bcs |
+| ss_lv_cold_rw_cb | ss | 1.08 | -20 | wcs | bcs |
+| ss_lv_cold_rb_cw | ss | 1.08 | -20 | bcs | wcs |
+| ss_hv_hot_wcs | ss | 1.32 | 85 | wcs | wcs |
+| tt_lv_cold | tt | 1.08 | -20 | typical | typical |
+| tt_lv_hot | tt | 1.08 | 85 | typical | typical |
+| tt_hv_cold | tt | 1.32 | -20 | typical | typical |
+| tt_hv_hot | tt | 1.32 | 85 | typical | typical |
