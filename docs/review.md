@@ -33,7 +33,7 @@ needs is not there yet, listed in signoff/pending).
 | id | failing case | severity | fix | shown by | status |
 |---|---|---|---|---|---|
 | X1 | dco_sweep at ff, 1.32 V, 85 C, wcs: 1.084 to 1.570 GHz, no word reaches 1.95 GHz; the starving current went as x / R of rppd | high | kw_dco sets its own ring current with a supply loop, I = 8 vh / R_1 (32 PMOS sources against four reference units into R_1), so f ~ 1/(R_1 C); the bank re-trimmed for the new ring; trim and sweep start 300 ns after the operating point, where the loop near its limit has stopped creeping | dco rows at ff_lowv and every locked corner at both supply ends; dco_sweep at every crossing (make crossings) | shown at every locked corner and supply end in the CI run of a88daab (f 1.279 to 2.644 GHz, steps 8.996 MHz or less, no reversal) and at 15 of 16 crossings in make crossings on 2e9b46f (steps 10.97 MHz or less); ff, 1.08 V, -20 C, bcs has one reversed step of -1.85 MHz at the MSB carry (open, listed); f_min 1.873 GHz at ss, 1.08 V, 85 C, bcs misses the 1.85 aim (listed) |
-| X2 | rx 4.23 mV at ss, 1.08 V, -20 C, bcs; 4.88 mV at ff, 1.08 V, 85 C, bcs; 7.08 mV at ff_lowv: the match detuned with the MIM corner, and the detector is square-law at -60 dBm | high | most of the tank capacitance on a PMOS in inversion (its oxide moves +-4 %, against the MIM's +-10 %), C1 and C2 smaller; R_L 3.5 kohm; IF stages with 14 tail units and 6.75 kohm loads | rx at every locked corner at both supply ends; rx at every crossing (make crossings) | shown at every locked corner and supply end in the CI run of a88daab (rx 14.63 to 63.24 mV; was 4.23 to 7.08 mV at the failing crossings); ss, 1.08 V, 85 C, bcs gives 9.04 mV (listed with four attempts); the 15 mV aim is missed at ss_hot and ff_hot at 1.08 V (14.63, 14.98 mV, listed) |
+| X2 | rx 4.23 mV at ss, 1.08 V, -20 C, bcs; 4.88 mV at ff, 1.08 V, 85 C, bcs; 7.08 mV at ff_lowv: the match detuned with the MIM corner, and the detector is square-law at -60 dBm | high | most of the tank capacitance on a PMOS in inversion (its oxide moves +-4 %, against the MIM's +-10 %), C1 and C2 smaller; R_L 3.5 kohm; IF stages with 14 tail units and 6.75 kohm loads | rx at every locked corner at both supply ends; rx at every crossing (make crossings) | shown at every locked corner and supply end in the CI run of a88daab (rx 14.63 to 63.24 mV; was 4.23 to 7.08 mV at the failing crossings); ss, 1.08 V, 85 C, bcs gives 9.04 mV (listed with four attempts); the 15 mV aim is missed at ss_hot and ff_hot at 1.08 V (14.63, 14.98 mV, listed); on the extracted core rx gives a figure at every locked point but one (CI run of 29ba71f, 10.64 mV or more) and at every crossing (10.22 to 50.51 mV, make crossings-core on 4cb1621), ss, 1.08 V, 85 C, bcs included |
 | X3 | rx at ss, 1.32 V, -20 C, wcs: bb_out rose 3 to 5 mV after settle opened, baseline moved 1.28 mV, no figure | high | the detector's inputs AC-coupled at 2.5 MHz (C_ac 500 fF, R_h 127 kohm to vref): the slow differential tail that the release leaves in the stages (30 to 35 mV at if_p - if_n over 0.2 to 0.3 us, from the mixer's DC step when the LO starts) no longer reaches the pair | rx at ss_cold 1.32 V (the locked row) and at ss_hv_cold_wcs (crossings) | shown at every locked corner in the CI run of a88daab: rx at ss_cold and 1.32 V gives 63.24 mV with a baseline drift of -0.150 mV (was no figure, 1.42 mV), the largest drift at a locked point is -0.730 mV (ss_hot, 1.08 V); in make crossings on 2e9b46f ss_hv_cold_wcs gives 63.24 mV (-0.150 mV), but ss, 1.08 V, -20 C with bcs resistors gives no figure (-1.22 and -3.46 mV, vcm near the settle switches' dead zone: open, listed) |
 | L1 | the extraction adds MIM bottom plates (Metal5, about 7 aF/um^2) that the schematic lacks: if_ac 3.12 dB at ss_cold with them | medium | a cparasitic for each cap_cmim's bottom plate on its node until the core was drawn; on the drawn core the extraction carries them, and the IF amplifier was re-centred on it (half the coupling units, R_f 8 kohm without C_f, C_L 29 fF; see L6) | if_flat on the extracted core at every corner (signoff/kw_core.toml and signoff/konari_wake.toml) | shown: if_flat 1.554 to 2.960 dB on the extracted core at the five corners (kw_core.toml in the CI run of 29ba71f); the estimates are gone from the schematics |
 | R10 | the receiver benches list leaf cells and include kw_core themselves, so a drawn kw_core never reaches them, and inner probes break on the flat extracted names | high | kw_core in every receiver bench's cell, probes by extracted names (meas/corenet.py), each bench prints which kw_core it ran | core_gain, rx, idd on the extracted core; pytest tests/test_corenet.py | shown: every receiver bench in the CI run of 29ba71f printed kw_core: extracted; if_ac's stage gains come under the extracted names |
@@ -42,9 +42,9 @@ needs is not there yet, listed in signoff/pending).
 | R13 | OpenVAF can't hold a 256-point tuning table | medium | the DCO model by its equation with a few scalar parameters a corner, fitted to about 16 transistor codes | model residual printed by the cal bench; cal_lo | not built yet |
 | R14 | five corners and rx at both supply ends take about 35 minutes of CI | medium | core_gain's FFT window cut to 5.5 IF cycles and at least 0.2 us; dco_sweep at 3 ns a word; the extracted netlist reduced for simulation (L2) | the wall time that .ci/run prints; bench times in the README | open: the CI run of 29ba71f took 3887 s with the extracted core (2887 s on 3824617 with the schematic); the attempts (simulator settings, the DCO-alone trim, dco_sweep at 2 ns a word) moved figures or saved nothing, and are listed |
 | D1 | under mismatch the whole DCO curve moved 7.2 % rms (word 128 from 1.629 to 1.990 GHz over 8 samples at tt), because one reference unit set the current of 32 | medium | four separate reference units: 2.4 % rms | dco_mc prints f_128_ghz for each sample | shown: dco_mc 8 samples at tt, word 128 at 1.727 to 1.855 GHz (scratch run of dco_mc, schematic), steps 6.06 to 9.57 MHz in the CI run |
-| D2 | near its limit (ss, 1.08 V, 85 C, bcs) the DCO's supply loop creeps for about 400 ns after its operating point, so a trim that read its trials at 40 to 95 ns picked a word that settled near 2.0 GHz and rx read -58 mV | high | trim and dco_sweep start 300 ns after the operating point; calibration counts over 2 us windows and is not affected | rx and dco_sweep at ss_lv_hot_bcs (make crossings) | open at ss, 1.08 V, 85 C, bcs (listed); the trim and sweep starts are in place |
+| D2 | near its limit (ss, 1.08 V, 85 C, bcs) the DCO's supply loop creeps for about 400 ns after its operating point, so a trim that read its trials at 40 to 95 ns picked a word that settled near 2.0 GHz and rx read -58 mV | high | trim and dco_sweep start 300 ns after the operating point; calibration counts over 2 us windows and is not affected | rx and dco_sweep at ss_lv_hot_bcs (make crossings) | open at ss, 1.08 V, 85 C, bcs (listed); the trim and sweep starts are in place; on the extracted core rx at ss, 1.08 V, 85 C, bcs gives 10.22 mV (make crossings-core on 4cb1621) |
 | D3 | the detector rectified stage 3's output offset (sigma about 24 mV under mismatch): det_offset reached 9.77 mV against the +-5 mV stretch bound | medium | the detector AC-coupled (X3), so only its four followers' mismatch is left; followers 12u/0.6u (four times the area) | det_offset, 8 samples at every corner | shown: det_offset -0.77 to 2.13 mV at tt in the CI run of a88daab (8 samples); -0.78 to 2.17 mV over the five corners (signoff sim det_offset, 8 samples a corner, schematic, before the LO filter's MIM went from 8 to 4 fF) |
-| D4 | a lower vcm (for the IF pairs' headroom at ff, 1.08 V, 85 C) puts vcm in the settle switches' dead zone at ss, 1.08 V, -20 C, where neither half of a 1u/2u gate conducts well near 0.65 V: with 24 kohm in the replica, rx at ss, 1.08 V, -20 C, bcs gave no figure (baseline -1.24 mV) | medium | the replica at 27 kohm: vcm 20 to 30 mV higher there; a 4 um PMOS in each switch also worked but its junctions cost 0.12 dB of if_flat at ss_cold | rx at ss_lv_cold_bcs (crossings); if_flat | shown at the crossing by signoff sim of crossings rx (27 kohm: -0.87 mV, 10.87 mV); if_flat 2.76 dB at ss_cold in the CI run of a88daab |
+| D4 | a lower vcm (for the IF pairs' headroom at ff, 1.08 V, 85 C) puts vcm in the settle switches' dead zone at ss, 1.08 V, -20 C, where neither half of a 1u/2u gate conducts well near 0.65 V: with 24 kohm in the replica, rx at ss, 1.08 V, -20 C, bcs gave no figure (baseline -1.24 mV) | medium | the replica at 27 kohm: vcm 20 to 30 mV higher there; a 4 um PMOS in each switch also worked but its junctions cost 0.12 dB of if_flat at ss_cold | rx at ss_lv_cold_bcs (crossings); if_flat | shown at the crossing by signoff sim of crossings rx (27 kohm: -0.87 mV, 10.87 mV); if_flat 2.76 dB at ss_cold in the CI run of a88daab; on the extracted core ss_lv_cold_bcs and ss_lv_cold_rb_cw give 11.70 and 17.20 mV with baselines within 0.31 mV (make crossings-core on 4cb1621) |
 | D5 | under mismatch the receiver benches trimmed the DCO in a separate ngspice run on the DCO-alone circuit, which draws other devices than the receiver run: make mc's sample 7 ran its LO at 2.168 GHz at the word trimmed for 1.950 GHz and gave 7.72 mV | high (for every mismatch run of a receiver bench) | rx, core_gain and idd trim on the receiver's own circuit (benches/receiver.py trim_word), so the draws are the same | make mc; pytest tests/test_trim.py | shown: rx under 8 mismatch samples at tt gives 29.69 to 52.15 mV with the trim on the receiver's own circuit (docs/rx-mismatch.md, commit 4c85ce0); each sample's LO in the receiver run lies within 2 MHz of its trimmed frequency |
 | L2 | Magic writes each finger, MIM unit and rppd body on its own: the extracted core simulated 2.8 times slower than its schematic, which the CI time could not carry | high | layout/reduce.py merges parallel devices with m and eliminates the rppd bodies' floating nets by the star-mesh transform (exact for a node that only capacitors touch); both configurations name the result as kw_core's extracted netlist | 60 ns of the receiver deck on both netlists; pytest tests/test_reduce.py | shown: 33.4 s against 98.3 s, waveforms within 1e-9 to 6e-8 V, if_flat equal to 1e-5 dB (scratch, design notes) |
 | L3 | the IF tails' bias track ran next to settle's for the whole IF amplifier (31 fF): settle's fall kicked vbn_if 24 mV and bb_out rose 13 mV after release, so rx and core_gain gave no figure at tt | high | channel A reordered: vbn_if lowest, then vcm, settle, settle_b (vbn_if to settle 1.4 fF); settle's port steps onto Metal2 past vcm | rx and core_gain baselines on the extracted core | shown: rx and core_gain drift within 0.61 mV wherever they gave a figure in the CI run of 29ba71f (the one rx point without a figure is L4's) |
