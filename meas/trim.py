@@ -156,7 +156,7 @@ def parse_trials(log):
 
 
 # ngspice echoes a trial's frequency to six significant digits: within this of the target the
-# printed figure can't tell which way the run decided (2.0 GHz read as 1.98 against a 1.98 target)
+# printed figure can't tell which way the run decided (a figure just above 1.98 GHz printed as 1.98)
 PRINT_TOL_GHZ = 1e-5
 
 
