@@ -36,9 +36,9 @@ extract: layout
 	signoff extract layout/extract.toml kw_core
 	$(PYTHON) layout/reduce.py build/extracted/kw_core.spice build/extracted/kw_core_sim.spice
 
-# docs/kw_core_layout.png from the GDS (KLayout's Python module)
+# doc/kw_core_layout.png from the GDS (KLayout's Python module)
 picture: layout
-	$(PYTHON_EXE) layout/plot.py build/layout/kw_core.gds docs/kw_core_layout.png
+	$(PYTHON_EXE) layout/plot.py build/layout/kw_core.gds doc/kw_core_layout.png
 
 logic:
 	bash tb/run.sh tb
@@ -73,21 +73,21 @@ crossings: extract
 	signoff run $(CROSSINGS) -j $(JOBS) --out build/signoff/crossings; status=$$?; \
 	if [ $$status -gt 1 ]; then exit $$status; fi; \
 	$(PYTHON) -m meas.crossings $(CROSSINGS) build/signoff/crossings/spec/values.csv \
-		--out docs/crossings.md --report build/signoff/crossings/report.json \
+		--out doc/crossings.md --report build/signoff/crossings/report.json \
 		--commit $$commit --run "signoff run $(CROSSINGS) -j $(JOBS)" || exit 1; \
-	echo "docs/crossings.md written from build/signoff/crossings/spec/values.csv"; \
+	echo "doc/crossings.md written from build/signoff/crossings/spec/values.csv"; \
 	exit $$status
 
 # Outside CI: only the benches that hold kw_core (if_ac, rx, det_offset) at every crossing, on the
-# extracted core; docs/crossings.md holds their rows (the DCO's and the bias's are make crossings')
+# extracted core; doc/crossings.md holds their rows (the DCO's and the bias's are make crossings')
 crossings-core: extract
 	@commit=$$(git describe --always --dirty); \
 	signoff sim $(CROSSINGS) if_ac rx det_offset --corner $(CROSSING_CORNERS) -j $(JOBS) \
 		--out build/signoff/crossings_core; status=$$?; \
 	$(PYTHON) -m meas.crossings $(CROSSINGS) build/signoff/crossings_core/spec/values.csv \
-		--out docs/crossings.md --rows if_flat,rx,det_offset --commit $$commit \
+		--out doc/crossings.md --rows if_flat,rx,det_offset --commit $$commit \
 		--run "signoff sim $(CROSSINGS) if_ac rx det_offset --corner (all 16) -j $(JOBS)" || exit 1; \
-	echo "docs/crossings.md written from build/signoff/crossings_core/spec/values.csv"; \
+	echo "doc/crossings.md written from build/signoff/crossings_core/spec/values.csv"; \
 	exit $$status
 
 mc:
@@ -95,10 +95,10 @@ mc:
 	signoff run $(MISMATCH) -j $(JOBS) --out build/signoff/rx_mismatch; status=$$?; \
 	if [ $$status -gt 1 ]; then exit $$status; fi; \
 	$(PYTHON) -m meas.crossings $(MISMATCH) build/signoff/rx_mismatch/spec/values.csv \
-		--out docs/rx-mismatch.md --by row --title "Receiver under mismatch" \
+		--out doc/rx-mismatch.md --by row --title "Receiver under mismatch" \
 		--report build/signoff/rx_mismatch/report.json \
 		--commit $$commit --run "signoff run $(MISMATCH) -j $(JOBS)" || exit 1; \
-	echo "docs/rx-mismatch.md written from build/signoff/rx_mismatch/spec/values.csv"; \
+	echo "doc/rx-mismatch.md written from build/signoff/rx_mismatch/spec/values.csv"; \
 	exit $$status
 
 clean:

@@ -1,9 +1,9 @@
-"""Draws docs/kw_core_layout.png from build/layout/kw_core.gds (written by `make layout`).
+"""Draws doc/kw_core_layout.png from build/layout/kw_core.gds (written by `make layout`).
 
 KLayout's Python module ($PYTHON_EXE) renders the GDS with the kit's layer properties
 (sg13g2.lyp), every level of the hierarchy shown, 1600 pixels wide.
 
-    $PYTHON_EXE layout/plot.py [build/layout/kw_core.gds] [docs/kw_core_layout.png]
+    $PYTHON_EXE layout/plot.py [build/layout/kw_core.gds] [doc/kw_core_layout.png]
 """
 
 import os

@@ -1,6 +1,6 @@
 """Tables of a signoff run's spec/values.csv against the rows of its configuration.
 
-python3 -m meas.crossings CONFIG VALUES_CSV --out docs/crossings.md [--by corner|row]
+python3 -m meas.crossings CONFIG VALUES_CSV --out doc/crossings.md [--by corner|row]
     [--report REPORT_JSON] [--commit COMMIT] [--run "signoff run ..."] [--rows ROW,ROW]
 
 --by corner (crossings) puts a corner on each line, --by row (the README's results) a row on

@@ -25,7 +25,7 @@ the 1 MHz baseband. The target is -60 dBm sensitivity in 1 MHz.
 ## Results
 
 The drawn core. kw_core (the mixer, IF amplifier and detector) is drawn in Magic from the kit's
-device generators (docs/kw_core_layout.png, made by layout/plot.py from the GDS): 821.5 x 131.3 um,
+device generators (doc/kw_core_layout.png, made by layout/plot.py from the GDS): 821.5 x 131.3 um,
 kw_core.area_um2 107817, kw_core.wiring_fF 1716.6 (the capacitance of the reduced netlist that the
 benches simulate; Magic's netlist holds 2021.0 fF, the rest on the floating resistor bodies). In the
 clean-clone run of `.ci/run` on commit 29ba71f, `signoff run signoff/kw_core.toml` ended SIGNOFF
@@ -91,7 +91,7 @@ schematic's (the CI run of 3824617, before the core was drawn):
 | | | schematic | 1.058 | | | | |
 
 The extracted core's mixer load is 4.5 kohm (3.5 kohm on the schematic run), its couplings sit at
-1.8 MHz with half the MIM units, and its LO filter has no shunt MIM (docs/design-notes.md, "Drawn
+1.8 MHz with half the MIM units, and its LO filter has no shunt MIM (doc/design-notes.md, "Drawn
 core re-centred on its extraction"). rx at ff_hot and 1.08 V (10.64 mV) and if_flat at ss_cold
 (2.960 dB) are met with little margin.
 
@@ -114,19 +114,19 @@ the burst (rx.lo_if_out_mv) of 10.75 to 69.89 mV peak differential; rx's baselin
 0.60 mV where it gave a figure.
 
 Crossings. The crossings of process, passives, supply and temperature that the locked corners leave
-out: docs/crossings.md holds `make crossings-core` on commit 4cb1621 (its working tree differed
+out: doc/crossings.md holds `make crossings-core` on commit 4cb1621 (its working tree differed
 only in docs), the benches that hold kw_core (if_ac, rx, det_offset) at all 16 crossings on the
 extracted core. Its netlist column reads schematic, as `signoff sim` labels its runs; each rx log
 prints kw_core: extracted, and every run's cells.spice holds the project's extracted kw_core. rx
 gives a figure at every crossing, 10.22 mV (ss, 1.08 V, 85 C, bcs) to 50.51 mV, with baselines
 within 0.46 mV (the two crossings that gave no figure on the schematic now read 11.70 and 17.20 mV,
 and ss_lv_hot_bcs 10.22 against 9.26); if_flat reads 1.48 to 3.03 dB and misses at ss, 1.32 V,
--20 C, wcs (3.032 dB, listed); det_offset (no mismatch) stays under 1 uV. docs/crossings-schematic.md
+-20 C, wcs (3.032 dB, listed); det_offset (no mismatch) stays under 1 uV. doc/crossings-schematic.md
 holds the full run of `make crossings` on the schematic (commit 2e9b46f), whose DCO and bias rows
 stand: those cells are unchanged since, and dco_sweep, bias_start and bias_loop were not re-run at
 the crossings (one reversed DCO step at ff, 1.08 V, -20 C, bcs, listed).
 
-The receiver under mismatch at tt (signoff/rx_mismatch.toml, outside CI) is in docs/rx-mismatch.md:
+The receiver under mismatch at tt (signoff/rx_mismatch.toml, outside CI) is in doc/rx-mismatch.md:
 29.69 to 52.15 mV over 8 samples on the schematic blocks (commit 4c85ce0); it has not been re-run
 on the drawn core.
 
@@ -178,7 +178,7 @@ the wall time.
 simulation with layout/reduce.py: parallel fingers merged with m and the floating resistor-body nets
 eliminated, the same circuit three times faster to simulate (build/extracted/kw_core_sim.spice,
 which both configurations name as kw_core's extracted netlist). `make picture` draws
-docs/kw_core_layout.png from the GDS.
+doc/kw_core_layout.png from the GDS.
 
 `make sim CORNER=tt TEMP=27` simulates the whole receiver for 1 us with the extracted kw_core
 (`CORE=schematic` for its schematic): the DCO word is trimmed for 1.95 GHz at that corner, settle is
@@ -191,11 +191,11 @@ ss or ff.
 Longer runs stay outside CI, and their results are recorded. `make crossings` runs
 signoff/crossings.toml, the crossings of process, passives, supply and temperature that the five
 locked corners leave out (if_ac, dco_sweep, rx, bias_start at the 1 us ramp, bias_loop and the
-detector offset at each, on the extracted core), and writes docs/crossings.md from that run's
+detector offset at each, on the extracted core), and writes doc/crossings.md from that run's
 spec/values.csv with meas/crossings.py. `make crossings-core` runs only the benches that hold
-kw_core (if_ac, rx, det_offset) at every crossing and writes docs/crossings.md with their rows.
+kw_core (if_ac, rx, det_offset) at every crossing and writes doc/crossings.md with their rows.
 `make mc` runs rx at tt under 8 fixed-seed mismatch samples (signoff/rx_mismatch.toml) and writes
-docs/rx-mismatch.md the same way. A run that misses a row still writes its page, and make then ends
+doc/rx-mismatch.md the same way. A run that misses a row still writes its page, and make then ends
 with an error.
 
 ## Sign-off
@@ -221,4 +221,4 @@ that is not built yet.
 | rtl/, tb/ | kw_cal.sv, its self-checking bench and its reset test |
 | signoff/ | the two configurations (kw_core.toml, konari_wake.toml), the locked limits, the pending list, and the two configurations run outside CI (crossings.toml, rx_mismatch.toml) |
 | tests/ | pytest cases; cases/ holds inputs written here; faults/ holds the planted bugs |
-| docs/ | review.md (design review and its status), design-notes.md (design failures, cause and fix), crossings.md (extracted core) with crossings-schematic.md (the earlier schematic run) and rx-mismatch.md (made by meas/crossings.py), kw_core_layout.png (layout/plot.py) |
+| doc/ | review.md (design review and its status), design-notes.md (design failures, cause and fix), crossings.md (extracted core) with crossings-schematic.md (the earlier schematic run) and rx-mismatch.md (made by meas/crossings.py), kw_core_layout.png (layout/plot.py) |

@@ -1,6 +1,6 @@
 # Crossings
 
-This page was made by `python3 -m meas.crossings signoff/crossings.toml build/signoff/crossings_core/spec/values.csv --out docs/crossings.md --rows if_flat,rx,det_offset --commit 4cb1621-dirty --run 'signoff sim signoff/crossings.toml if_ac rx det_offset --corner (all 16) -j 8'` from build/signoff/crossings_core/spec/values.csv, which `signoff sim signoff/crossings.toml if_ac rx det_offset --corner (all 16) -j 8` wrote on commit 4cb1621-dirty. Every figure in it is one of the schematic figures of that run, as values.csv names them. It is generated: edit the configuration or the script, not this page.
+This page was made by `python3 -m meas.crossings signoff/crossings.toml build/signoff/crossings_core/spec/values.csv --out doc/crossings.md --rows if_flat,rx,det_offset --commit 4cb1621-dirty --run 'signoff sim signoff/crossings.toml if_ac rx det_offset --corner (all 16) -j 8'` from build/signoff/crossings_core/spec/values.csv, which `signoff sim signoff/crossings.toml if_ac rx det_offset --corner (all 16) -j 8` wrote on commit 4cb1621-dirty. Every figure in it is one of the schematic figures of that run, as values.csv names them. It is generated: edit the configuration or the script, not this page.
 
 A figure outside its row's limit is marked missed. A figure that values.csv does not hold is marked no figure: signoff leaves a row out of values.csv whole when any of its runs printed none, and the run logs are under the run's spec folder. The margin is the distance of the row's worst figure inside its limit, negative when outside. A cell with several figures lists the row's at points in the order its heading gives.
 

@@ -45,7 +45,7 @@ needs is not there yet, listed in signoff/pending).
 | D2 | near its limit (ss, 1.08 V, 85 C, bcs) the DCO's supply loop creeps for about 400 ns after its operating point, so a trim that read its trials at 40 to 95 ns picked a word that settled near 2.0 GHz and rx read -58 mV | high | trim and dco_sweep start 300 ns after the operating point; calibration counts over 2 us windows and is not affected | rx and dco_sweep at ss_lv_hot_bcs (make crossings) | open at ss, 1.08 V, 85 C, bcs (listed); the trim and sweep starts are in place; on the extracted core rx at ss, 1.08 V, 85 C, bcs gives 10.22 mV (make crossings-core on 4cb1621) |
 | D3 | the detector rectified stage 3's output offset (sigma about 24 mV under mismatch): det_offset reached 9.77 mV against the +-5 mV stretch bound | medium | the detector AC-coupled (X3), so only its four followers' mismatch is left; followers 12u/0.6u (four times the area) | det_offset, 8 samples at every corner | shown: det_offset -0.77 to 2.13 mV at tt in the CI run of a88daab (8 samples); -0.78 to 2.17 mV over the five corners (signoff sim det_offset, 8 samples a corner, schematic, before the LO filter's MIM went from 8 to 4 fF) |
 | D4 | a lower vcm (for the IF pairs' headroom at ff, 1.08 V, 85 C) puts vcm in the settle switches' dead zone at ss, 1.08 V, -20 C, where neither half of a 1u/2u gate conducts well near 0.65 V: with 24 kohm in the replica, rx at ss, 1.08 V, -20 C, bcs gave no figure (baseline -1.24 mV) | medium | the replica at 27 kohm: vcm 20 to 30 mV higher there; a 4 um PMOS in each switch also worked but its junctions cost 0.12 dB of if_flat at ss_cold | rx at ss_lv_cold_bcs (crossings); if_flat | shown at the crossing by signoff sim of crossings rx (27 kohm: -0.87 mV, 10.87 mV); if_flat 2.76 dB at ss_cold in the CI run of a88daab; on the extracted core ss_lv_cold_bcs and ss_lv_cold_rb_cw give 11.70 and 17.20 mV with baselines within 0.31 mV (make crossings-core on 4cb1621) |
-| D5 | under mismatch the receiver benches trimmed the DCO in a separate ngspice run on the DCO-alone circuit, which draws other devices than the receiver run: make mc's sample 7 ran its LO at 2.168 GHz at the word trimmed for 1.950 GHz and gave 7.72 mV | high (for every mismatch run of a receiver bench) | rx, core_gain and idd trim on the receiver's own circuit (benches/receiver.py trim_word), so the draws are the same | make mc; pytest tests/test_trim.py | shown: rx under 8 mismatch samples at tt gives 29.69 to 52.15 mV with the trim on the receiver's own circuit (docs/rx-mismatch.md, commit 4c85ce0); each sample's LO in the receiver run lies within 2 MHz of its trimmed frequency |
+| D5 | under mismatch the receiver benches trimmed the DCO in a separate ngspice run on the DCO-alone circuit, which draws other devices than the receiver run: make mc's sample 7 ran its LO at 2.168 GHz at the word trimmed for 1.950 GHz and gave 7.72 mV | high (for every mismatch run of a receiver bench) | rx, core_gain and idd trim on the receiver's own circuit (benches/receiver.py trim_word), so the draws are the same | make mc; pytest tests/test_trim.py | shown: rx under 8 mismatch samples at tt gives 29.69 to 52.15 mV with the trim on the receiver's own circuit (doc/rx-mismatch.md, commit 4c85ce0); each sample's LO in the receiver run lies within 2 MHz of its trimmed frequency |
 | L2 | Magic writes each finger, MIM unit and rppd body on its own: the extracted core simulated 2.8 times slower than its schematic, which the CI time could not carry | high | layout/reduce.py merges parallel devices with m and eliminates the rppd bodies' floating nets by the star-mesh transform (exact for a node that only capacitors touch); both configurations name the result as kw_core's extracted netlist | 60 ns of the receiver deck on both netlists; pytest tests/test_reduce.py | shown: 33.4 s against 98.3 s, waveforms within 1e-9 to 6e-8 V, if_flat equal to 1e-5 dB (scratch, design notes) |
 | L3 | the IF tails' bias track ran next to settle's for the whole IF amplifier (31 fF): settle's fall kicked vbn_if 24 mV and bb_out rose 13 mV after release, so rx and core_gain gave no figure at tt | high | channel A reordered: vbn_if lowest, then vcm, settle, settle_b (vbn_if to settle 1.4 fF); settle's port steps onto Metal2 past vcm | rx and core_gain baselines on the extracted core | shown: rx and core_gain drift within 0.61 mV wherever they gave a figure in the CI run of 29ba71f (the one rx point without a figure is L4's) |
 | L4 | the LO on the stage-1 gate (74 mV with R_f at 2 kohm) is rectified by the closed settle switch; after release the gate relaxes through R_b1 C_c1 and the chain carries 90 to 230 mV of slow differential tail into the detector; the LO reaching the detector (up to 81 mV) compresses the stages and the pair | high | R_f 8 kohm (14 dB of LO rejection to g1p), couplings at 1.8 MHz (90 ns); settle stays released at 0.15 us (at 0.1 us the tail swung across the baseline at ss, 1.32 V, -20 C: 4.67 mV, no rx figure in the CI run of 29ba71f) | rx and core_gain at every locked point; crossings | open until a CI run: the CI run of 29ba71f (release at 0.1 us) gave no rx figure at ss_cold, 1.32 V (4.67 mV); with the release at 0.15 us scratch transients of the rx deck gave -0.46 to 0.23 mV at tt, ss_cold, ss_hot and ff_hot at both supply ends; the LO at g1p stays above the 15 mV target (listed) |

@@ -628,7 +628,7 @@ across the gaps (Metal3 stubs, one Metal4 column a net), and draws vss (inner, o
 substrate ties) and vdd (outer) as 3 um rings on Metal1 and Metal2, with 2 um Metal2 stubs from
 each block's straps (vdd's crossing the vss ring on Metal3). Every kw_core port is labelled on
 metal in the top cell and made a port in the subcircuit's order. `make layout` (layout/build.sh)
-runs it in batch Magic and then layout/fix_gds.py; `make picture` draws docs/kw_core_layout.png
+runs it in batch Magic and then layout/fix_gds.py; `make picture` draws doc/kw_core_layout.png
 with layout/plot.py (KLayout's Python module, the kit's layer properties).
 
 Figures from `signoff run signoff/kw_core.toml -j 1` on commit 3e81d57 (the blocks' second
