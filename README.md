@@ -221,4 +221,4 @@ that is not built yet.
 | rtl/, tb/ | kw_cal.sv, its self-checking bench and its reset test |
 | signoff/ | the two configurations (kw_core.toml, konari_wake.toml), the locked limits, the pending list, and the two configurations run outside CI (crossings.toml, rx_mismatch.toml) |
 | tests/ | pytest cases; cases/ holds inputs written here; faults/ holds the planted bugs |
-| doc/ | review.md (design review and its status), design-notes.md (design failures, cause and fix), crossings.md (extracted core) with crossings-schematic.md (the earlier schematic run) and rx-mismatch.md (made by meas/crossings.py), kw_core_layout.png (layout/plot.py) |
+| doc/ | design_review.rst (design review and its status), design-notes.md (design failures, cause and fix), crossings.md (extracted core) with crossings-schematic.md (the earlier schematic run) and rx-mismatch.md (made by meas/crossings.py), kw_core_layout.png (layout/plot.py) |
