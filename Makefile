@@ -12,7 +12,7 @@ CROSSINGS := signoff/crossings.toml
 CROSSING_CORNERS := $(shell sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"/\1/p}' $(CROSSINGS) | paste -sd, -)
 MISMATCH := signoff/rx_mismatch.toml
 
-.PHONY: test build pytest logic layout extract picture signoff pending sim crossings crossings-core mc clean
+.PHONY: test build pytest logic flow layout extract picture signoff pending sim crossings crossings-core mc clean
 
 test:
 	@start=$$(date +%s); \
@@ -43,6 +43,10 @@ picture: layout
 logic:
 	bash tb/run.sh tb
 	bash tb/run.sh reset
+
+# kw_cal through the ORFS flow in build/flow (two cores, about 12 minutes)
+flow:
+	bash flow/run.sh
 
 pytest:
 	$(PYTHON) -m pytest -q tests
