@@ -12,7 +12,7 @@ CROSSINGS := signoff/crossings.toml
 CROSSING_CORNERS := $(shell sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"/\1/p}' $(CROSSINGS) | paste -sd, -)
 MISMATCH := signoff/rx_mismatch.toml
 
-.PHONY: test build pytest logic layout extract picture signoff pending sim crossings crossings-core mc clean
+.PHONY: test build model pytest logic layout extract picture signoff pending sim cal crossings crossings-core mc clean
 
 test:
 	@start=$$(date +%s); \
@@ -24,7 +24,22 @@ test:
 	echo "wall time: $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 
-build: logic extract
+build: logic model extract
+
+# the DCO model for ngspice (OpenVAF) and kw_cal for d_cosim (Verilator through ngspice's vlnggen)
+model: build/model/kw_dco.osdi build/model/kw_cal.so
+
+build/model/kw_dco.osdi: model/kw_dco.va
+	mkdir -p build/model
+	openvaf model/kw_dco.va -o $@
+
+# vlnggen names the library after a .v argument, and reads a stray inputs.h in its folder
+build/model/kw_cal.so: rtl/kw_cal.sv
+	rm -rf build/model/kw_cal.so build/model/kw_cal_obj_dir build/model/inputs.h
+	mkdir -p build/model
+	ln -sf ../../rtl/kw_cal.sv build/model/kw_cal.v
+	cd build/model && ngspice vlnggen kw_cal.v > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	@test -f $@ || { cat build/model/vlnggen.log; echo "vlnggen wrote no $@"; exit 1; }
 
 # kw_core drawn in Magic from layout/kw_core.tcl and the block scripts: build/layout/kw_core.gds
 layout:
