@@ -1,0 +1,108 @@
+"""kw_dco.va's parameters from transistor frequencies: the bank from codes around the trimmed
+word, the start-up scale from the ring's own start."""
+
+import numpy as np
+
+BANK = ["c_b%d" % bit for bit in range(8)]
+
+
+def _codes(codes, f_hz):
+    codes = np.asarray(codes)
+    f_hz = np.asarray(f_hz, dtype=float)
+    if codes.ndim != 1 or codes.shape != f_hz.shape:
+        raise ValueError("codes and frequencies differ in length")
+    if not np.all(np.isfinite(f_hz)) or np.any(f_hz <= 0):
+        raise ValueError("a frequency is missing, zero or negative")
+    if codes.dtype.kind not in "iu" or np.any(codes < 0) or np.any(codes > 255):
+        raise ValueError("a code is not an integer from 0 to 255")
+    return codes.astype(int), f_hz
+
+
+def bits(codes):
+    return np.array([[(code >> bit) & 1 for bit in range(8)] for code in codes], dtype=float)
+
+
+def fit_bank(codes, f_hz, i_ring):
+    """c_0 and c_b0 .. c_b7 for 1/f = (c_0 - sum of w_k c_bk) / i_ring, least squares in 1/f.
+
+    Needs nine distinct codes at least, among which every bit is toggled against the rest."""
+    codes, f_hz = _codes(codes, f_hz)
+    if i_ring <= 0:
+        raise ValueError("i_ring must be positive")
+    if np.unique(codes).size != codes.size:
+        raise ValueError("a code appears twice")
+    if codes.size < 9:
+        raise ValueError(f"{codes.size} codes, fewer than the nine unknowns")
+    matrix = np.column_stack([np.ones(codes.size), -bits(codes)])
+    if np.linalg.matrix_rank(matrix) < 9:
+        raise ValueError("the codes do not toggle every bit independently")
+    solution, *_ = np.linalg.lstsq(matrix, i_ring / f_hz, rcond=None)
+    params = {"i_ring": float(i_ring), "c_0": float(solution[0])}
+    params.update({name: float(value) for name, value in zip(BANK, solution[1:])})
+    return params
+
+
+def frequency(params, codes):
+    """The model's settled LO frequency (Hz) at each code."""
+    codes = np.asarray(codes, dtype=int)
+    bank = params["c_0"] - bits(codes) @ np.array([params[name] for name in BANK])
+    if np.any(bank <= 0):
+        raise ValueError("the fitted bank is not positive at every code")
+    return params["i_ring"] / bank
+
+
+def worst_error_mhz(params, codes, f_hz):
+    """The model's worst |error| (MHz) at the given codes."""
+    codes, f_hz = _codes(codes, f_hz)
+    if codes.size == 0:
+        raise ValueError("no code to compare at")
+    return float(np.max(np.abs(frequency(params, codes) - f_hz))) / 1e6
+
+
+def _start_lsq(time, f_hz, tau):
+    """f = f_final - (f_final start_a) exp(-t / tau), linear for a given tau."""
+    matrix = np.column_stack([np.ones(time.size), -np.exp(-time / tau)])
+    solution, *_ = np.linalg.lstsq(matrix, f_hz, rcond=None)
+    error = matrix @ solution - f_hz
+    return solution, float(np.sqrt(np.mean(error ** 2)))
+
+
+def fit_start(time, f_hz, tau_min=1e-9, tau_max=2e-6):
+    """f_final, start_a and start_tau for f(t) = f_final (1 - start_a exp(-t / start_tau)), t from
+    the ring's start, and the fit's rms error in Hz.
+
+    tau is searched on a log grid and refined by golden section; the other two are linear. A
+    ring that does not creep fits any tau with start_a near zero."""
+    time = np.asarray(time, dtype=float)
+    f_hz = np.asarray(f_hz, dtype=float)
+    if time.shape != f_hz.shape or time.ndim != 1:
+        raise ValueError("times and frequencies differ in length")
+    if time.size < 6:
+        raise ValueError(f"{time.size} points, too few for a start-up fit")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(f_hz))) or np.any(f_hz <= 0):
+        raise ValueError("a time or frequency is missing or not positive")
+    if np.any(np.diff(time) <= 0) or time[0] < 0:
+        raise ValueError("times must rise from the ring's start")
+    grid = np.geomspace(tau_min, tau_max, 121)
+    errors = [_start_lsq(time, f_hz, tau)[1] for tau in grid]
+    best = int(np.argmin(errors))
+    low, high = np.log(grid[max(best - 1, 0)]), np.log(grid[min(best + 1, grid.size - 1)])
+    ratio = (np.sqrt(5) - 1) / 2
+    for _ in range(60):
+        a = high - ratio * (high - low)
+        b = low + ratio * (high - low)
+        if _start_lsq(time, f_hz, np.exp(a))[1] < _start_lsq(time, f_hz, np.exp(b))[1]:
+            high = b
+        else:
+            low = a
+    tau = float(np.exp(0.5 * (low + high)))
+    (final, scaled), rms = _start_lsq(time, f_hz, tau)
+    if final <= 0:
+        raise ValueError("the start-up fit has no positive final frequency")
+    return {"f_final": float(final), "start_a": float(scaled / final), "start_tau": tau,
+            "rms_hz": rms}
+
+
+def start_scale(start, time):
+    """The start-up scale 1 - start_a exp(-t / start_tau) at the given times."""
+    return 1.0 - start["start_a"] * np.exp(-np.asarray(time, dtype=float) / start["start_tau"])
