@@ -1,6 +1,7 @@
 # konari-wake
 CORNER ?= tt
 TEMP ?= 27
+VDD ?= 1.2
 PYTHON ?= python3
 CONFIG := signoff/konari_wake.toml
 CORE_CONFIG := signoff/kw_core.toml
@@ -73,13 +74,26 @@ pending:
 	@echo "signoff/pending (figures not met and parts not built yet):"
 	@cat signoff/pending
 
-sim:
-ifeq ($(CORE),schematic)
-	$(PYTHON) benches/rx.py --corner $(CORNER) --temp $(TEMP) --core schematic
-else
+# Calibration at one corner outside signoff: the DCO's transistor run, the model fitted to it and
+# kw_cal through d_cosim on the model. Prints the word, its frequency and each window's count.
+CAL_LOG := build/cal/cal_$(CORNER)_$(TEMP)C_$(VDD)V.log
+
+cal: model
+	@mkdir -p build/cal
+	@$(PYTHON) benches/cal.py --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) > $(CAL_LOG); \
+	status=$$?; cat $(CAL_LOG); exit $$status
+
+# The whole receiver at the word that calibration gives at its corner (make cal first, here)
+sim: cal
+ifneq ($(CORE),schematic)
 	$(MAKE) --no-print-directory extract
-	$(PYTHON) benches/rx.py --corner $(CORNER) --temp $(TEMP) --core build/extracted/kw_core_sim.spice
 endif
+	@word=$$(sed -n 's/^word = \([0-9][0-9]*\)$$/\1/p' $(CAL_LOG)); \
+	if [ -z "$$word" ]; then echo "make sim: no calibrated word in $(CAL_LOG)"; exit 1; fi; \
+	core=$(if $(filter schematic,$(CORE)),schematic,build/extracted/kw_core_sim.spice); \
+	$(PYTHON) benches/rx.py --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) --core $$core \
+		--word $$word --word-from "kw_cal through d_cosim on the DCO model fitted at $(CORNER), \
+	$(TEMP) C, $(VDD) V by make cal ($(CAL_LOG))"
 
 # Outside CI, on the extracted core (make extract first). A run that ends SIGNOFF FAIL still
 # writes its page, then make stops with an error.

@@ -20,9 +20,16 @@ CORE_SCHEMATIC = os.path.join(ROOT, "cells", "kw_core.spice")
 CORE_EXTRACTED = os.path.join(ROOT, "build", "extracted", "kw_core.spice")
 
 
-def setup(description):
-    """Header, netlist and run folder: signoff's, or made here for make sim."""
+def setup(description, calibrated=None):
+    """Header, netlist and run folder: signoff's, or made here for make sim.
+
+    With calibrated (a list), --word and --word-from are accepted, and the word given and where it
+    came from are appended to that list."""
     parser = argparse.ArgumentParser(description=description)
+    if calibrated is not None:
+        parser.add_argument("--word", type=int, help="DCO word to apply in place of the trim")
+        parser.add_argument("--word-from", default="given on the command line",
+                            help="where the word came from, printed with it")
     parser.add_argument("--corner", help="process corner (tt, ss, ff) for a run outside signoff")
     parser.add_argument("--temp", type=float, default=27.0)
     parser.add_argument("--vdd", type=float, default=1.2)
@@ -30,6 +37,10 @@ def setup(description):
                         help="kw_core for a run outside signoff: an extracted netlist (default: "
                              "signoff extract's) or 'schematic'")
     args = parser.parse_args()
+    if calibrated is not None and args.word is not None:
+        if not 0 <= args.word <= 255:
+            sys.exit(f"word {args.word} is not from 0 to 255")
+        calibrated += [args.word, args.word_from]
     if args.corner:
         workdir = os.path.join(ROOT, "build", "sim", f"{args.corner}_{args.temp:g}C_{args.vdd:g}V")
         os.makedirs(workdir, exist_ok=True)

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Whole receiver for 1 us at its trimmed word, -60 dBm burst at 0.3 us: baseband step."""
+"""Whole receiver for 1 us at its trimmed word (or a calibrated word given with --word), -60 dBm
+burst at 0.3 us: baseband step."""
 
 import receiver
 from receiver import EMF_60DBM, F_RF
@@ -19,11 +20,16 @@ def deck(header, netlist, word, vdd):
         "rx.raw")
 
 def main():
-    workdir, header, netlist, vdd = receiver.setup(__doc__)
+    calibrated = []
+    workdir, header, netlist, vdd = receiver.setup(__doc__, calibrated)
     receiver.core(netlist)
-    word, f_ghz = receiver.trim_word(1.95, header, netlist, workdir, vdd)
-    print(f"trim_word = {word}")
-    print(f"trim_f_ghz = {f_ghz:.4f}")
+    if calibrated:
+        word, source = calibrated
+        print(f"word = {word} (calibrated: {source}), not trimmed")
+    else:
+        word, f_ghz = receiver.trim_word(1.95, header, netlist, workdir, vdd)
+        print(f"trim_word = {word}")
+        print(f"trim_f_ghz = {f_ghz:.4f}")
     waves = receiver.simulate(deck(header, netlist, word, vdd), workdir, "rx")
     time, bb = waves["time"], waves["v(bb_out)"]
     print(f"baseline_drift_mv = {drift(time, bb, *BASELINE) * 1e3:.3f}")
