@@ -60,7 +60,7 @@ logic:
 	bash tb/run.sh tb
 	bash tb/run.sh reset
 
-# kw_cal through the ORFS flow in build/flow (two cores, about 12 minutes)
+# kw_cal through the ORFS flow in build/flow (two cores, about 4 minutes)
 flow:
 	bash flow/run.sh
 

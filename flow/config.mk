@@ -28,3 +28,7 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export USE_FILL = 1
 
 export OR_SEED = 1
+
+# tracks on the cells' grid and a lighter global-route derating: a third of the routing time
+export MAKE_TRACKS   = $(KW_ROOT)/flow/make_tracks.tcl
+export FASTROUTE_TCL = $(KW_ROOT)/flow/fastroute.tcl
