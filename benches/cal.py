@@ -15,7 +15,7 @@ sys.path.insert(0, ROOT)
 
 from meas import calloop, dcofit, spice, trim  # noqa: E402
 from meas.raw import read_raw  # noqa: E402
-from meas.tuning import crossings, frequency  # noqa: E402
+from meas.tuning import frequency  # noqa: E402
 
 TARGET_GHZ = 1.95
 FIRST_WORD = 128
@@ -35,10 +35,6 @@ START_BIN = 4e-9
 # The bank fit has one degree of freedom in scale: i_ring is held at this value and the
 # capacitances are fitted against it.
 I_RING = 100e-6
-
-FIT_LINE = re.compile(r"^fit_code\s*=\s*(-?\d+)\s+fit_end_ns\s*=\s*([-+0-9.eE]+)\s+"
-                      r"div_en\s*=\s*([01])\s*$", re.MULTILINE)
-
 
 def circuit(header, netlist):
     """The trim's circuit (kw_bias, kw_dco, kw_div16, the mixer's schematic on the LO) with the
@@ -134,37 +130,11 @@ def deck(header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def parse_fit_lines(log):
-    """(code, end time in s, div_en) of every fit line; raises ValueError on none."""
-    found = [(int(code), float(end) * 1e-9, int(div_en))
-             for code, end, div_en in FIT_LINE.findall(log)]
-    if not found:
-        raise ValueError("the calibration run printed no fit code")
-    return found
-
-
-def start_record(time, lo, stop):
-    """Frequency of the ring against time from its start: whole cycles in bins of START_BIN."""
-    rising = crossings(time, lo, 0.5 * (np.max(lo) + np.min(lo)))
-    rising = rising[(rising >= START_FROM) & (rising <= stop)]
-    if rising.size < 20:
-        raise ValueError("the ring did not start")
-    times, freqs = [], []
-    begin = START_FROM
-    while begin + START_BIN <= stop:
-        inside = rising[(rising >= begin) & (rising < begin + START_BIN)]
-        if inside.size >= 3:
-            times.append(0.5 * (inside[0] + inside[-1]))
-            freqs.append((inside.size - 1) / (inside[-1] - inside[0]))
-        begin += START_BIN
-    return np.array(times), np.array(freqs)
-
-
 def measure(log, raw_path):
     """The transistor run's figures: start-up, search, codes with the divider on and off."""
     waves = read_raw(raw_path)
     time, lo = waves["time"], waves["v(lo)"]
-    fits = parse_fit_lines(log)
+    fits = dcofit.parse_fit_lines(log)
     trials = trim.parse_trials(log)
     if len(trials) != 8:
         raise ValueError(f"{len(trials)} search trials, expected 8")
@@ -183,33 +153,11 @@ def measure(log, raw_path):
         raise ValueError("the fit codes do not begin at the trimmed word")
     return {
         "word": word,
-        "start": start_record(time, lo, WARM_UP),
+        "start": dcofit.start_record(time, lo, START_FROM, WARM_UP, START_BIN),
         "search": [(code, end, f_at(end)) for code, end in search],
         "on": [(code, end, f_at(end)) for code, end in on],
         "off": {code: f_at(end) for code, end in off},
     }
-
-
-def fit_model(run):
-    """kw_dco.va's parameters: the start-up from the ring's own start, the bank from the word and
-    its toggles with the divider on, each frequency taken back to its settled value."""
-    start = dcofit.fit_start(*run["start"])
-    settled = lambda end, f_hz: f_hz / dcofit.start_scale(start, end - 0.5 * MEASURE_TIME)  # noqa: E731
-    word = run["word"]
-    toggles = {word} | {word ^ (1 << bit) for bit in range(8)}
-    fit = [(code, settled(end, f_hz)) for code, end, f_hz in run["on"] if code in toggles]
-    left_out = [(code, settled(end, f_hz)) for code, end, f_hz in run["on"]
-                if code not in toggles]
-    search = [(code, settled(end, f_hz)) for code, end, f_hz in run["search"]]
-    params = dcofit.fit_bank([c for c, _ in fit], [f for _, f in fit], I_RING)
-    params.update(start_a=start["start_a"], start_tau=start["start_tau"], t_on=0.0, t_off=1.0)
-    if not left_out:
-        raise ValueError("no code was left out of the fit")
-    errors = {
-        "neighbours": dcofit.worst_error_mhz(params, *zip(*left_out)),
-        "search": dcofit.worst_error_mhz(params, *zip(*search)),
-    }
-    return params, start, errors
 
 
 def setup():
@@ -243,7 +191,8 @@ def main():
     for code, f_hz in sorted(run["off"].items()):
         print(f"code {code:3d} div_en 0: {f_hz / 1e9:.5f} GHz")
 
-    params, start, errors = fit_model(run)
+    params, start, errors = dcofit.fit_model(run["word"], *run["start"], run["on"], run["search"],
+                                             I_RING, 0.5 * MEASURE_TIME)
     print(f"start_f_final_ghz = {start['f_final'] / 1e9:.5f}")
     print(f"start_a = {start['start_a']:.5f}")
     print(f"start_tau_ns = {start['start_tau'] * 1e9:.2f}")

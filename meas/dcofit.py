@@ -1,7 +1,11 @@
 """kw_dco.va's parameters from transistor frequencies: the bank from codes around the trimmed
 word, the start-up scale from the ring's own start."""
 
+import re
+
 import numpy as np
+
+from meas.tuning import crossings
 
 BANK = ["c_b%d" % bit for bit in range(8)]
 
@@ -106,3 +110,74 @@ def fit_start(time, f_hz, tau_min=1e-9, tau_max=2e-6):
 def start_scale(start, time):
     """The start-up scale 1 - start_a exp(-t / start_tau) at the given times."""
     return 1.0 - start["start_a"] * np.exp(-np.asarray(time, dtype=float) / start["start_tau"])
+
+
+FIT_LINE = re.compile(r"^fit_code\s*=\s*(-?\d+)\s+fit_end_ns\s*=\s*([-+0-9.eE]+)\s+"
+                      r"div_en\s*=\s*([01])\s*$")
+
+
+def parse_fit_lines(log):
+    """(code, end time in s, div_en) of every fit line of a calibration run's log.
+
+    Raises ValueError when there is none, or when a line that begins like one does not parse."""
+    found = []
+    for line in log.splitlines():
+        if not line.startswith("fit_code"):
+            continue
+        match = FIT_LINE.match(line.strip())
+        if not match:
+            raise ValueError(f"garbled fit line: {line.strip()}")
+        code, end, div_en = match.groups()
+        found.append((int(code), float(end) * 1e-9, int(div_en)))
+    if not found:
+        raise ValueError("the calibration run printed no fit code")
+    return found
+
+
+def start_record(time, wave, begin, stop, width):
+    """The ring's frequency against time from its start: whole cycles between rising mid-swing
+    crossings, in bins of width from begin to stop. Returns (times, Hz)."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.shape != wave.shape or time.size < 4 or time[-1] < stop:
+        raise ValueError("the record does not cover the start")
+    rising = crossings(time, wave, 0.5 * (np.max(wave) + np.min(wave)))
+    rising = rising[(rising >= begin) & (rising <= stop)]
+    if rising.size < 20:
+        raise ValueError("the ring did not start")
+    times, freqs = [], []
+    while begin + width <= stop + 1e-15:
+        inside = rising[(rising >= begin) & (rising < begin + width)]
+        if inside.size >= 3:
+            times.append(0.5 * (inside[0] + inside[-1]))
+            freqs.append((inside.size - 1) / (inside[-1] - inside[0]))
+        begin += width
+    return np.array(times), np.array(freqs)
+
+
+def fit_model(word, start_times, start_hz, on, search, i_ring, settle_time):
+    """kw_dco.va's parameters from one calibration run, and the model's worst errors (MHz).
+
+    on and search are (code, end time, Hz) with the divider on: the fit codes and the trim's
+    trials. The start-up comes from the ring's own start; every frequency is taken back to its
+    settled value at the middle of its window (settle_time before its end); the bank is fitted
+    to the word and its eight toggles, and checked at every other code."""
+    start = fit_start(start_times, start_hz)
+
+    def settled(items):
+        return [(code, f_hz / start_scale(start, end - settle_time)) for code, end, f_hz in items]
+
+    toggles = {word} | {word ^ (1 << bit) for bit in range(8)}
+    fit = [(code, f_hz) for code, f_hz in settled(on) if code in toggles]
+    left_out = [(code, f_hz) for code, f_hz in settled(on) if code not in toggles]
+    if len(fit) != 9:
+        raise ValueError(f"{len(fit)} of the word and its eight toggles were measured")
+    if not left_out or not search:
+        raise ValueError("no code was left out of the fit")
+    params = fit_bank([c for c, _ in fit], [f for _, f in fit], i_ring)
+    params.update(start_a=start["start_a"], start_tau=start["start_tau"], t_on=0.0, t_off=1.0)
+    errors = {
+        "neighbours": worst_error_mhz(params, *zip(*left_out)),
+        "search": worst_error_mhz(params, *zip(*settled(search))),
+    }
+    return params, start, errors
