@@ -8,8 +8,6 @@ import os
 import re
 import sys
 
-import numpy as np
-
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
@@ -210,13 +208,13 @@ def main():
     print(f"word = {loop['word']}")
     print(f"model_f_lo_ghz = {loop['f_lo_mhz'] / 1e3:.5f}")
     print(f"done_us = {loop['done_us']:.3f}")
-    if loop["word"] not in run["off"]:
-        print(f"no lo_error_mhz: word {loop['word']} lies outside the measured neighbours "
-              f"{min(run['off'])} to {max(run['off'])}")
+    try:
+        error = dcofit.lo_error_mhz(loop["word"], run["off"], TARGET_GHZ * 1e9)
+    except ValueError as missing:
+        print(f"no lo_error_mhz: {missing}")
         return 1
-    f_word = run["off"][loop["word"]]
-    print(f"word_f_ghz = {f_word / 1e9:.5f}")
-    print(f"lo_error_mhz = {abs(f_word - TARGET_GHZ * 1e9) / 1e6:.3f}")
+    print(f"word_f_ghz = {run['off'][loop['word']] / 1e9:.5f}")
+    print(f"lo_error_mhz = {error:.3f}")
     return 0
 
 

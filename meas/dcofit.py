@@ -181,3 +181,13 @@ def fit_model(word, start_times, start_hz, on, search, i_ring, settle_time):
         "search": worst_error_mhz(params, *zip(*settled(search))),
     }
     return params, start, errors
+
+
+def lo_error_mhz(word, off_hz, target_hz):
+    """|LO - target| (MHz) of the final word from the transistor frequencies with the divider off
+    (code -> Hz). The word must be among the codes measured, else there is no figure."""
+    if word not in off_hz:
+        codes = sorted(off_hz)
+        span = f"{codes[0]} to {codes[-1]}" if codes else "none"
+        raise ValueError(f"word {word} lies outside the measured neighbours ({span})")
+    return abs(off_hz[word] - target_hz) / 1e6

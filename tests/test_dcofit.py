@@ -174,3 +174,16 @@ def test_fit_model_with_the_word_wrong_fails():
     on, search, times, start_hz = calibration_run(161)
     with pytest.raises(ValueError):
         dcofit.fit_model(162, times, start_hz, on, search, 100e-6, 1.5e-9)
+
+
+def test_lo_error_either_side_of_the_target():
+    off = {162: 1.9428e9, 163: 1.9564e9}
+    assert dcofit.lo_error_mhz(163, off, 1.95e9) == pytest.approx(6.4)
+    assert dcofit.lo_error_mhz(162, off, 1.95e9) == pytest.approx(7.2)
+
+
+def test_lo_error_of_a_word_not_measured_fails():
+    with pytest.raises(ValueError):
+        dcofit.lo_error_mhz(170, {162: 1.9428e9, 163: 1.9564e9}, 1.95e9)
+    with pytest.raises(ValueError):
+        dcofit.lo_error_mhz(170, {}, 1.95e9)
