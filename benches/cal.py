@@ -196,8 +196,8 @@ def main():
     print(f"start_tau_ns = {start['start_tau'] * 1e9:.2f}")
     print(f"start_fit_rms_mhz = {start['rms_hz'] / 1e6:.3f}")
     print("model: " + " ".join(f"{key}={params[key]:.6g}" for key in calloop.MODEL_KEYS))
-    print(f"search_residual_mhz = {errors['search']:.3f}")
-    print(f"fit_residual_mhz = {max(errors.values()):.3f}")
+    print(f"fit_worst_fitted_mhz = {errors['fitted']:.3f}")
+    print(f"fit_residual_mhz = {errors['left_out']:.3f}")
 
     loop = calloop.run(params, workdir, timing={"vdd": vdd})
     print("window counts: " + " ".join(str(count) for count in loop["counts"]))

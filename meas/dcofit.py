@@ -160,8 +160,9 @@ def fit_model(word, start_times, start_hz, on, search, i_ring, settle_time):
 
     on and search are (code, end time, Hz) with the divider on: the fit codes and the trim's
     trials. The start-up comes from the ring's own start; every frequency is taken back to its
-    settled value at the middle of its window (settle_time before its end); the bank is fitted
-    to the word and its eight toggles, and checked at every other code."""
+    settled value at the middle of its window (settle_time before its end). The bank is fitted
+    to the word, its eight toggles and the trim's trials, and checked at the word's other
+    neighbours, which are left out of the fit."""
     start = fit_start(start_times, start_hz)
 
     def settled(items):
@@ -169,16 +170,20 @@ def fit_model(word, start_times, start_hz, on, search, i_ring, settle_time):
 
     toggles = {word} | {word ^ (1 << bit) for bit in range(8)}
     fit = [(code, f_hz) for code, f_hz in settled(on) if code in toggles]
-    left_out = [(code, f_hz) for code, f_hz in settled(on) if code not in toggles]
     if len(fit) != 9:
         raise ValueError(f"{len(fit)} of the word and its eight toggles were measured")
-    if not left_out or not search:
+    trials = [(code, f_hz) for code, f_hz in settled(search) if code not in toggles]
+    if len({code for code, _ in trials}) != len(trials):
+        raise ValueError("the trim tried a code twice")
+    fit += trials
+    left_out = [(code, f_hz) for code, f_hz in settled(on) if code not in toggles]
+    if not left_out:
         raise ValueError("no code was left out of the fit")
     params = fit_bank([c for c, _ in fit], [f for _, f in fit], i_ring)
     params.update(start_a=start["start_a"], start_tau=start["start_tau"], t_on=0.0, t_off=1.0)
     errors = {
-        "neighbours": worst_error_mhz(params, *zip(*left_out)),
-        "search": worst_error_mhz(params, *zip(*settled(search))),
+        "left_out": worst_error_mhz(params, *zip(*left_out)),
+        "fitted": worst_error_mhz(params, *zip(*fit)),
     }
     return params, start, errors
 

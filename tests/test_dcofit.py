@@ -161,7 +161,16 @@ def test_fit_model_of_a_known_run():
     params, start, errors = dcofit.fit_model(161, times, start_hz, on, search, 100e-6, 1.5e-9)
     assert params["c_b7"] == pytest.approx(KNOWN["c_b7"], rel=1e-4)
     assert start["start_a"] == pytest.approx(0.2, rel=1e-3)
-    assert errors["neighbours"] < 0.01 and errors["search"] < 0.01
+    assert errors["left_out"] < 0.01 and errors["fitted"] < 0.01
+
+
+def test_fit_model_shows_a_neighbour_off_its_curve():
+    on, search, times, start_hz = calibration_run(161)
+    code, end, f_hz = on[-1]
+    on[-1] = (code, end, f_hz + 8e6)
+    _, _, errors = dcofit.fit_model(161, times, start_hz, on, search, 100e-6, 1.5e-9)
+    assert errors["left_out"] == pytest.approx(8.0, rel=0.05)
+    assert errors["fitted"] < 0.01
 
 
 def test_fit_model_without_every_toggle_fails():
