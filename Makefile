@@ -1,6 +1,7 @@
 # konari-wake
 CORNER ?= tt
 TEMP ?= 27
+VDD ?= 1.2
 PYTHON ?= python3
 CONFIG := signoff/konari_wake.toml
 CORE_CONFIG := signoff/kw_core.toml
@@ -12,7 +13,7 @@ CROSSINGS := signoff/crossings.toml
 CROSSING_CORNERS := $(shell sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"/\1/p}' $(CROSSINGS) | paste -sd, -)
 MISMATCH := signoff/rx_mismatch.toml
 
-.PHONY: test build pytest logic layout extract picture signoff pending sim crossings crossings-core mc clean
+.PHONY: test build model pytest logic flow layout extract picture signoff pending sim cal crossings crossings-core mc clean
 
 test:
 	@start=$$(date +%s); \
@@ -24,7 +25,22 @@ test:
 	echo "wall time: $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 
-build: logic extract
+build: logic model extract
+
+# the DCO model for ngspice (OpenVAF) and kw_cal for d_cosim (Verilator through ngspice's vlnggen)
+model: build/model/kw_dco.osdi build/model/kw_cal.so
+
+build/model/kw_dco.osdi: model/kw_dco.va
+	mkdir -p build/model
+	openvaf model/kw_dco.va -o $@
+
+# vlnggen names the library after a .v argument, and reads a stray inputs.h in its folder
+build/model/kw_cal.so: rtl/kw_cal.sv
+	rm -rf build/model/kw_cal.so build/model/kw_cal_obj_dir build/model/inputs.h
+	mkdir -p build/model
+	ln -sf ../../rtl/kw_cal.sv build/model/kw_cal.v
+	cd build/model && ngspice vlnggen kw_cal.v > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	@test -f $@ || { cat build/model/vlnggen.log; echo "vlnggen wrote no $@"; exit 1; }
 
 # kw_core drawn in Magic from layout/kw_core.tcl and the block scripts: build/layout/kw_core.gds
 layout:
@@ -44,6 +60,10 @@ logic:
 	bash tb/run.sh tb
 	bash tb/run.sh reset
 
+# kw_cal through the ORFS flow in build/flow (two cores, about 4 minutes)
+flow:
+	bash flow/run.sh
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
@@ -58,13 +78,26 @@ pending:
 	@echo "signoff/pending (figures not met and parts not built yet):"
 	@cat signoff/pending
 
-sim:
-ifeq ($(CORE),schematic)
-	$(PYTHON) benches/rx.py --corner $(CORNER) --temp $(TEMP) --core schematic
-else
+# Calibration at one corner outside signoff: the DCO's transistor run, the model fitted to it and
+# kw_cal through d_cosim on the model. Prints the word, its frequency and each window's count.
+CAL_LOG := build/cal/cal_$(CORNER)_$(TEMP)C_$(VDD)V.log
+
+cal: model
+	@mkdir -p build/cal
+	@$(PYTHON) benches/cal.py --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) > $(CAL_LOG); \
+	status=$$?; cat $(CAL_LOG); exit $$status
+
+# The whole receiver at the word that calibration gives at its corner (make cal first, here)
+sim: cal
+ifneq ($(CORE),schematic)
 	$(MAKE) --no-print-directory extract
-	$(PYTHON) benches/rx.py --corner $(CORNER) --temp $(TEMP) --core build/extracted/kw_core_sim.spice
 endif
+	@word=$$(sed -n 's/^word = \([0-9][0-9]*\)$$/\1/p' $(CAL_LOG)); \
+	if [ -z "$$word" ]; then echo "make sim: no calibrated word in $(CAL_LOG)"; exit 1; fi; \
+	core=$(if $(filter schematic,$(CORE)),schematic,build/extracted/kw_core_sim.spice); \
+	$(PYTHON) benches/rx.py --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) --core $$core \
+		--word $$word --word-from "kw_cal through d_cosim on the DCO model fitted at $(CORNER), \
+	$(TEMP) C, $(VDD) V by make cal ($(CAL_LOG))"
 
 # Outside CI, on the extracted core (make extract first). A run that ends SIGNOFF FAIL still
 # writes its page, then make stops with an error.
