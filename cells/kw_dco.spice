@@ -43,6 +43,13 @@ xpl1 dn dn vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1
 xpl2 o dn vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1
 * start-up: about 10 nA, so that o cannot rest at vdd with the loop dead
 xnpd o vbn_dco vss vss sg13_lv_nmos w=0.15u l=20u ng=1 m=1
+* start-up kick: while vh is below about 0.35 V the amplifier's inputs sit under its pair's
+* threshold and o drifts on xnpd alone (0.65 us after a 0.2 us ramp at ss_cold). A skewed
+* inverter on vh (strong NMOS, weak PMOS: trip near 0.35 V) then pulls o down hard; it is off
+* once vh is up (0.77 V or more in regulation), so it adds no offset to the loop
+xkp kick vh vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 m=1
+xkn kick vh vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xko o kick vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 * reservoir under the ring
 xres vh vss cap_cmim w=20u l=20u
 

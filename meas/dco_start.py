@@ -22,6 +22,8 @@ REF_TOL = 0.01
 FREQ_TOL = 0.01
 # final values before the step, and after it at the record's end
 FINAL_WINDOW = 50e-9
+# the loop must have held for this long before the step, or the start is not shown
+HOLD_WINDOW = 200e-9
 # ring cycles a frequency reading spans
 CYCLES = 4
 # least movement of vh that counts as a step response
@@ -57,7 +59,8 @@ def start_time(time, vdd, vh, o, ah, vhh, ring, ramp_end=RAMP_END, step_time=STE
 
     The final rate is the ring's mean over the last FINAL_WINDOW before the step. The loop
     regulates where its amplifier's output o lies RAIL_MARGIN inside both rails and its inputs
-    ah and vhh agree within REF_TOL. Raises StartError where it does not regulate at the step."""
+    ah and vhh agree within REF_TOL. Raises StartError where it has not regulated for HOLD_WINDOW
+    before the step."""
     time = np.asarray(time, float)
     if time.size < 4 or time[-1] < step_time:
         raise StartError(f"the record ends at {time[-1] if time.size else 0:.4g} s, before the "
@@ -77,7 +80,7 @@ def start_time(time, vdd, vh, o, ah, vhh, ring, ramp_end=RAMP_END, step_time=STE
     bad_at = np.concatenate([grid[loop_bad], ring_bad_at])
     # the ring's own readings start late: before its first reading it has not run within 1 %
     bad_at = np.append(bad_at, edge_time[0])
-    if np.any(bad_at >= step_time - FINAL_WINDOW):
+    if np.any(bad_at >= step_time - HOLD_WINDOW):
         at = float(np.max(bad_at))
         raise StartError(f"the loop does not regulate before the step (out of bounds at "
                          f"{at * 1e6:.4f} us: o {np.interp(at, time, o):.3f} V, "

@@ -10,7 +10,7 @@ F0 = 2.0e9
 VH = 0.8
 
 
-def _start(tau=50e-9, deficit=0.2, rail_until=0.0, stop=1.3e-6, vdd=1.2):
+def _start(tau=50e-9, deficit=0.2, rail_until=0.0, stop=dco_start.STEP_TIME + 0.1e-6, vdd=1.2):
     """A ring whose rate approaches F0 as 1 - deficit exp(-(t - 0.2 us) / tau), with the
     amplifier's output at the rail until rail_until."""
     time = np.arange(0.0, stop, 5e-12)
@@ -62,7 +62,7 @@ def _step(ratio, amplitude=3e-3, omega=2 * np.pi * 20e6, ripple=1e-3):
     """vh after the step: a damped sine, whose successive extremes are pi / omega apart, so
     each is ratio times the one before; the ring's ripple on vh at F0 rides on it."""
     sigma = -math.log(ratio) * omega / math.pi if ratio > 0 else 0.0
-    time = np.arange(0.0, 1.1e-6, 5e-12)
+    time = np.arange(0.0, dco_start.STEP_TIME + 0.3e-6, 5e-12)
     t = np.clip(time - dco_start.STEP_TIME, 0, None)
     if ratio > 0:
         dev = amplitude * np.exp(-sigma * t) * np.sin(omega * t)
@@ -109,3 +109,9 @@ def test_garbled_raw_fails(tmp_path, capsys):
     path = tmp_path / "dco_start.raw"
     path.write_text("Title: garbled\nPlotname: Transient Analysis\nNo. Variables: 2\n")
     assert dco_start.main([str(path)]) == 1
+
+
+def test_start_too_close_to_the_step_gives_no_figure():
+    # regulating only 100 ns before the step: the hold before it is not shown
+    with pytest.raises(StartError):
+        start_time(*_start(rail_until=dco_start.STEP_TIME - 100e-9))
