@@ -381,6 +381,27 @@ step at the MSB carry (word 127 2.0253 GHz, word 128 2.0234 GHz). Bit 7's weight
 bits 0 to 6 together there; a slightly larger bit 7 (super-binary at the carry, as the plan has it)
 is the next step. Open in signoff/pending.
 
+### Start-up from a supply ramp
+
+The supply loop had never been started from a ramp: every earlier bench began at its operating
+point. The dco_start deck (kw_bias and kw_dco with the mixer on the LO and the divider off, word
+128, supply from 0 V over 0.2 us) showed a slow start at ss_cold: the ring only began to run
+0.65 us after the ramp's end (t_start_us about 0.8 against the 1 us limit; the 1.25 us scratch run
+of dco_start at ss_cold on 1e08780). While vh sits near 0.26 V, the amplifier's pair sees 0.6 vh and
+0.6 v(a) at its gates, both under its threshold at slow and cold, so the amplifier is dead and o
+only drifts down on the 10 nA of xnpd (about 0.05 V/us on 0.5 pF); the bias itself is live by
+0.4 us there (scratch transient of kw_bias alone). A start-up kick now pulls o down while vh is
+low: a skewed inverter on vh (trip near 0.35 V) drives a 0.5u/0.5u pull-down on o, which lets go
+once vh is up and adds no offset in regulation (f at word 128, tt: 1.8333 GHz against 1.8331
+without it). ss_cold now starts in 0.249 us and tt in 0.152 us (signoff sim dco_start on 79905d1's
+cells, schematic). The loop is heavily damped: a 2.5 uA step into vh gives 0.004 to 0.017 of
+ringing.
+
+An earlier reading of the start put the current step at 0.8 us, inside the ring's last settling at
+ss_hot, where the bias's own start (vbn_dco settling until about 0.6 us) moves the amplifier's
+offset and the ring's rate by about 3 %; the step is at 1.1 us now, and the loop must hold 200 ns
+before it or the bench gives no figure.
+
 ## Layout (kw_ifamp)
 
 layout/kw_ifamp.tcl draws kw_ifamp flat from the kit's generators (sg13_lv_nmos/pmos nf 1,
