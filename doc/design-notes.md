@@ -386,8 +386,8 @@ is the next step. Open in signoff/pending.
 The supply loop had never been started from a ramp: every earlier bench began at its operating
 point. The dco_start deck (kw_bias and kw_dco with the mixer on the LO and the divider off, word
 128, supply from 0 V over 0.2 us) showed a slow start at ss_cold: the ring only began to run
-0.65 us after the ramp's end (t_start_us about 0.8 against the 1 us limit; the 1.25 us scratch run
-of dco_start at ss_cold on 1e08780). While vh sits near 0.26 V, the amplifier's pair sees 0.6 vh and
+0.65 us after the ramp's end and was still settling 0.75 us after it, against the 1 us limit
+(scratch run of the first dco_start deck at ss_cold, schematic). While vh sits near 0.26 V, the amplifier's pair sees 0.6 vh and
 0.6 v(a) at its gates, both under its threshold at slow and cold, so the amplifier is dead and o
 only drifts down on the 10 nA of xnpd (about 0.05 V/us on 0.5 pF); the bias itself is live by
 0.4 us there (scratch transient of kw_bias alone). A start-up kick now pulls o down while vh is
