@@ -34,6 +34,7 @@ START_BIN = 4e-9
 # capacitances are fitted against it.
 I_RING = 100e-6
 
+
 def circuit(header, netlist):
     """The trim's circuit (kw_bias, kw_dco, kw_div16, the mixer's schematic on the LO) with the
     first trial word set from the start and div_en a DC source switched by the control."""
