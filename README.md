@@ -159,7 +159,16 @@ f = 8 / (3 R_1 C): the supply and the thresholds drop out, and what is left for 
 the resistor corner (+-10 %) and the bank's own C-V. Where the ring cannot reach that rate (slow
 devices at 1.08 V) the loop runs near its limit, and there its start from the operating point
 creeps for a few hundred nanoseconds; calibration counts over 2 us windows and does not see it,
-and the trims and the tuning sweep start 300 ns after the operating point.
+and the trims and the tuning sweep start 300 ns after the operating point. From a supply ramp the
+loop's amplifier is dead until vh is up (its pair's gates sit at 0.6 vh), so a small kick pulls its
+output down while vh is below about 0.35 V and lets go once the ring runs.
+
+Calibration is judged on a model, because a 20 us search at 2 GHz is too long for a transistor run.
+model/kw_dco.va gives the LO as 1/f = (C_0 - sum of w_k C_k) / I, with a start-up law, and is fitted
+at each corner to about 17 transistor codes around the trimmed word (the trim's trials and each bit
+of the word toggled). Its divided frequency drives an XSPICE oscillator, gated by div_en and a
+ring-alive flag, into kw_cal's Verilator model through d_cosim. The LO error is then read back on the
+transistors: the frequency, with the divider off, of the word the logic chose.
 
 During a transient start-up the settle input closes transmission gates across every IF bias
 resistor and clamps the IF output, so the AC couplings charge in nanoseconds. The output clamp opens
@@ -168,7 +177,7 @@ about 15 ns after the stage switches, so their release step never reaches the de
 ## Using it
 
 `make test` is the test command (CI runs it through `.ci/run`). It builds and runs the logic
-benches, draws and extracts kw_core, runs pytest on the measurement code, runs `signoff run
+benches, compiles the DCO model and kw_cal's d_cosim library, draws and extracts kw_core, runs pytest on the measurement code, runs `signoff run
 signoff/kw_core.toml` and `signoff run signoff/konari_wake.toml`, and prints signoff/pending and
 the wall time.
 
@@ -180,13 +189,26 @@ eliminated, the same circuit three times faster to simulate (build/extracted/kw_
 which both configurations name as kw_core's extracted netlist). `make picture` draws
 doc/kw_core_layout.png from the GDS.
 
-`make sim CORNER=tt TEMP=27` simulates the whole receiver for 1 us with the extracted kw_core
-(`CORE=schematic` for its schematic): the DCO word is trimmed for 1.95 GHz at that corner, settle is
-held to 0.15 us, and a -60 dBm burst starts at 0.3 us. It prints which kw_core it ran, the word and
-the baseband step (mean bb_out over 0.8 to 1.0 us minus its mean over 0.2 to 0.3 us). CORNER is tt,
-ss or ff.
+`make cal CORNER=ss TEMP=85` runs calibration at one corner (VDD defaults to 1.2): one transistor
+run of kw_bias, kw_dco and kw_div16 with the mixer on the LO (settle from the operating point, the
+trim's search to 1.95 GHz, the fit codes around the trimmed word with the divider on and off),
+model/kw_dco.va fitted to it, then kw_cal through d_cosim (Verilator) on the fitted model's gated
+XSPICE clock against the 16 MHz reference. It prints the calibrated word, its transistor frequency
+with the divider off, the model's residual at codes left out of the fit, and each window's count
+(build/cal/). `make model` compiles kw_dco.va with OpenVAF and kw_cal for d_cosim into build/model/;
+`make cal` runs it first.
 
-`make logic` runs the calibration logic's self-checking bench and its reset test in Icarus.
+`make sim CORNER=ss TEMP=85` simulates the whole receiver for 1 us at the word that `make cal`
+gives at that corner, with the extracted kw_core (`CORE=schematic` for its schematic): settle is
+held to 0.15 us and a -60 dBm burst starts at 0.3 us. It prints which kw_core it ran, the word and
+where it came from, and the baseband step (mean bb_out over 0.8 to 1.0 us minus its mean over 0.2
+to 0.3 us). CORNER is tt, ss or ff.
+
+`make logic` runs the calibration logic's Icarus bench on typed tuning curves and its reset test.
+`make flow` takes kw_cal through the kit's stock OpenROAD flow in build/flow (flow/config.mk,
+flow/kw_cal.sdc; two cores, about 4 minutes) and prints the worst setup and hold slack of the slow
+and fast corners and the routing violations. The flow's own `make lvs` fails as installed, so
+nothing here depends on it.
 
 Longer runs stay outside CI, and their results are recorded. `make crossings` runs
 signoff/crossings.toml, the crossings of process, passives, supply and temperature that the five
