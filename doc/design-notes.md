@@ -78,6 +78,42 @@ simulations unless a note says otherwise.
   was refused anyway, so the case could not catch a count read without the handshake. It now stops
   at 4.2 us, late in the second window, where the frozen count exceeds 128.
 
+### The logic bench on the DCO model and the flow
+
+- The first fast-before-bias case (a ring 20 % fast, decaying over 0.4 us) gave a first MSB window
+  of 241 counts, below the 244 target, so a logic that trusted one window would have decided right
+  anyway and the case tested nothing. It now runs 60 % fast with a 0.6 us time constant on the slow
+  curve, and the first window reads 252 (logic_tb on 057155f).
+- The drifting cases (5 % slow, 2 us time constant) need four MSB windows in the d_cosim loop
+  against three in the Icarus bench, and finish at 24.54 us against the 25 us limit: the +-1 count
+  agreement waits until the drift falls under one count a window. A transistor start slower than
+  that would miss cal_time; the cal bench's own starts (time constants of 3.4 to 8 ns) agree at once.
+- Outside signoff ngspice ran the d_cosim loop on two threads; the deck sets num_threads=1 itself.
+- The first floorplan was a 100 um core, 103 % full (global placement stopped with GPL-0301):
+  kw_cal synthesises to 620 cells and 8510 um^2 on this kit. The core is now 140 um in a 180 um die,
+  about 45 % full.
+- Routing took 12 minutes on two cores, because the platform's 0.48 um horizontal track pitch does
+  not divide the 3.78 um rows. Tracks at 0.48 x 0.42 um and a 0.3 global-route adjustment brought it
+  to 4 minutes with the same slack within 11 ps and no violation.
+
+## Calibration on the DCO model
+
+- Fitted to the trimmed word and its eight toggles alone, kw_dco.va missed the transistors by
+  7.1 MHz at word 128 (the trim's first trial) at ff_hot and 2.7 MHz at ss_hot (signoff sim cal on
+  578becb), because the bank law adds each bit's capacitance independently, which holds only near
+  the word it is fitted at. The ring at word 128 had been steady for some 20 ns there, so creep was
+  not the cause. The bank is now fitted to the trim's trials as well (about 17 codes): the worst
+  error fell to 2.08 MHz at the fitted codes and 1.55 MHz at the neighbours left out, and no final
+  word changed.
+- Only the ratio of the bank's capacitances to the ring current can be fitted from frequencies, so
+  i_ring is held at 100 uA and the capacitances are fitted against it.
+- XSPICE's d_and takes its inputs as a vector; written as two scalars the netlist stops with
+  "Missing [".
+- The cal bench takes bias settled as its operating point, and the start law from the ring's own
+  start at that point (time constants of 3.4 to 8 ns), so its MSB windows agree at once. A bias still
+  settling from a supply ramp is the logic bench's drifting and fast-before-bias cases, not this
+  bench's.
+
 ## Front end (kw_mixer, kw_ifamp, kw_envdet)
 
 - LO feedthrough at mix. The first mixer (M1 25 um at 200 uA, R_L 3.3 kohm, 37 fF) put 163 mV of LO
