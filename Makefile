@@ -31,9 +31,12 @@ layout:
 	bash layout/build.sh
 
 # kw_core's extracted netlist (Magic's, build/extracted/kw_core.spice) and the same circuit
-# reduced for simulation (build/extracted/kw_core_sim.spice), which both configurations simulate
+# reduced for simulation (build/extracted/kw_core_sim.spice), which both configurations simulate.
+# A MOS with drain, gate and source on one net other than vdd or vss (a dummy left floating,
+# which LVS drops) stops it.
 extract: layout
 	signoff extract layout/extract.toml kw_core
+	$(PYTHON) layout/floating_mos.py build/extracted/kw_core.spice
 	$(PYTHON) layout/reduce.py build/extracted/kw_core.spice build/extracted/kw_core_sim.spice
 
 # doc/kw_core_layout.png from the GDS (KLayout's Python module)

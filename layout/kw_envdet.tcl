@@ -328,7 +328,7 @@ foreach yy {75.0 85.0 95.0} {
     kw_envdet_rect metal1 [expr {$xrr + 0.3}] [expr {$yy - 0.2}] [expr {$xa0 - 0.5}] [expr {$yy + 0.2}]
     kw_envdet_via v1 [expr {$xa0 - 0.7}] $yy
 }
-# dummies: strips, gate and ring together
+# dummies: strips, gate and ring together (the right one down to the ring's bottom row)
 foreach m [list $dl $dr] side {l r} {
     kw_envdet_strap $m {0 1 2} [lindex $m 1]
     set x0 [kw_envdet_sx $m 0]
@@ -339,7 +339,7 @@ foreach m [list $dl $dr] side {l r} {
     } else {
         kw_envdet_via v1 [expr {$x2 + 0.7}] $yd
         kw_envdet_wire metal2 $x2 $yd [expr {$x2 + 0.7}] $yd 0.4
-        kw_envdet_rect metal1 [expr {$x2 + 0.5}] [expr {$yd - 3.3}] [expr {$x2 + 0.9}] $yd
+        kw_envdet_rect metal1 [expr {$x2 + 0.5}] 71.0 [expr {$x2 + 0.9}] $yd
         kw_envdet_rect metal1 [expr {$x2 - 0.05}] [expr {$yd - 3.3}] [expr {$x2 + 0.9}] [expr {$yd - 3.14}]
     }
 }
