@@ -59,11 +59,15 @@ xm2 mix lo mid vss sg13_lv_nmos w=10u l=0.13u ng=4
 xrl vdd mix vss rppd w=1u l=17.5u b=0
 xcl mix vdd cap_cmim w=4.43u l=4.43u
 
-* M1 replica: one unit from vbn_mix turned round by a PMOS mirror, 10 uA into one M1 finger
+* M1 replica: four M1 fingers at 10 uA each, the density that sets M1's 140 uA (M1's higher
+* drain voltage gives the rest). One finger had 6.8 mV of threshold sigma against M1's 2.0 mV,
+* about 11 % of M1's current; four give 3.4 mV. Drawn as two halves of two fingers either side
+* of M1 with a dummy at each row end. The PMOS mirror is 1:4 so that xmn stays at 10 uA (the
+* mixer's 200 uA budget: 140 + 10 + 40 uA)
 xmn pd vbn_mix vss vss sg13_lv_nmos w=2u l=1u ng=1
 xmp1 pd pd vdd vdd sg13_lv_pmos w=4u l=1u ng=1
-xmp2 vg1 pd vdd vdd sg13_lv_pmos w=4u l=1u ng=1
-xm1r vg1 vg1 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
+xmp2 vg1 pd vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+xm1r vg1 vg1 vss vss sg13_lv_nmos w=10u l=0.13u ng=4
 * replica node AC ground at RF and IF, so R_b alone sets the gate's shunt loss; bottom plate on vss
 xcdec vg1 vss cap_cmim w=26u l=26u
 .ends kw_mixer

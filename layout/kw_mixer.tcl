@@ -312,22 +312,29 @@ foreach xx [list 8.0 18.0 28.0 38.0 48.0 [expr {$mc_xe + 1.0}]] {
 
 # -- the M1/M2 stack at the bottom edge, where the LO arrives from the DCO below: M1 (12 x 2.5 um,
 #    gate bar on top towards the gate bus), M2 (4 x 2.5 um, gate bar at the bottom so that lo runs
-#    straight down to the edge), the replica xm1r beside M1 and the mirror's input xmn (on
-#    vbn_mix, which also leaves by the bottom edge) in the same row, inside one substrate-tie ring
-set mr [kw_mixer_mos xm1r sg13g2::sg13_lv_nmos 62.9 6.0 2.5 0.13 1 {topc 1 botc 0}]
-set m1 [kw_mixer_mos xm1 sg13g2::sg13_lv_nmos 64.5 6.0 2.5 0.13 12 {conn_gates 1 topc 1 botc 0}]
-set m2 [kw_mixer_mos xm2 sg13g2::sg13_lv_nmos 73.0 6.0 2.5 0.13 4 {conn_gates 1 topc 0 botc 1}]
-set mn [kw_mixer_mos xmn sg13g2::sg13_lv_nmos 77.0 6.0 2 1 1 {}]
+#    straight down to the edge) and the mirror's input xmn (on vbn_mix, which also leaves by the
+#    bottom edge) in one row inside one substrate-tie ring. The replica xm1r is two halves of two
+#    fingers either side of M1 (D R R M1 R R D), so that its centroid is M1's, with a dummy finger
+#    tied to vss at each end of the row. mid crosses the right half and its dummy on Metal3.
+set md1 [kw_mixer_mos xm1d1 sg13g2::sg13_lv_nmos 62.9 6.0 2.5 0.13 1 {topc 1 botc 0}]
+set mra [kw_mixer_mos xm1ra sg13g2::sg13_lv_nmos 64.5 6.0 2.5 0.13 2 {conn_gates 1 topc 1 botc 0}]
+set m1 [kw_mixer_mos xm1 sg13g2::sg13_lv_nmos 66.61 6.0 2.5 0.13 12 {conn_gates 1 topc 1 botc 0}]
+set mrb [kw_mixer_mos xm1rb sg13g2::sg13_lv_nmos 73.82 6.0 2.5 0.13 2 {conn_gates 1 topc 1 botc 0}]
+set md2 [kw_mixer_mos xm1d2 sg13g2::sg13_lv_nmos 75.93 6.0 2.5 0.13 1 {topc 1 botc 0}]
+set m2 [kw_mixer_mos xm2 sg13g2::sg13_lv_nmos 78.82 6.0 2.5 0.13 4 {conn_gates 1 topc 0 botc 1}]
+set mn [kw_mixer_mos xmn sg13g2::sg13_lv_nmos 82.82 6.0 2 1 1 {}]
 set yd1 [lindex $m1 1]
 set yS [expr {$yd1 - 0.7}]
 set yD [expr {$yd1 + 0.6}]
 # M1 sources to vss
 lassign [kw_mixer_strap $m1 {1 3 5 7 9 11} $yS] x1 x2
 foreach xx [list [expr {$x1 + 0.2}] [expr {$x2 - 0.2}]] {kw_mixer_wire metal2 $xx $yS $xx 1.0 0.4}
-# mid: M1 drains and M2 sources on one strap
+# mid: M1 drains and M2 sources, joined on Metal3 over the right replica half and its dummy
 lassign [kw_mixer_strap $m1 {0 2 4 6 8 10 12} $yD] x1 x2
 lassign [kw_mixer_strap $m2 {1 3} $yD] x3 x4
-kw_mixer_wire metal2 $x2 $yD $x3 $yD 0.4
+kw_mixer_via v2 [expr {$x2 - 0.2}] $yD
+kw_mixer_via v2 [expr {$x3 + 0.2}] $yD
+kw_mixer_wire metal3 [expr {$x2 - 0.2}] $yD [expr {$x3 + 0.2}] $yD 0.4
 # M2 drains to mix, along the bottom to the mix bus at the right edge
 lassign [kw_mixer_strap $m2 {0 2 4} $yS] x3 x4
 kw_mixer_wire metal2 $x4 $yS 98.9 $yS 0.4
@@ -345,16 +352,25 @@ set yt1 [expr {$yd1 + 1.25 + 0.14}]
 kw_mixer_gvia $xg1 $yt1 up
 kw_mixer_via v2 $xg1 [expr {$yt1 + 0.4}]
 kw_mixer_wire metal3 60.0 [expr {$yt1 + 0.4}] $xg1 [expr {$yt1 + 0.4}] 0.4
-# replica: drain and gate on vg1, source to vss
-set ydr [lindex $mr 1]
-set xrd [kw_mixer_sx $mr 0]
-set xrs [kw_mixer_sx $mr 1]
-kw_mixer_strap $mr {0} $yD
-kw_mixer_strap $mr {1} $yS
-kw_mixer_wire metal2 $xrs $yS $xrs 1.0 0.4
-set ytr [expr {$ydr + 1.25 + 0.14}]
-kw_mixer_gvia [lindex $mr 0] $ytr up
-kw_mixer_rect metal2 [expr {$xrd - 0.2}] $yD [expr {[lindex $mr 0] + 0.2}] [expr {$ytr + 0.6}]
+# replica halves: the middle strip (drain) and the gate on vg1, the outer strips (sources) to vss
+set ytr [expr {$yd1 + 1.25 + 0.14}]
+foreach mr [list $mra $mrb] {
+    set xr [lindex $mr 0]
+    kw_mixer_strap $mr {1} $yD
+    lassign [kw_mixer_strap $mr {0 2} $yS] xa xb
+    kw_mixer_wire metal2 [expr {$xa + 0.2}] $yS [expr {$xa + 0.2}] 1.0 0.4
+    kw_mixer_wire metal2 [expr {$xb - 0.2}] $yS [expr {$xb - 0.2}] 1.0 0.4
+    kw_mixer_gvia $xr $ytr up
+    kw_mixer_rect metal2 [expr {$xr - 0.2}] $yD [expr {$xr + 0.2}] [expr {$ytr + 0.6}]
+}
+# dummies: both strips and the gate to vss
+foreach md [list $md1 $md2] {
+    set xr [lindex $md 0]
+    lassign [kw_mixer_strap $md {0 1} $yS] xa xb
+    kw_mixer_wire metal2 [expr {$xa + 0.2}] $yS [expr {$xa + 0.2}] 1.0 0.4
+    kw_mixer_gvia $xr $ytr up
+    kw_mixer_rect metal2 [expr {$xr - 0.2}] $yS [expr {$xr + 0.2}] [expr {$ytr + 0.6}]
+}
 # xmn: gate (vbn_mix) down to the bottom edge, source down to the vss strap on Metal3, drain (pd)
 #    up to the PMOS mirror on Metal3
 set ydn [lindex $mn 1]
@@ -374,11 +390,11 @@ kw_mixer_via v2 $xgn [expr {$ybn - 1.4}]
 kw_mixer_wire metal3 $xgn [expr {$ybn - 1.4}] $xgn 0.2 0.4
 kw_mixer_via v2 $xnd $ysn
 # substrate ring around the row, tied to the vss strap
-kw_mixer_ptap 61.6 4.0 80.0 4.5
-kw_mixer_ptap 61.6 11.9 80.0 12.4
+kw_mixer_ptap 61.6 4.0 86.3 4.5
+kw_mixer_ptap 61.6 11.9 86.3 12.4
 kw_mixer_ptap 61.6 4.0 62.1 12.4
-kw_mixer_ptap 79.5 4.0 80.0 12.4
-foreach xx {63.0 69.0 79.75} {
+kw_mixer_ptap 85.8 4.0 86.3 12.4
+foreach xx {63.0 69.0 86.05} {
     kw_mixer_wire metal1 $xx 4.25 $xx 1.0 0.4
     kw_mixer_via v1 $xx 1.0
 }
@@ -391,8 +407,10 @@ kw_mixer_via v2 60.0 $ya
 #    then to the replica's gate pad, and up R_b's right side to C_dec
 set yv1 13.2
 kw_mixer_wire metal2 $xb $yb $xb $yv1 0.4
-kw_mixer_wire metal2 $xb $yv1 [lindex $mr 0] $yv1 0.4
-kw_mixer_wire metal2 [lindex $mr 0] $yv1 [lindex $mr 0] [expr {$ytr + 0.4}] 0.4
+kw_mixer_wire metal2 [lindex $mra 0] $yv1 [lindex $mrb 0] $yv1 0.4
+foreach mr [list $mra $mrb] {
+    kw_mixer_wire metal2 [lindex $mr 0] $yv1 [lindex $mr 0] [expr {$ytr + 0.4}] 0.4
+}
 kw_mixer_wire metal2 $xb $yv1 66.9 $yv1 0.4
 kw_mixer_wire metal2 66.9 $yv1 66.9 43.2 0.4
 kw_mixer_via v2 66.9 43.2
@@ -403,17 +421,23 @@ lassign [kw_mixer_capbot $cd r] xv yv
 kw_mixer_wire metal3 $xv $yv $xv 1.0 0.8
 kw_mixer_via v2 $xv 1.0
 
-# -- the PMOS mirror xmp2 (vg1 side) and xmp1 (diode) side by side in one n-well above C_dec
-kw_mixer_rect nwell 72.0 43.9 81.5 55.0
-set mp2 [kw_mixer_mos xmp2 sg13g2::sg13_lv_pmos 73.0 45.4 4 1 1 {}]
-set mp1 [kw_mixer_mos xmp1 sg13g2::sg13_lv_pmos 76.5 45.4 4 1 1 {}]
-kw_mixer_ntap 72.6 53.6 80.9 54.1
+# -- the PMOS mirror xmp2 (vg1 side, four fingers of xmp1's size) and xmp1 (diode) side by side in
+#    one n-well above C_dec
+kw_mixer_rect nwell 72.0 43.9 84.1 55.0
+set mp2 [kw_mixer_mos xmp2 sg13g2::sg13_lv_pmos 73.0 45.4 4 1 4 {conn_gates 1}]
+set mp1 [kw_mixer_mos xmp1 sg13g2::sg13_lv_pmos 80.64 45.4 4 1 1 {}]
+kw_mixer_ntap 72.6 53.6 83.5 54.1
 kw_mixer_wire metal1 76.0 53.85 76.0 67.0 0.4
 kw_mixer_via v1 76.0 67.0
-foreach m [list $mp1 $mp2] {
-    set xs [kw_mixer_sx $m 1]
-    kw_mixer_strap $m {1} [expr {[lindex $m 1] + 0.8}]
-    kw_mixer_wire metal2 $xs [expr {[lindex $m 1] + 0.8}] $xs [expr {$H - 1.0}] 0.4
+# sources to vdd: xmp1's strip 1, xmp2's strips 0, 2 and 4 (its drains, 1 and 3, are strapped below)
+set xs [kw_mixer_sx $mp1 1]
+kw_mixer_strap $mp1 {1} [expr {[lindex $mp1 1] + 0.8}]
+kw_mixer_wire metal2 $xs [expr {[lindex $mp1 1] + 0.8}] $xs [expr {$H - 1.0}] 0.4
+set ysp [expr {[lindex $mp2 1] + 0.6}]
+kw_mixer_strap $mp2 {0 2 4} $ysp
+foreach k {0 4} {
+    set xs [kw_mixer_sx $mp2 $k]
+    kw_mixer_wire metal2 $xs $ysp $xs [expr {$H - 1.0}] 0.4
 }
 # pd: both gates (bottom bars), xmp1's drain, and the Metal3 riser from xmn
 set ypd [expr {[lindex $mp1 1] - 2.0 - 0.14}]
@@ -426,10 +450,10 @@ kw_mixer_wire metal2 [kw_mixer_sx $mp1 0] [expr {[lindex $mp1 1] - 0.8}] [kw_mix
 kw_mixer_wire metal3 $xnd $ysn $xnd $ypw 0.4
 kw_mixer_via v2 $xnd $ypw
 kw_mixer_wire metal2 $xnd $ypw [lindex $mp1 0] $ypw 0.4
-# vg1: xmp2's drain down to C_dec's top-plate tab, and over to the riser from R_b
-set xd2 [kw_mixer_sx $mp2 0]
-set yd2 [expr {[lindex $mp2 1] + 0.2}]
-kw_mixer_strap $mp2 {0} $yd2
+# vg1: xmp2's drains down to C_dec's top-plate tab, and over to the riser from R_b
+set xd2 [kw_mixer_sx $mp2 1]
+set yd2 [expr {[lindex $mp2 1] - 0.6}]
+kw_mixer_strap $mp2 {1 3} $yd2
 kw_mixer_via v2 $xd2 $yd2
 lassign [kw_mixer_captop $cd t [expr {$xd2 - [lindex $cd 0]}]] xt yt
 kw_mixer_wire metal3 $xd2 $yd2 $xd2 $yt 0.4
