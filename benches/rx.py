@@ -3,7 +3,7 @@
 
 import receiver
 from receiver import EMF_60DBM, F_RF
-from meas.settle import BASELINE, SettlingError, baseband_step, drift
+from meas.settle import BASELINE, SettlingError, baseband_step, drift, mean_over
 from meas.spectrum import tone
 from meas.tuning import frequency
 
@@ -15,7 +15,8 @@ def deck(header, netlist, word, vdd):
     return receiver.receiver_deck(
         "konari-wake whole receiver, 1 us, burst at 0.3 us", header, netlist, word, vdd,
         receiver.emf_source(EMF_60DBM, F_RF, BURST_START), receiver.settle_source(vdd),
-        "20p", STOP, ["v(bb_out)", "v(bb_ref)", "v(xrx.if_p)", "v(xrx.if_n)", "v(xrx.lo)", "i(vdd)"],
+        "20p", STOP, ["v(bb_out)", "v(bb_ref)", "v(xrx.if_p)", "v(xrx.if_n)", "v(xrx.lo)",
+                      "v(xrx.mix)", "i(vdd)"],
         "rx.raw")
 
 def main():
@@ -32,6 +33,9 @@ def main():
     _, lo_out = tone(time, waves["v(xrx.if_p)"] - waves["v(xrx.if_n)"], *BASELINE, f_lo, 20e6,
                      require_peak=False)
     print(f"lo_if_out_mv = {lo_out * 1e3:.2f}")
+    # mean drop across R_L with the LO running and no signal: M1's current as the mixer sees it
+    mix = mean_over(time, waves["v(xrx.mix)"], *BASELINE)
+    print(f"mix_drop_mv = {(vdd - mix) * 1e3:.1f}")
     try:
         step = baseband_step(time, bb)
     except SettlingError as error:
