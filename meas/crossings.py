@@ -137,7 +137,8 @@ def check_points(rows, corners, values):
         plan = expected(row, corners)
         for corner, at, sample, _value in values.get(row["name"], []):
             if plan is None:
-                if sample is None or sample > row["samples"] or at:
+                if (sample is None or sample > row["samples"] or at
+                        or corner not in row.get("corners", [corner])):
                     raise ValueError(f"{row['name']}: a figure at {corner} that is no sample "
                                      f"of {row['samples']}")
             elif sample is not None or corner not in plan or not any(
@@ -186,7 +187,8 @@ def summary(row, entries, plan):
     """Limit, worst figure, where, margin and status of a row."""
     low, high = row.get("min"), row.get("max")
     if plan is None:
-        total = row["samples"]
+        # samples at each corner the row lists (signoff draws them at one corner otherwise)
+        total = row["samples"] * len(row.get("corners", [None]))
     else:
         total = sum(len(at_points) for at_points in plan.values())
     missing = total - len(entries)

@@ -163,3 +163,37 @@ def test_unknown_row_fails(tmp_path):
     status, out = make(tmp_path, case("values.csv"), "--rows", "rx,nosuchrow")
     assert status == 1
     assert not out.exists()
+
+
+def samples_page(tmp_path, text):
+    values = tmp_path / "values.csv"
+    values.write_text(text)
+    out = tmp_path / "mismatch.md"
+    status = crossings.main([case("samples.toml"), str(values), "--out", str(out), "--by", "row"])
+    return status, out
+
+
+def test_samples_at_two_corners(tmp_path):
+    with open(case("samples.csv")) as handle:
+        text = handle.read()
+    status, out = samples_page(tmp_path, text)
+    assert status == 0
+    assert ("| rx_mc (mV) | >= 10 | **8.5 to 11 (2 samples), 1 missed** "
+            "| **7.5 to 12 (2 samples), 1 missed** | -2.5 | **missed at 2 of 4** |"
+            ) in out.read_text()
+    # one sample left out is one figure missing of the four
+    status, out = samples_page(tmp_path, text.replace("rx_mc,ss_lv_hot_bcs sample 1,12.0,mV,"
+                                                      "schematic\n", ""))
+    assert status == 0
+    assert "**missed at 2, no figure at 1 of 4**" in out.read_text()
+
+
+def test_sample_at_a_corner_the_row_does_not_list_fails(tmp_path):
+    config = tmp_path / "one.toml"
+    with open(case("samples.toml")) as handle:
+        config.write_text(handle.read().replace('corners = ["ff_lv_hot_bcs", "ss_lv_hot_bcs"]',
+                                                'corners = ["ff_lv_hot_bcs"]'))
+    out = tmp_path / "mismatch.md"
+    status = crossings.main([str(config), case("samples.csv"), "--out", str(out), "--by", "row"])
+    assert status != 0
+    assert not out.exists()
