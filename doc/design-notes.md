@@ -438,6 +438,32 @@ ss_hot, where the bias's own start (vbn_dco settling until about 0.6 us) moves t
 offset and the ring's rate by about 3 %; the step is at 1.1 us now, and the loop must hold 200 ns
 before it or the bench gives no figure.
 
+## Repairs of the drawn core
+
+- The right dummy of the detector's follower row had its strips and gate joined but never run to
+  the ring. It extracted as two fingers on a net of their own, coupled 0.14 fF to bb_out, and LVS
+  drops shorted devices, so kw_core still matched. It now runs on Metal1 down to the ring's bottom
+  row, and `make extract` runs layout/floating_mos.py, which stops on any MOS whose drain, gate and
+  source share a net other than vdd or vss (on the extraction of 28fb395 it stops on the two
+  fingers; on 06755f4 it passes).
+- M1's current was set by one 2.5/0.13 um replica finger at the row end with no dummy (about 6.8 mV
+  of threshold sigma). The replica is now four fingers at M1's own 10 uA a finger, two on each side
+  of M1's twelve with a dummy at each row end, fed by a 1:4 PMOS mirror, so the mixer draws 190 uA.
+  M1's drop across R_L is unchanged (607.23 mV at tt, extracted, LO held high). Under mismatch its
+  spread at tt fell only from 9.8 % to 8.6 % sigma (scratch .op, 16 seeds): the vbn_mix mirror pair
+  (XMNM in kw_bias and xmn in kw_mixer, 2u/1u each, about 3.9 mV of threshold difference) is now the
+  larger share. Enlarging that pair is the next step.
+- signoff draws the samples of a row at one corner unless the row lists its corners, so the first
+  `make mc` at the two weakest points covered ff only; meas/crossings.py also counted one corner's
+  samples ("8 of 8" for 16). The row lists both corners now, and the page counts every sample.
+- rx under mismatch misses at the two weakest points (doc/rx-mismatch.md): 8.54 to 10.96 mV at ff,
+  1.08 V, 85 C, bcs and 7.42 to 15.10 mV at ss, 1.08 V, 85 C, bcs, 8 of 16 samples under 10 mV. At
+  ff the IF at mix holds 3.40 to 3.65 mV while the IF amplifier's gain with the LO present spreads
+  29.17 to 30.80 dB and tracks rx (the LO at the IF output is 40.5 to 52.2 mV, highest where the
+  gain is least), so the spread there is in the IF chain; at ss the IF at mix spreads 2.62 to
+  3.37 mV with the mean drop across R_L (259 to 311 mV), so it is the mixer's bias. Not mended yet;
+  listed with its worst sample.
+
 ## Layout (kw_ifamp)
 
 layout/kw_ifamp.tcl draws kw_ifamp flat from the kit's generators (sg13_lv_nmos/pmos nf 1,
