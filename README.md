@@ -216,8 +216,9 @@ locked corners leave out (if_ac, dco_sweep, rx, bias_start at the 1 us ramp, bia
 detector offset at each, on the extracted core), and writes doc/crossings.md from that run's
 spec/values.csv with meas/crossings.py. `make crossings-core` runs only the benches that hold
 kw_core (if_ac, rx, det_offset) at every crossing and writes doc/crossings.md with their rows.
-`make mc` runs rx at tt under 8 fixed-seed mismatch samples (signoff/rx_mismatch.toml) and writes
-doc/rx-mismatch.md the same way. A run that misses a row still writes its page, and make then ends
+`make mc` runs rx on the extracted core under 8 fixed-seed mismatch samples at each of the two
+weakest points, ff and ss at 1.08 V, 85 C with both passives low (signoff/rx_mismatch.toml), and
+writes doc/rx-mismatch.md the same way. A run that misses a row still writes its page, and make then ends
 with an error.
 
 ## Sign-off
