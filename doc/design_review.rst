@@ -62,13 +62,13 @@ First review
      - high
      - 10-bit saturating counter
      - tb/kw_cal_tb.sv, case at the top of the fast curve
-     - shown in the logic bench (fast curve, 362 counts; over-range ring saturates); cal bench not built
+     - shown: the Icarus bench (fast curve, 362 counts) and logic_tb on the DCO model, whose over-range case counted 1137 and 1138 edges in its MSB windows and saturated at 1023 (signoff sim logic_tb on 057155f)
    * - R8
      - the MSB decision is taken while the bias still settles
      - high
      - the MSB window repeats until two counts agree
      - tb/kw_cal_tb.sv, drifting-frequency case
-     - shown in the logic bench (drifting curves); the cal bench on the model is not built
+     - shown in the logic benches: logic_tb's drifting cases (5 % slow, 2 us) took four MSB windows and finished at 24.54 us, and its fast-before-bias case refused a first window of 252 counts (signoff sim logic_tb on 057155f); the cal bench takes its start law from the ring's own start at a settled bias (time constants of 3.4 to 8 ns), so there the MSB windows agree at once, and a bias still settling from a supply ramp is not in that bench
    * - R9
      - CI minutes exceed the 30-minute aim
      - medium
@@ -106,19 +106,7 @@ Second review
      - medium
      - dco_sweep loads the DCO with the real mixer and divider and prints the shift (div_shift_mhz); the trims run with the same loads in the reception state
      - dco_sweep.div_shift_mhz at every corner; cal_lo once built
-     - partly shown: dco_sweep runs with the mixer and divider attached and prints div_shift_mhz (-0.025 to +0.028 MHz at every corner and both supply ends); trims run with div_en low; cal_lo not built
-
-Second round
-------------
-
-X1 to X3 and L1 come from the crossings of the first receiver, R10 to R14 from a reading of the
-plan, D1 and D2 from runs made while mending X1, D3 and D4 from runs made while mending X3, D5 from
-make mc, and L2 to L6 from the drawn core's extraction.
-
-.. list-table:: Second round: crossings, the drawn core's plan and its extraction
-   :header-rows: 1
-   :widths: 5 25 7 25 18 20
-
+     - shown: dco_sweep prints div_shift_mhz, and cal_lo is the transistor frequency with the divider off of the word the logic chose with it on: 3.06 to 7.12 MHz at the five corners (signoff sim cal on c799c1a)
    * - id
      - failing case
      - severity
@@ -172,7 +160,7 @@ make mc, and L2 to L6 from the drawn core's extraction.
      - medium
      - the DCO model by its equation with a few scalar parameters a corner, fitted to about 16 transistor codes
      - model residual printed by the cal bench; cal_lo
-     - not built yet
+     - shown: kw_dco.va by its equation with scalar parameters, fitted at each corner to about 17 codes (the trim's trials and each bit of the word toggled); its worst error at the word's neighbours left out of the fit is 0.61 to 1.55 MHz at the five corners (signoff sim cal on c799c1a), but 4.3 to 11.7 MHz at three crossings at 1.32 V (listed)
    * - R14
      - five corners and rx at both supply ends take about 35 minutes of CI
      - medium
@@ -262,13 +250,13 @@ bench times.
      - high
      - a replica of four fingers at M1's current density, interleaved in M1's row with dummies, in the schematic and the layout script alike
      - make mc on the extracted core at ff_hot, 1.08 V and at ss, 1.08 V, 85 C, bcs (doc/rx-mismatch.md)
-     - STATUS_M1
+     - open: the replica is four fingers beside M1 with dummies and M1's drop is unchanged (607.23 mV at tt), but M1's spread under mismatch only fell from 9.8 % to 8.6 % (the vbn_mix mirror pair is now the larger share), and make mc gives rx 8.54 to 10.96 mV at ff, 1.08 V, 85 C, bcs and 7.42 to 15.10 mV at ss, 1.08 V, 85 C, bcs, 8 of 16 samples under 10 mV (doc/rx-mismatch.md; listed)
    * - M2
      - the right dummy of the detector's follower row ties its drain, gate and source together but reaches nothing; LVS drops shorted dummies, so kw_core still matched
      - low
      - the dummy tied to the ring; make extract fails on any MOS whose terminals all share one net other than a supply
      - make extract on the drawn core; pytest of the check
-     - STATUS_M2
+     - shown: the dummy runs to the ring; layout/floating_mos.py in make extract stops on the extraction of 28fb395 (two fingers on one floating net) and passes on 06755f4; pytest tests/test_floating_mos.py
    * - F1
      - the model, cal and logic benches as first planned take CI to 90 to 100 minutes against a 120-minute limit
      - high
@@ -280,13 +268,13 @@ bench times.
      - medium
      - logic_tb keeps the typed cases, written in kw_dco.va's own parameters; the corners' curves are cal's
      - logic_bench; cal_lo and cal_time at every corner
-     - STATUS_F2
+     - shown: logic_tb runs twelve typed cases in kw_dco.va's parameters with 0 failures (signoff sim logic_tb on 7cda60b); cal_lo and cal_time come from the cal bench at each corner
    * - F3
      - an XSPICE d_osc driven to 0 Hz fails the run, the model's clock ignored div_en, and kw_dco had never started from a supply ramp
      - high
      - the model's clock gated by div_en and a ring-alive flag, its frequency floored at 1 Hz, every XSPICE delay set; dco_start and dco_loop at every corner
      - logic_bench's late-ring, dead-bias, stopping-ring and fast-ring cases; dco_start and dco_loop at every corner
-     - STATUS_F3
+     - shown: the model's clock is gated by div_en and alive through a latch into an AND gate, floored at 1 Hz, with every XSPICE delay set; logic_tb's late-ring, dead-bias, stopping-ring and fast-before-bias cases pass and no divided edge falls outside div_en; dco_start 0.009 to 0.302 us and dco_loop 0.001 to 0.017 at the five corners (signoff sim dco_start on 79905d1's cells), after a start-up kick mended a slow start at ss_cold (0.65 us before the ring ran)
    * - F4
      - an ideal-switch mixer model misses the LO's slow edges by up to 3 dB, and a fit to the transient it is compared with hides that
      - medium
