@@ -24,116 +24,146 @@ the 1 MHz baseband. The target is -60 dBm sensitivity in 1 MHz.
 
 ## Results
 
+Every figure below names the run that made it. The CI figures come from one clean-clone run of
+`.ci/run` on commit e8f6efc (`make test`), made on this machine with eight cores while about three
+other single-thread simulations (the crossing runs below and a `make sim`) shared it for the first
+hour. It took 4587 s (76 minutes) against the 90-minute budget and the specification's 30-minute
+aim (listed). Both configurations ran.
+
 The drawn core. kw_core (the mixer, IF amplifier and detector) is drawn in Magic from the kit's
 device generators (doc/kw_core_layout.png, made by layout/plot.py from the GDS): 821.5 x 131.3 um,
-kw_core.area_um2 107817, kw_core.wiring_fF 1716.6 (the capacitance of the reduced netlist that the
-benches simulate; Magic's netlist holds 2021.0 fF, the rest on the floating resistor bodies). In the
-clean-clone run of `.ci/run` on commit 29ba71f, `signoff run signoff/kw_core.toml` ended SIGNOFF
-PASS: zero DRC errors in the kit's KLayout deck, an LVS match against kw_core's schematic and its
-children, the extracted netlist (capacitance only), if_flat on kw_core alone at the five corners,
-and the planted layout fault (tests/faults/layout_swap.patch) caught by lvs.
+kw_core.area_um2 107817, kw_core.wiring_fF 1722.4 (the capacitance of the reduced netlist that the
+benches simulate). `signoff run signoff/kw_core.toml` ended SIGNOFF PASS: zero DRC errors in the
+kit's KLayout deck, an LVS match against kw_core's schematic and its children (195 devices), the
+extracted netlist (capacitance only), if_flat on kw_core alone at the five corners (1.554 to
+2.958 dB), and the planted layout fault (tests/faults/layout_swap.patch) caught by lvs. `make
+extract` also stops on any MOS whose drain, gate and source share one net other than a supply.
 
-The receiver. Every figure of the table below comes from that run's `signoff run
-signoff/konari_wake.toml`: the extracted kw_core with the schematics of kw_bias, kw_dco and kw_div16
-(kit models; no figure here comes from a model). That run ended SIGNOFF FAIL, in 3887 s (65 minutes,
-against the 30-minute aim; nothing else ran on the machine). Two runs gave no figure, so signoff
-left the conv_gain and rx rows out of values.csv whole (the table shows no figure for them): rx at
-ss_cold, 1.32 V (bb_out's baseline moved 4.67 mV: settle was then released at 0.1 us) and
-core_gain at ff_lowv, 20 MHz (the trim's log reader refused a trial printed equal to its target).
-Both are mended in the commits after it (settle released at 0.15 us, as before; the trim reads each
-decision from the run's next word) but no full CI run has been made of them: scratch transients of
-the rx deck on the extracted core gave baseline drifts of -0.46 to 0.23 mV at the nine points they
-covered (the locked points but ff_lowv), and pytest covers the trim case. The table was made by
+The receiver. `signoff run signoff/konari_wake.toml` ended SIGNOFF OPEN: 22 of its 24 spec items
+passed, and the two that did not are mds and model_match, which are not built yet and are listed
+in signoff/pending. Both planted faults of this configuration were caught: if_lofilter_long by
+if_flat, and cal_decision_inverted (the successive-approximation decision inverted in rtl/kw_cal.sv)
+by logic_bench. The transistor rows are the extracted kw_core with the schematics of kw_bias, kw_dco
+and kw_div16; cal_lo is the transistor frequency of the word that kw_cal chose on the DCO model
+fitted to that corner's transistor run, cal_time and logic_bench come from kw_cal through d_cosim on
+the model, and the flow rows from kw_cal routed by the kit's OpenROAD flow. The table was made by
 `python3 -m meas.crossings signoff/konari_wake.toml build/signoff/konari_wake/spec/values.csv --by
 row` from that run.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | ff_lowv | margin | status |
 |---|---|---|---|---|---|---|---|---|
-| det_offset (mV) | >= -5, <= 5 | -1.442 to 3.374 (8 samples) |  |  |  |  | 1.626 | stretch, gates nothing: met |
-| conv_gain (dB; if_mhz 20 / 50 / 80) | >= 34 | **no figure** / **no figure** / **no figure** | **no figure** / **no figure** / **no figure** | **no figure** / **no figure** / **no figure** | **no figure** / **no figure** / **no figure** | **no figure** / **no figure** / **no figure** |  | **no figure at 15 of 15** |
-| if_flat (dB) | <= 3 | 2.212 | 2.96 | 2.49 | 1.554 | 2.014 | 0.04043 | met |
-| dco_low (GHz; vdd 1.08 / 1.32) | <= 1.9 | 1.575 / 1.44 | 1.498 / 1.362 | 1.502 / 1.353 | 1.639 / 1.571 | 1.32 / 1.279 | 0.2614 | met |
-| dco_high (GHz; vdd 1.08 / 1.32) | >= 2 | 2.369 / 2.382 | 2.136 / 2.162 | 2.175 / 2.169 | 2.636 / 2.645 | 2.158 / 2.168 | 0.1358 | met |
-| dco_step (MHz; vdd 1.08 / 1.32) | <= 12 | 7.166 / 7.83 | 6.894 / 6.708 | 7.46 / 6.926 | 8.97 / 8.57 | 7.17 / 6.409 | 3.03 | met |
+| det_offset (mV) | >= -5, <= 5 | -2.544 to 2.866 (8 samples) |  |  |  |  | 2.134 | stretch, gates nothing: met |
+| conv_gain (dB; if_mhz 20 / 50 / 80) | >= 34 | 50.53 / 49.84 / 48.67 | 48.67 / 46.48 / 43.93 | 49.03 / 46.82 / 44.95 | 49.68 / 49.12 / 48.1 | 47.47 / 46.56 / 45.37 | 9.93 | met |
+| if_flat (dB) | <= 3 | 2.212 | 2.958 | 2.488 | 1.554 | 2.013 | 0.04231 | met |
+| dco_low (GHz; vdd 1.08 / 1.32) | <= 1.9 | 1.575 / 1.44 | 1.498 / 1.362 | 1.502 / 1.353 | 1.639 / 1.571 | 1.321 / 1.28 | 0.2607 | met |
+| dco_high (GHz; vdd 1.08 / 1.32) | >= 2 | 2.369 / 2.382 | 2.136 / 2.162 | 2.175 / 2.17 | 2.637 / 2.646 | 2.159 / 2.17 | 0.1358 | met |
+| dco_step (MHz; vdd 1.08 / 1.32) | <= 12 | 7.072 / 7.827 | 6.884 / 6.821 | 7.378 / 6.841 | 8.726 / 8.813 | 7.109 / 6.374 | 3.187 | met |
 | dco_monotonic (codes; vdd 1.08 / 1.32) | <= 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 | met |
-| cal_lo (MHz) | <= 30 | **no figure** | **no figure** | **no figure** | **no figure** | **no figure** |  | **no figure at 5 of 5** |
-| cal_time (us) | <= 25 | **no figure** | **no figure** | **no figure** | **no figure** | **no figure** |  | **no figure at 5 of 5** |
-| idd (mA) | <= 1.3 | 1.067 |  |  |  |  | 0.2334 | met |
+| cal_lo (MHz) | <= 30 | 6.428 | 7.101 | 3.128 | 0.719 | 1.193 | 22.9 | met |
+| cal_time (us) | <= 25 | 20.27 | 20.27 | 20.27 | 20.27 | 20.27 | 4.734 | met |
+| idd (mA) | <= 1.3 | 1.099 |  |  |  |  | 0.2012 | met |
 | mds (dBm) | <= -60 | **no figure** | **no figure** | **no figure** | **no figure** | **no figure** |  | **no figure at 5 of 5** |
 | mds_stretch (dBm) | <= -66 | **no figure** | **no figure** | **no figure** | **no figure** | **no figure** |  | stretch, gates nothing: **no figure at 5 of 5** |
-| rx_typ (mV) | >= 20 | 32.56 |  |  |  |  | 12.56 | met |
-| rx (mV; vdd 1.08 / 1.32) | >= 10 | **no figure** / **no figure** | **no figure** / **no figure** | **no figure** / **no figure** | **no figure** / **no figure** | **no figure** / **no figure** |  | **no figure at 10 of 10** |
-| dco_mc_step (MHz) | <= 12 | 6.11 to 9.225 (8 samples) |  |  |  |  | 2.775 | met |
+| rx_typ (mV) | >= 20 | 31.73 |  |  |  |  | 11.73 | met |
+| rx (mV; vdd 1.08 / 1.32) | >= 10 | 23.82 / 38.29 | 18.73 / 49.76 | 14.8 / 34.44 | 10.27 / 24.57 | 13.89 / 30.52 | 0.27 | met |
+| dco_mc_step (MHz) | <= 12 | 4.74 to 9.989 (8 samples) |  |  |  |  | 2.011 | met |
 | dco_mc_monotonic (codes) | <= 0 | 0 to 0 (8 samples) |  |  |  |  | 0 | met |
 | bias_start (us; ramp_us 1 / 100) | <= 5 | 0.05 / 0 | 0.25 / 0 | 0.002 / 0 | 0 / 0 | 0.002 / 0 | 4.75 | met |
 | bias_loop | <= 0.8 | 0.3454 | 0.3478 | 0.3533 | 0.3481 | 0.3414 | 0.4467 | met |
-| model_match (dB) | <= 1.5 | **no figure** | **no figure** | **no figure** | **no figure** | **no figure** |  | **no figure at 5 of 5** |
-| logic_bench | <= 0 | **no figure** |  |  |  |  |  | **no figure at 1 of 1** |
+| dco_start (us) | <= 1 | 0.1523 | 0.2491 | 0.295 | 0.0088 | 0.0123 | 0.705 | met |
+| dco_loop | <= 0.25 | 0.0142 | 0.0022 | 0.0012 | 0.005 | 0.0067 | 0.2358 | met |
+| model_match (dB; if_mhz 20 / 50 / 80) | <= 1.5 | **no figure** / **no figure** / **no figure** | **no figure** / **no figure** / **no figure** | **no figure** / **no figure** / **no figure** | **no figure** / **no figure** / **no figure** | **no figure** / **no figure** / **no figure** |  | **no figure at 15 of 15** |
+| logic_bench | <= 0 | 0 |  |  |  |  | 0 | met |
 | logic_reset | <= 0 | 0 |  |  |  |  | 0 | met |
-| flow_setup (ns) | >= 0 | **no figure** |  |  |  |  |  | **no figure at 1 of 1** |
-| flow_hold (ns) | >= 0 | **no figure** |  |  |  |  |  | **no figure at 1 of 1** |
-| flow_violations | <= 0 | **no figure** |  |  |  |  |  | **no figure at 1 of 1** |
+| flow_setup (ns) | >= 0 | 3.049 |  |  |  |  | 3.049 | met |
+| flow_hold (ns) | >= 0 | 0.0953 |  |  |  |  | 0.0953 | met |
+| flow_violations | <= 0 | 0 |  |  |  |  | 0 | met |
 
-The rows that the core touches, figure by figure from the same run's logs (extracted) beside the
-schematic's (the CI run of 3824617, before the core was drawn):
+rx at ff_hot and 1.08 V (10.27 mV) and if_flat at ss_cold (2.958 dB) are met with little margin.
+The same run printed, outside the rows: the LO at the stage-1 gate (core_gain.lo_if1_mv) of 17.87
+to 57.01 mV against a 15 mV target, stage 1's gain with the LO running (core_gain.stage1_gain_db)
+of 10.93 to 11.85 dB, the LO at the IF output before the burst (rx.lo_if_out_mv) of 10.90 to
+70.73 mV peak differential, rx's baseline drift of -0.450 to 0.209 mV, and the mean drop across the
+mixer's R_L (rx.mix_drop_mv) of 236.0 to 574.5 mV.
+
+Calibration in that run, by corner (cal bench: transistor word, the model's worst error at codes left
+out of its fit, and the counts of the nine windows):
+
+| corner | word | LO error (MHz) | done (us) | model residual (MHz) | window counts |
+|---|---|---|---|---|---|
+| tt | 163 | 6.428 | 20.266 | 0.917 | 229 230 259 244 251 247 245 244 244 |
+| ss_cold | 200 | 7.101 | 20.266 | 0.628 | 221 221 242 254 248 244 246 246 245 |
+| ss_hot | 191 | 3.128 | 20.266 | 1.205 | 222 222 245 233 239 242 243 243 244 |
+| ff_hot | 121 | 0.719 | 20.266 | 5.179 | 247 247 220 233 240 243 245 245 244 |
+| ff_lowv | 212 | 1.193 | 20.266 | 1.388 | 206 205 233 251 242 246 243 245 245 |
+
+The model's residual misses its 3 MHz aim at ff_hot (listed). logic_tb ran twelve typed cases
+(typical, slow and fast curves, three drifting rings, a late ring, a late and drifting ring, an
+over-range ring, a fast ring before the bias is up, a dead bias and a ring that stops) with no
+failure. kw_cal through the flow: 661 cells without fill (8908.7 um^2) in a 140 um core, worst setup
+slack 3.049 ns (slow corner) and hold slack 0.095 ns (fast corner) with a 5 % derate, no routing
+violation. dco_start: the DCO starts within 0.009 to 0.295 us of a 0.2 us supply ramp, and its supply
+loop rings 0.001 to 0.014 of a 2.5 uA step into vh.
+
+Bench times in that run, each the wall time of one run under the run's own parallel load (from the
+run folders' file times):
+- bias_loop: 5 runs, 0.0 min
+- bias_start: 10 runs, 0.0 min
+- cal: 5 runs, 3.7 to 5.3 min, mean 4.4
+- core_gain: 15 runs, 9.7 to 12.0 min, mean 10.6
+- dco_mc: 8 runs, 1.0 to 1.2 min, mean 1.1
+- dco_start: 5 runs, 9.0 to 12.8 min, mean 10.6
+- dco_sweep: 10 runs, 12.9 to 19.1 min, mean 16.1
+- det_offset: 8 runs, 0.1 min or less
+- flow: 1 run, 3.6 min
+- idd: 1 run, 6.1 min
+- if_ac: 5 runs, 0.0 min
+- logic_reset: 1 run, 0.0 min
+- logic_tb: 1 run, 0.3 min
+- rx: 11 runs, 10.7 to 16.1 min, mean 13.8
+
+The rows that the core touches, extracted (that run) beside the schematic (the CI run of 3824617,
+before the core was drawn):
 
 | row | limit | view | tt | ss_cold | ss_hot | ff_hot | ff_lowv |
 |---|---|---|---|---|---|---|---|
-| conv_gain (dB; if_mhz 20 / 50 / 80) | >= 34 | extracted | 50.61 / 49.92 / 48.45 | 48.72 / 46.52 / 43.96 | 49.06 / 46.85 / 44.97 | 49.72 / 49.15 / 48.28 | no figure / 46.59 / 45.57 |
+| conv_gain (dB; if_mhz 20 / 50 / 80) | >= 34 | extracted | 50.53 / 49.84 / 48.67 | 48.67 / 46.48 / 43.93 | 49.03 / 46.82 / 44.95 | 49.68 / 49.12 / 48.1 | 47.47 / 46.56 / 45.37 |
 | | | schematic | 52.42 / 50.68 / 48.13 | 48.35 / 46.2 / 43.44 | 48.81 / 46.35 / 44.34 | 51.3 / 50.58 / 49.61 | 49.27 / 47.8 / 46.15 |
-| if_flat (dB) | <= 3 | extracted | 2.212 | 2.960 | 2.490 | 1.554 | 2.014 |
+| if_flat (dB) | <= 3 | extracted | 2.212 | 2.958 | 2.488 | 1.554 | 2.013 |
 | | | schematic | 2.054 | 2.76 | 2.432 | 1.369 | 1.821 |
-| rx (mV; vdd 1.08 / 1.32) | >= 10 | extracted | 23.91 / 38.61 | 18.85 / no figure | 14.85 / 34.96 | 10.64 / 24.55 | 13.63 / 30.64 |
+| rx (mV; vdd 1.08 / 1.32) | >= 10 | extracted | 23.82 / 38.29 | 18.73 / 49.76 | 14.8 / 34.44 | 10.27 / 24.57 | 13.89 / 30.52 |
 | | | schematic | 24.84 / 57.24 | 19.01 / 58.77 | 13.7 / 46.35 | 14.98 / 35.88 | 20.19 / 44.95 |
-| rx_typ (mV) | >= 20 | extracted | 32.56 | | | | |
+| rx_typ (mV) | >= 20 | extracted | 31.73 | | | | |
 | | | schematic | 41.14 | | | | |
-| idd (mA) | <= 1.3 | extracted | 1.067 | | | | |
+| idd (mA) | <= 1.3 | extracted | 1.099 | | | | |
 | | | schematic | 1.058 | | | | |
 
-The extracted core's mixer load is 4.5 kohm (3.5 kohm on the schematic run), its couplings sit at
-1.8 MHz with half the MIM units, and its LO filter has no shunt MIM (doc/design-notes.md, "Drawn
-core re-centred on its extraction"). rx at ff_hot and 1.08 V (10.64 mV) and if_flat at ss_cold
-(2.960 dB) are met with little margin.
-
-Bench times in that run, each the wall time of one run under the run's own parallel load:
-- bias_loop: 5 runs, 0.0 to 0.0 min, mean 0.0
-- bias_start: 10 runs, 0.0 to 0.1 min, mean 0.0
-- core_gain: 15 runs, 3.0 to 15.7 min, mean 11.1
-- dco_mc: 8 runs, 0.9 to 1.5 min, mean 1.2
-- dco_sweep: 10 runs, 11.4 to 16.1 min, mean 13.6
-- det_offset: 8 runs, 0.0 to 0.1 min, mean 0.0
-- idd: 1 run, 4.7 min
-- if_ac: 5 runs, 0.0 to 0.0 min, mean 0.0
-- logic_reset: 1 run, 0.0 min
-- rx: 11 runs, 12.6 to 14.5 min, mean 13.4
-
-The same run printed, outside the rows: the LO at the stage-1 gate (core_gain.lo_if1_mv) of 32.77
-to 42.63 mV at tt and 17.60 to 57.22 mV over the corners, against a 15 mV target; stage 1's gain
-with the LO running (core_gain.stage1_gain_db) of 10.95 to 11.85 dB; the LO at the IF output before
-the burst (rx.lo_if_out_mv) of 10.75 to 69.89 mV peak differential; rx's baseline drift of -0.23 to
-0.60 mV where it gave a figure.
+`make sim CORNER=ss TEMP=85` on a fresh clone of commit 28f0572 (extracted core; its cells equal
+e8f6efc's) calibrated word 203 (1.9516 GHz with the divider on, 1.9517 GHz off) and gave a baseband
+step of 28.42 mV with 0.009 mV of baseline drift.
 
 Crossings. The crossings of process, passives, supply and temperature that the locked corners leave
-out: doc/crossings.md holds `make crossings-core` on commit 4cb1621 (its working tree differed
-only in docs), the benches that hold kw_core (if_ac, rx, det_offset) at all 16 crossings on the
-extracted core. Its netlist column reads schematic, as `signoff sim` labels its runs; each rx log
-prints kw_core: extracted, and every run's cells.spice holds the project's extracted kw_core. rx
-gives a figure at every crossing, 10.22 mV (ss, 1.08 V, 85 C, bcs) to 50.51 mV, with baselines
-within 0.46 mV (the two crossings that gave no figure on the schematic now read 11.70 and 17.20 mV,
-and ss_lv_hot_bcs 10.22 against 9.26); if_flat reads 1.48 to 3.03 dB and misses at ss, 1.32 V,
--20 C, wcs (3.032 dB, listed); det_offset (no mismatch) stays under 1 uV. doc/crossings-schematic.md
-holds the full run of `make crossings` on the schematic (commit 2e9b46f), whose DCO and bias rows
-stand: those cells are unchanged since, and dco_sweep, bias_start and bias_loop were not re-run at
-the crossings (one reversed DCO step at ff, 1.08 V, -20 C, bcs, listed).
+out are run outside CI. doc/crossings.md holds `make crossings-core` on commit 4cb1621, the benches
+that hold kw_core (if_ac, rx, det_offset) at all 16 crossings on the extracted core: rx 10.22 to
+50.51 mV, if_flat 1.48 to 3.03 dB with one miss at ss, 1.32 V, -20 C, wcs (3.032 dB, listed). Its
+netlist column reads schematic, as `signoff sim` labels its runs; each rx log prints kw_core:
+extracted. That run predates the replica of M1 and the tied dummy, and has not been repeated since.
+doc/crossings-cal.md holds cal at all 16 crossings (cal_lo 0.46 to 9.96 MHz, done at 20.27 us; the
+model's residual reaches 19.99 MHz at ss, 1.08 V, 85 C, bcs, listed) and dco_start at six of them
+(0.10 to 0.44 us, ringing 0.006 to 0.075; the other ten are listed as not run), on the schematic
+DCO. doc/crossings-schematic.md holds the full run of `make crossings` on the schematic (commit
+2e9b46f), whose DCO and bias rows stand for the crossings; kw_dco has since gained its start-up
+kick, which is off in regulation (at the locked corners dco_sweep's steps moved by 0.25 MHz or
+less), and dco_sweep was not re-run at the crossings (one reversed DCO step at ff, 1.08 V, -20 C,
+bcs, listed).
 
-The receiver under mismatch at tt (signoff/rx_mismatch.toml, outside CI) is in doc/rx-mismatch.md:
-29.69 to 52.15 mV over 8 samples on the schematic blocks (commit 4c85ce0); it has not been re-run
-on the drawn core.
+The receiver under mismatch (`make mc`, outside CI) is in doc/rx-mismatch.md: on the extracted core
+at its two weakest points, 8 samples each, rx gave 8.54 to 10.96 mV at ff, 1.08 V, 85 C, bcs and
+7.42 to 15.10 mV at ss, 1.08 V, 85 C, bcs, so 8 of 16 samples miss 10 mV (listed).
 
-Not built yet, and so not measured: cal_lo and cal_time (the cal bench on the Verilog-A DCO model),
-mds and its stretch row (the sensitivity model), model_match, logic_bench (on the DCO model), and
-the flow rows of kw_cal. The calibration logic is meanwhile checked by its own Icarus bench
-(`make logic`: 11 cases on typed tuning curves, 0 failures). signoff/pending lists each of them.
+Not built yet, and so not measured: mds and its stretch row (the sensitivity model), model_match
+(the chain model), the circuit fault that moves a model figure, and the datasheet. signoff/pending
+lists each of them.
 
 ## How it works
 
@@ -238,10 +268,12 @@ that is not built yet.
 | folder | contents |
 |---|---|
 | cells/ | one block a file: kw_bias, kw_mixer, kw_ifamp, kw_envdet, kw_dco, kw_div16, and the parents kw_core, kw_rx |
-| benches/ | ngspice decks and the command benches (front_end.spice holds the source, BAW, inductor and pads) |
-| meas/ | measurement code: raw reader, FFT conversion gain, settling check, tuning curve, trim, and the tables of a run's values.csv |
-| layout/ | kw_core.tcl and the block scripts (kw_mixer, kw_ifamp, kw_envdet) for Magic, build.sh, fix_gds.py, reduce.py (the extracted netlist for simulation), extract.toml, plot.py (the picture) |
-| rtl/, tb/ | kw_cal.sv, its self-checking bench and its reset test |
+| benches/ | ngspice decks and the command benches (front_end.spice holds the source, BAW, inductor and pads; cal_loop.spice is the calibration loop around the DCO model that cal and logic_tb include) |
+| meas/ | measurement code: raw reader, FFT conversion gain, settling check, tuning curve, trim, the DCO model's fit (dcofit), the calibration loop's record (calloop, calcheck), the DCO's start (dco_start), the flow's reports (flow), and the tables of a run's values.csv |
+| model/ | kw_dco.va, the DCO's frequency against its word (OpenVAF; `make model`) |
+| flow/ | kw_cal through the kit's OpenROAD flow: config.mk, kw_cal.sdc, run.sh and its Tcl pieces |
+| layout/ | kw_core.tcl and the block scripts (kw_mixer, kw_ifamp, kw_envdet) for Magic, build.sh, fix_gds.py, reduce.py (the extracted netlist for simulation), floating_mos.py (the extraction's check for devices tied to nothing), extract.toml, plot.py (the picture) |
+| rtl/, tb/ | kw_cal.sv, its Icarus bench on typed tuning curves and its reset test |
 | signoff/ | the two configurations (kw_core.toml, konari_wake.toml), the locked limits, the pending list, and the two configurations run outside CI (crossings.toml, rx_mismatch.toml) |
 | tests/ | pytest cases; cases/ holds inputs written here; faults/ holds the planted bugs |
-| doc/ | design_review.rst (design review and its status), design-notes.md (design failures, cause and fix), crossings.md (extracted core) with crossings-schematic.md (the earlier schematic run) and rx-mismatch.md (made by meas/crossings.py), kw_core_layout.png (layout/plot.py) |
+| doc/ | design_review.rst (design review and its status), design-notes.md (design failures, cause and fix), crossings.md (extracted core) with crossings-schematic.md (the earlier schematic run), crossings-cal.md (cal and dco_start) and rx-mismatch.md (made by meas/crossings.py), kw_core_layout.png (layout/plot.py) |
