@@ -160,13 +160,13 @@ Second review
      - medium
      - the DCO model by its equation with a few scalar parameters a corner, fitted to about 16 transistor codes
      - model residual printed by the cal bench; cal_lo
-     - shown: kw_dco.va by its equation with scalar parameters, fitted at each corner to about 17 codes (the trim's trials and each bit of the word toggled); its worst error at the word's neighbours left out of the fit is 0.61 to 1.55 MHz at the five corners (signoff sim cal on c799c1a), but 4.3 to 11.7 MHz at three crossings at 1.32 V (listed)
+     - shown: kw_dco.va by its equation with scalar parameters, fitted at each corner to about 17 codes (the trim's trials and each bit of the word toggled); its worst error at the word's neighbours left out of the fit is 0.63 to 1.39 MHz at four corners and 5.18 MHz at ff_hot (CI run of e8f6efc), and up to 19.99 MHz at the crossings (doc/crossings-cal.md), against a 3 MHz aim (listed); cal_lo is judged on the transistors and holds everywhere
    * - R14
      - five corners and rx at both supply ends take about 35 minutes of CI
      - medium
      - core_gain's FFT window cut to 5.5 IF cycles and at least 0.2 us; dco_sweep at 3 ns a word; the extracted netlist reduced for simulation (L2)
      - the wall time that .ci/run prints; bench times in the README
-     - open: the CI run of 29ba71f took 3887 s with the extracted core (2887 s on 3824617 with the schematic); the attempts (simulator settings, the DCO-alone trim, dco_sweep at 2 ns a word) moved figures or saved nothing, and are listed
+     - open: the clean-clone CI run of e8f6efc took 4587 s with the model, cal, logic, flow and start-up benches added (about three other simulations shared the machine for its first hour), inside the 90-minute budget but not the 30-minute aim; the attempts are listed
    * - D1
      - under mismatch the whole DCO curve moved 7.2 % rms (word 128 from 1.629 to 1.990 GHz over 8 samples at tt), because one reference unit set the current of 32
      - medium
@@ -214,7 +214,7 @@ Second review
      - high
      - R_f 8 kohm (14 dB of LO rejection to g1p), couplings at 1.8 MHz (90 ns); settle stays released at 0.15 us (at 0.1 us the tail swung across the baseline at ss, 1.32 V, -20 C: 4.67 mV, no rx figure in the CI run of 29ba71f)
      - rx and core_gain at every locked point; crossings
-     - open until a CI run: the CI run of 29ba71f (release at 0.1 us) gave no rx figure at ss_cold, 1.32 V (4.67 mV); with the release at 0.15 us scratch transients of the rx deck gave -0.46 to 0.23 mV at tt, ss_cold, ss_hot and ff_hot at both supply ends; the LO at g1p stays above the 15 mV target (listed)
+     - shown for the baseline: in the CI run of e8f6efc rx gives its figure at every locked point with the baseline within -0.450 to 0.209 mV (release at 0.15 us); the LO at the stage-1 gate (17.87 to 57.01 mV) stays above the 15 mV target (listed)
    * - L5
      - the kit's pre_layout=0 drops about 0.6 fF/um of M_C's gate capacitance (117 fF at 66 x 2.97 um), of which Magic's extraction adds back about 16 fF, so the tank capacitance the drawn core is centred on is uncertain by about 100 fF
      - medium
@@ -262,7 +262,7 @@ bench times.
      - high
      - the chain model inside core_gain on the same transient; cal in one transistor run a corner; logic_tb on typed cases; mds from .noise and one short DCO run; the 30-minute aim stays listed
      - the wall time that .ci/run prints; each bench's runs and minutes in the README
-     - STATUS_F1
+     - shown for the budget: the CI run of e8f6efc took 4587 s (cal 5 x 4.4 min, dco_start 5 x 10.6, logic_tb 0.3, flow 3.6); the chain model and mds are not built yet, and the 30-minute aim stays listed (R14)
    * - F2
      - logic_tb as first planned ran five corners' measured curves in a one-corner bench, which would share results with cal
      - medium
