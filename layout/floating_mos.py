@@ -12,24 +12,16 @@ the substrate or a well, never the dummy's own net.
 
 import sys
 
+from reduce import split
+
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 SUPPLIES = ("vdd", "vss")
 
 
 def floating(text):
     """(name, net) of each MOS with drain, gate and source on one net that is not a supply."""
-    lines = text.splitlines()
-    starts = [i for i, line in enumerate(lines) if line.lower().startswith(".subckt")]
-    ends = [i for i, line in enumerate(lines) if line.lower().startswith(".ends")]
-    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
-        raise ValueError("expected one .subckt ... .ends")
     found, count = [], 0
-    for number, line in enumerate(lines[starts[0] + 1:ends[0]], starts[0] + 2):
-        words = line.split()
-        if not words or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            raise ValueError(f"line {number}: continuation lines are not read")
+    for number, _line, words in split(text)[1]:
         models = [i for i, word in enumerate(words) if word in MOS]
         if not models:
             continue

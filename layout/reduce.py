@@ -36,22 +36,31 @@ def value(text):
     return float(low)
 
 
-def parse(text):
-    """Header lines, the subcircuit's name and ports, MOS, MIM and other device lines, capacitors
-    (net pair -> farads) and floating-net ties, from Magic's flat netlist."""
+def split(text):
+    """The lines up to the one .subckt line, (line number, line, words) of each device line of its
+    body, and its .ends line; comments and blank lines are skipped, a continuation line refused."""
     lines = text.splitlines()
     starts = [i for i, line in enumerate(lines) if line.lower().startswith(".subckt")]
     ends = [i for i, line in enumerate(lines) if line.lower().startswith(".ends")]
     if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
         raise ValueError("expected one .subckt ... .ends")
-    head = lines[:starts[0] + 1]
-    mos, mim, other, caps, ties = [], [], [], collections.OrderedDict(), []
+    body = []
     for number, line in enumerate(lines[starts[0] + 1:ends[0]], starts[0] + 2):
         words = line.split()
         if not words or line.startswith("*"):
             continue
         if line.startswith("+"):
             raise ValueError(f"line {number}: continuation lines are not read")
+        body.append((number, line, words))
+    return lines[:starts[0] + 1], body, lines[ends[0]]
+
+
+def parse(text):
+    """Header lines, the subcircuit's name and ports, MOS, MIM and other device lines, capacitors
+    (net pair -> farads) and floating-net ties, from Magic's flat netlist."""
+    head, body, tail = split(text)
+    mos, mim, other, caps, ties = [], [], [], collections.OrderedDict(), []
+    for number, line, words in body:
         kind = words[0][0].lower()
         if kind == "c":
             if len(words) != 4:
@@ -68,7 +77,7 @@ def parse(text):
             mim.append((words[1:3], params))
         else:
             other.append(line)
-    return head, lines[ends[0]], mos, mim, other, caps, ties
+    return head, tail, mos, mim, other, caps, ties
 
 
 def merge_mos(mos):
