@@ -143,12 +143,12 @@ e8f6efc's) calibrated word 203 (1.9516 GHz with the divider on, 1.9517 GHz off) 
 step of 28.42 mV with 0.009 mV of baseline drift.
 
 Crossings. The crossings of process, passives, supply and temperature that the locked corners leave
-out are run outside CI. doc/crossings.md holds `make crossings-core` on commit 4cb1621, the benches
-that hold kw_core (if_ac, rx, det_offset) at all 16 crossings on the extracted core: rx 10.22 to
-50.51 mV, if_flat 1.48 to 3.03 dB with one miss at ss, 1.32 V, -20 C, wcs (3.032 dB, listed). Its
-netlist column reads schematic, as `signoff sim` labels its runs; each rx log prints kw_core:
-extracted. That run predates the replica of M1 and the tied dummy, and has not been repeated since.
-doc/crossings-cal.md holds cal at all 16 crossings (cal_lo 0.46 to 9.96 MHz, done at 20.27 us; the
+out are run outside CI. doc/crossings.md holds `make crossings-core` on commit 49e64d5 (its cells
+equal e8f6efc's), the benches that hold kw_core (if_ac, rx, det_offset) at all 16 crossings on the
+extracted core: rx 10.17 to 49.76 mV (met at every crossing; the least at ss, 1.08 V, 85 C, bcs),
+if_flat 1.47 to 3.03 dB with one miss at ss, 1.32 V, -20 C, wcs (3.030 dB, listed), det_offset (no
+mismatch) under 1 uV. Its netlist column reads schematic, as `signoff sim` labels its runs; each rx
+log prints kw_core: extracted. doc/crossings-cal.md holds cal at all 16 crossings (cal_lo 0.46 to 9.96 MHz, done at 20.27 us; the
 model's residual reaches 19.99 MHz at ss, 1.08 V, 85 C, bcs, listed) and dco_start at six of them
 (0.10 to 0.44 us, ringing 0.006 to 0.075; the other ten are listed as not run), on the schematic
 DCO. doc/crossings-schematic.md holds the full run of `make crossings` on the schematic (commit
