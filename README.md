@@ -149,9 +149,8 @@ extracted core: rx 10.17 to 49.76 mV (met at every crossing; the least at ss, 1.
 if_flat 1.47 to 3.03 dB with one miss at ss, 1.32 V, -20 C, wcs (3.030 dB, listed), det_offset (no
 mismatch) under 1 uV. Its netlist column reads schematic, as `signoff sim` labels its runs; each rx
 log prints kw_core: extracted. doc/crossings-cal.md holds cal at all 16 crossings (cal_lo 0.46 to 9.96 MHz, done at 20.27 us; the
-model's residual reaches 19.99 MHz at ss, 1.08 V, 85 C, bcs, listed) and dco_start at six of them
-(0.10 to 0.44 us, ringing 0.006 to 0.075; the other ten are listed as not run), on the schematic
-DCO. doc/crossings-schematic.md holds the full run of `make crossings` on the schematic (commit
+model's residual reaches 19.99 MHz at ss, 1.08 V, 85 C, bcs, listed) and dco_start at all 16
+(0.009 to 0.438 us, ringing 0.075 or less), on the schematic DCO. doc/crossings-schematic.md holds the full run of `make crossings` on the schematic (commit
 2e9b46f), whose DCO and bias rows stand for the crossings; kw_dco has since gained its start-up
 kick, which is off in regulation (at the locked corners dco_sweep's steps moved by 0.25 MHz or
 less), and dco_sweep was not re-run at the crossings (one reversed DCO step at ff, 1.08 V, -20 C,
