@@ -274,7 +274,7 @@ bench times.
      - high
      - the model's clock gated by div_en and a ring-alive flag, its frequency floored at 1 Hz, every XSPICE delay set; dco_start and dco_loop at every corner
      - logic_bench's late-ring, dead-bias, stopping-ring and fast-ring cases; dco_start and dco_loop at every corner
-     - shown: the model's clock is gated by div_en and alive through a latch into an AND gate, floored at 1 Hz, with every XSPICE delay set; logic_tb's late-ring, dead-bias, stopping-ring and fast-before-bias cases pass and no divided edge falls outside div_en; dco_start 0.009 to 0.302 us and dco_loop 0.001 to 0.017 at the five corners (signoff sim dco_start on 79905d1's cells), after a start-up kick mended a slow start at ss_cold (0.65 us before the ring ran)
+     - shown: the model's clock is gated by div_en and alive through a latch into an AND gate, floored at 1 Hz, with every XSPICE delay set; logic_tb's late-ring, dead-bias, stopping-ring and fast-before-bias cases pass and no divided edge falls outside div_en; dco_start 0.009 to 0.295 us and dco_loop 0.001 to 0.014 at the five corners (CI run of e8f6efc) and 0.009 to 0.438 us and 0.075 or less at all 16 crossings (doc/crossings-cal.md), after a start-up kick mended a slow start at ss_cold (0.65 us before the ring ran)
    * - F4
      - an ideal-switch mixer model misses the LO's slow edges by up to 3 dB, and a fit to the transient it is compared with hides that
      - medium
