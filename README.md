@@ -43,10 +43,15 @@ The receiver. `signoff run signoff/konari_wake.toml` ended SIGNOFF OPEN: 22 of i
 passed, and the two that did not are mds and model_match, which are not built yet and are listed
 in signoff/pending. Both planted faults of this configuration were caught: if_lofilter_long by
 if_flat, and cal_decision_inverted (the successive-approximation decision inverted in rtl/kw_cal.sv)
-by logic_bench. The transistor rows are the extracted kw_core with the schematics of kw_bias, kw_dco
-and kw_div16; cal_lo is the transistor frequency of the word that kw_cal chose on the DCO model
-fitted to that corner's transistor run, cal_time and logic_bench come from kw_cal through d_cosim on
-the model, and the flow rows from kw_cal routed by the kit's OpenROAD flow. The table was made by
+by logic_bench. The view of each row:
+- extracted (the extracted kw_core with the schematics of kw_bias, kw_dco and kw_div16): conv_gain,
+  if_flat, idd, rx_typ, rx, det_offset;
+- schematic (no kw_core in the deck): dco_low, dco_high, dco_step, dco_monotonic, dco_mc_step,
+  dco_mc_monotonic, bias_start, bias_loop, dco_start, dco_loop;
+- model with transistors: cal_lo, the schematic DCO's frequency of the word that kw_cal chose on
+  the DCO model fitted to that corner's transistor run;
+- model and logic: cal_time and logic_bench (kw_cal through d_cosim on the model), logic_reset
+  (Icarus), and the flow rows (kw_cal routed by the kit's OpenROAD flow). The table was made by
 `python3 -m meas.crossings signoff/konari_wake.toml build/signoff/konari_wake/spec/values.csv --by
 row` from that run.
 
