@@ -28,7 +28,9 @@ Every figure below names the run that made it. The CI figures come from one clea
 `.ci/run` on commit e8f6efc (`make test`), made on this machine with eight cores while about three
 other single-thread simulations (the crossing runs below and a `make sim`) shared it for the first
 hour. It took 4587 s (76 minutes) against the 90-minute budget and the specification's 30-minute
-aim (listed). Both configurations ran.
+aim (listed). Both configurations ran. A second clean-clone run on commit 0c29593 (whose cells and
+benches equal e8f6efc's), with nothing else on the machine, exited 0 in 2954 s (49 minutes) with
+the same verdicts and a values.csv identical to the first.
 
 The drawn core. kw_core (the mixer, IF amplifier and detector) is drawn in Magic from the kit's
 device generators (doc/kw_core_layout.png, made by layout/plot.py from the GDS): 821.5 x 131.3 um,
