@@ -50,11 +50,12 @@ xcvbn_mix vbn_mix 0 cparasitic c=10f
 
 .ic v(xdco.ring1)=0
 .options method=gear reltol=1e-4 itl1=1000
-.save v(lo) v(vdd)
+* div_out is read too: its rising edges after 300 ns against lo's / 16 (meas.tuning)
+.save v(lo) v(vdd) v(div_out)
 
 .control
 tran 10p 1069n 0 10p
-write dco_sweep.raw v(lo)
+write dco_sweep.raw v(lo) v(div_out) v(vdd)
 let vword = v(vdd)[0]
 
 * div_en pair at word 128: divider on, then off, each after its own settling

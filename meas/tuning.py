@@ -1,6 +1,7 @@
 """DCO tuning curve from a transient: the frequency of each word segment, steps and reversals.
 
-python3 -m meas.tuning sweep     (bench dco_sweep: $SIGNOFF_DIR/dco_sweep.raw and the div_en pair)
+python3 -m meas.tuning sweep     (bench dco_sweep: $SIGNOFF_DIR/dco_sweep.raw and the div_en pair;
+                                  the divider's edges against lo's / 16 over the sweep)
 python3 -m meas.tuning carries   (bench dco_mc: $SIGNOFF_DIR/dco_mc.raw)
 """
 
@@ -17,6 +18,14 @@ CODE_TIME = 3.0e-9
 SETTLE_TIME = 1.0e-9
 MIN_CYCLES = 1
 LO = "v(lo)"
+
+# divider check over the sweep: div_out's rising edges against lo's / 16, each with hysteresis
+# (lo between 40 and 60 % of the supply, div_out, a logic output, between 30 and 70 %)
+DIV_RATIO = 16
+DIV_OUT = "v(div_out)"
+SUPPLY = "v(vdd)"
+LO_LEVELS = (0.4, 0.6)
+DIV_LEVELS = (0.3, 0.7)
 
 # div_en pair: one mid word held with the divider on, then off
 DIV_WORD = 128
@@ -78,6 +87,32 @@ def segment_frequencies(time, wave, count, start=SWEEP_START, code_time=CODE_TIM
     return result
 
 
+def rising_edges(wave, low, high):
+    """Rising edges of wave with hysteresis: each rise above high that follows a fall below low."""
+    wave = np.asarray(wave, dtype=float)
+    if not low < high:
+        raise ValueError(f"hysteresis levels out of order: {low} and {high}")
+    state = np.where(wave > high, 1, np.where(wave < low, -1, 0))
+    state = state[state != 0]
+    return int(np.count_nonzero((state[:-1] == -1) & (state[1:] == 1)))
+
+
+def div_slip(time, lo, div_out, vdd, start=SWEEP_START, ratio=DIV_RATIO):
+    """|lo's rising edges / ratio - div_out's rising edges| after start: 0 to 1 for a divider
+    that follows, more where it drops or adds edges."""
+    time = np.asarray(time, dtype=float)
+    inside = time >= start
+    if np.count_nonzero(inside) < 4:
+        raise ValueError(f"too few samples after {start:.4g} s to count edges")
+    if not vdd > 0:
+        raise ValueError(f"supply {vdd} V: no levels to count edges at")
+    n_lo = rising_edges(np.asarray(lo, dtype=float)[inside], *(f * vdd for f in LO_LEVELS))
+    if n_lo < 4 * ratio:
+        raise ValueError(f"{n_lo} lo edges after {start:.4g} s: too few to check the divider")
+    n_div = rising_edges(np.asarray(div_out, dtype=float)[inside], *(f * vdd for f in DIV_LEVELS))
+    return abs(n_lo / ratio - n_div)
+
+
 def reversals(freqs):
     """Adjacent steps that are zero or against the overall direction of the curve."""
     freqs = np.asarray(freqs, dtype=float)
@@ -103,6 +138,8 @@ def pair_figures(freqs, pairs):
 def sweep_figures(folder):
     waves = read_raw(os.path.join(folder, "dco_sweep.raw"))
     freqs = segment_frequencies(waves["time"], waves[LO], 256)
+    vdd = float(np.median(waves[SUPPLY]))
+    slip = div_slip(waves["time"], waves[LO], waves[DIV_OUT], vdd)
     on = read_raw(os.path.join(folder, "dco_div_on.raw"))
     off = read_raw(os.path.join(folder, "dco_div_off.raw"))
     f_on = frequency(on["time"], on[LO], *DIV_WINDOW)
@@ -115,6 +152,7 @@ def sweep_figures(folder):
         "step_max_mhz": step_max(freqs) / 1e6,
         "reversals": reversals(freqs),
         "div_shift_mhz": (f_on - f_off) / 1e6,
+        "div_slip_edges": slip,
     }
 
 
@@ -129,7 +167,8 @@ def carry_figures(folder):
 
 
 FORMATS = {"f_min_ghz": "{:.4f}", "f_max_ghz": "{:.4f}", "step_max_mhz": "{:.3f}",
-           "reversals": "{:d}", "div_shift_mhz": "{:.3f}", "f_128_ghz": "{:.4f}"}
+           "reversals": "{:d}", "div_shift_mhz": "{:.3f}",
+           "div_slip_edges": "{:.2f}", "f_128_ghz": "{:.4f}"}
 
 
 def main(argv):

@@ -101,10 +101,17 @@ def test_pair_figures_both_orders():
     assert bad == 1
 
 
-def sweep_folder(folder, truncate=0):
+def divided(freqs, ratio, start=tuning.SWEEP_START, code_time=tuning.CODE_TIME, step=10e-12):
+    """A full-swing square at the staircase's phase / ratio, as an ideal divider makes it."""
+    _, wave = staircase_wave(np.asarray(freqs) / ratio, start, code_time, step, square=True)
+    return wave
+
+
+def sweep_folder(folder, truncate=0, div_ratio=16):
     freqs = np.linspace(1.5e9, 2.5e9, 256)
     time, wave = staircase_wave(freqs, step=10e-12)
-    write_raw(os.path.join(folder, "dco_sweep.raw"), time, {"v(lo)": wave}, truncate)
+    columns = {"v(lo)": wave, "v(div_out)": divided(freqs, div_ratio), "v(vdd)": np.full(time.size, 1.2)}
+    write_raw(os.path.join(folder, "dco_sweep.raw"), time, columns, truncate)
     for name, f_lo in (("dco_div_on.raw", 2.003e9), ("dco_div_off.raw", 2.0e9)):
         t, w = staircase_wave([f_lo], start=0.0, code_time=30e-9, step=5e-12)
         write_raw(os.path.join(folder, name), t, {"v(lo)": w})
@@ -119,6 +126,64 @@ def test_sweep_figures(tmp_path):
     assert figures["step_max_mhz"] == pytest.approx((freqs[1] - freqs[0]) / 1e6, rel=0.1)
     assert figures["reversals"] == 0
     assert figures["div_shift_mhz"] == pytest.approx(3.0, abs=0.5)
+    assert figures["div_slip_edges"] <= 1
+
+
+def test_rising_edges_known_count():
+    time = np.arange(0.0, 10e-9, 1e-12)
+    # starts at its minimum: ten rises, each after a fall below the low level
+    assert tuning.rising_edges(0.6 - 0.5 * np.cos(2 * np.pi * 1e9 * time), 0.4, 0.8) == 10
+    # a wobble between the levels is not an edge
+    wobble = np.where((time > 3e-9) & (time < 4e-9), 0.6 + 0.1 * np.sin(2 * np.pi * 20e9 * time), 0.0)
+    assert tuning.rising_edges(wobble, 0.36, 0.84) == 0
+
+
+def test_rising_edges_levels_swapped_fails():
+    with pytest.raises(ValueError):
+        tuning.rising_edges(np.zeros(10), 0.8, 0.4)
+
+
+def test_div_slip_divider_that_follows():
+    freqs = np.full(40, 2.0e9)
+    time, lo = staircase_wave(freqs, step=10e-12)
+    div_out = divided(freqs, 16)
+    assert tuning.div_slip(time, lo * 1.08 / 1.2, div_out * 1.08 / 1.2, 1.08) <= 1
+
+
+def test_div_slip_by_eight_and_stopped():
+    freqs = np.linspace(1.8e9, 2.2e9, 40)
+    time, lo = staircase_wave(freqs, step=10e-12)
+    n_lo = tuning.rising_edges(lo[time >= tuning.SWEEP_START], 0.48, 0.72)
+    # a factor of 2 either way: half the edges missing, or twice as many
+    by8 = tuning.div_slip(time, lo, divided(freqs, 8), 1.2)
+    assert by8 == pytest.approx(n_lo / 16, abs=1)
+    by32 = tuning.div_slip(time, lo, divided(freqs, 32), 1.2)
+    assert by32 == pytest.approx(n_lo / 32, abs=1)
+    # stopped above a word: div_out held from the middle of the sweep on
+    half = divided(freqs, 16)
+    middle = tuning.SWEEP_START + 20 * tuning.CODE_TIME
+    stopped = np.where(time > middle, half[np.searchsorted(time, middle)], half)
+    assert tuning.div_slip(time, lo, stopped, 1.2) > 5
+    # a divider that swings only half the supply counts as no edge at all
+    assert tuning.div_slip(time, lo, 0.3 + 0.4 * divided(freqs, 16) / 1.2, 1.2) > 5
+
+
+def test_div_slip_without_lo_fails():
+    time = np.arange(0.0, 400e-9, 10e-12)
+    with pytest.raises(ValueError):
+        tuning.div_slip(time, np.zeros(time.size), np.zeros(time.size), 1.2)
+    with pytest.raises(ValueError):
+        tuning.div_slip(time, np.zeros(time.size), np.zeros(time.size), 0.0)
+
+
+def test_sweep_missing_div_out_fails(tmp_path, monkeypatch, capsys):
+    sweep_folder(str(tmp_path))
+    time, wave = staircase_wave(np.linspace(1.5e9, 2.5e9, 256), step=10e-12)
+    write_raw(os.path.join(str(tmp_path), "dco_sweep.raw"), time,
+              {"v(lo)": wave, "v(vdd)": np.full(time.size, 1.2)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert tuning.main(["sweep"]) != 0
+    assert "=" not in capsys.readouterr().out
 
 
 def test_sweep_cli_prints_figures(tmp_path, monkeypatch, capsys):
