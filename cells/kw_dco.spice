@@ -4,8 +4,8 @@
 
 * ring supply: the ring runs between vh and vss, fed by 32 PMOS units. The amplifier holds a,
 * where four more units feed R_1, at vh, so the ring draws I = 8 vh / R_1. A starved ring draws
-* I = 3 C vh f, so f = 8 / (3 R_1 C): the supply and the thresholds drop out, and what is left
-* is rppd's +-10 % and the bank's C-V. Where the ring cannot reach that rate (ss at 1.08 V) the
+* I = 3 C vh f, so f = 8 / (3 R_1 C): the thresholds drop out; the bank's capacitance still
+* follows vdd. What is left is rppd's +-10 %, the supply and the bank's C-V. Where the ring cannot reach that rate (ss at 1.08 V) the
 * loop saturates with vh near vdd and the devices set f.
 * 6u/0.13u units (w/l 46): moderate inversion at 8 to 12 uA, so they stay near saturation
 * with 0.12 V across them at ss and 1.08 V. The loop makes a's drop equal vh's, so the units' drain

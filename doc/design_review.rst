@@ -54,7 +54,7 @@ First review
    * - R6
      - an I ~ T/R ring spreads 0.70 to 1.47 and no 8-bit bank covers it
      - high
-     - planned: a starving current that follows vdd. Built first: vbn_dco falling with vdd, which failed at the crossings (X1). Now: the ring's own supply loop sets I = 8 vh / R_1, so f ~ 1/(R_1 C) and the supply and thresholds drop out
+     - planned: a starving current that follows vdd. Built first: vbn_dco falling with vdd, which failed at the crossings (X1). Now: the ring's own supply loop sets I = 8 vh / R_1, so f ~ 1/(R_1 C): the thresholds drop out; the bank's capacitance still follows vdd
      - dco_low, dco_high, dco_step, dco_monotonic at vdd 1.08 and 1.32, every corner; make crossings
      - see X1
    * - R7

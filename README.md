@@ -191,8 +191,12 @@ kw_cal counts the divided DCO against the 16 MHz reference over 2 us windows and
 word by successive approximation. The ring sets its own current: it runs from a node vh fed by 32
 PMOS sources, and a small amplifier holds the drop of four more units into R_1 equal to vh. The ring
 then draws I = 8 vh / R_1, and since a starved ring draws I = 3 C vh f, its frequency is
-f = 8 / (3 R_1 C): the supply and the thresholds drop out, and what is left for the bank to cover is
-the resistor corner (+-10 %) and the bank's own C-V. Where the ring cannot reach that rate (slow
+f = 8 / (3 R_1 C), so the thresholds drop out. The supply does not, because the bank's MOS
+capacitance follows vdd: a held word moves with the supply (word 0 at tt runs at 1.546 GHz at
+1.08 V and 1.411 GHz at 1.32 V: dco_low in `signoff sim signoff/konari_wake.toml dco_sweep` on
+bc4c275, schematic), and a supply change after calibration moves the IF until the DCO is calibrated
+again. What is left for the bank to cover is the resistor corner (+-10 %), the supply and the
+bank's own C-V. Where the ring cannot reach that rate (slow
 devices at 1.08 V) the loop runs near its limit, and there its start from the operating point
 creeps for a few hundred nanoseconds; calibration counts over 2 us windows and does not see it,
 and the trims and the tuning sweep start 300 ns after the operating point. From a supply ramp the
