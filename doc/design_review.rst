@@ -287,3 +287,9 @@ bench times.
      - a slip in a block that stays schematic, or drawn identically in the layout script and the schematic
      - the fault's catch by mds
      - not built yet (mds and the model-moving fault, listed)
+   * - F6
+     - kw_div16 gave no edges above about 1.98 GHz at ss, 1.08 V: lo_div's buffer hung on the loaded la
+     - high
+     - divider buffer from ai, 2u/1u and 4u/2u
+     - div_count in dco_sweep
+     - shown: 0 to 0.81 edges at every corner and crossing (bc4c275)

@@ -289,6 +289,19 @@ simulations unless a note says otherwise.
   the four-stage divider, though the NMOS alone made a single stage without its load converge. The divider is left
   as it was and review R4 stays open in signoff/pending.
 
+- Above about 1.98 GHz at ss, 1.08 V the divider gave no edges: lo_div's buffer hung on la, which
+  drives the 9u LO buffer and swings only 0.24 to 0.84 V at 2.6 GHz (ss, 1.08 V, 85 C, bcs), so
+  lo_div peaked at 0.48 to 0.84 V and the input NAND never pulled clk1 low. No bench read div_out
+  (cal counts the model's ideal divided clock). dco_sweep now counts div_out's rising edges against
+  lo's / 16 (row div_count): 20.5 edges short at ss_cold, 1.08 V before the fix. kw_div16 alone,
+  from a full-swing clock, divides at 3.2 GHz at ss, 1.08 V hot and cold, so it is unchanged; the
+  divider buffer now starts at ai with 2u/1u and 4u/2u (1u/0.5u and 3u/1.5u still failed at ss,
+  1.08 V, 85 C, bcs). After it: div_count 0 to 0.81 edges at the five corners at both supply ends
+  and 0.06 to 0.81 at the 16 crossings (signoff sim dco_sweep on bc4c275, schematic); the ring runs
+  about 2 % slower (dco_high 2.086 GHz at ss_cold, 1.08 V; 2.069 GHz at ff, 1.32 V, 85 C, wcs).
+  cal at the crossings: cal_lo 1.43 to 7.93 MHz at 15 of 16; at ss, 1.08 V, 85 C, bcs no figure
+  (the model's word 57 lies outside the measured neighbours 48 to 56; listed).
+
 ## kw_dco
 
 - A ring with its own starving devices in every stage was not current-controlled: the copies'
