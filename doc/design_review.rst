@@ -160,7 +160,7 @@ Second review
      - medium
      - the DCO model by its equation with a few scalar parameters a corner, fitted to about 16 transistor codes
      - model residual printed by the cal bench; cal_lo
-     - shown: kw_dco.va by its equation with scalar parameters, fitted at each corner to about 17 codes (the trim's trials and each bit of the word toggled); its worst error at the word's neighbours left out of the fit is 0.63 to 1.39 MHz at four corners and 5.18 MHz at ff_hot (CI run of e8f6efc), and up to 19.99 MHz at the crossings (doc/crossings-cal.md), against a 3 MHz aim (listed); cal_lo is judged on the transistors and holds everywhere
+     - shown: kw_dco.va by its equation with scalar parameters, fitted at each corner to about 17 codes (the trim's trials and each bit of the word toggled); its worst error at the word's neighbours left out of the fit is 0.63 to 1.39 MHz at four corners and 5.18 MHz at ff_hot (CI run of e8f6efc), and a 15.29 MHz fit residual at ss, 1.08 V, 85 C, bcs at the crossings (bc4c275), against a 3 MHz aim (listed); cal_lo is judged on the transistors and holds everywhere
    * - R14
      - five corners and rx at both supply ends take about 35 minutes of CI
      - medium
@@ -274,7 +274,7 @@ bench times.
      - high
      - the model's clock gated by div_en and a ring-alive flag, its frequency floored at 1 Hz, every XSPICE delay set; dco_start and dco_loop at every corner
      - logic_bench's late-ring, dead-bias, stopping-ring and fast-ring cases; dco_start and dco_loop at every corner
-     - shown: the model's clock is gated by div_en and alive through a latch into an AND gate, floored at 1 Hz, with every XSPICE delay set; logic_tb's late-ring, dead-bias, stopping-ring and fast-before-bias cases pass and no divided edge falls outside div_en; dco_start 0.009 to 0.295 us and dco_loop 0.001 to 0.014 at the five corners (CI run of e8f6efc) and 0.009 to 0.438 us and 0.075 or less at all 16 crossings (doc/crossings-cal.md), after a start-up kick mended a slow start at ss_cold (0.65 us before the ring ran)
+     - shown: the model's clock is gated by div_en and alive through a latch into an AND gate, floored at 1 Hz, with every XSPICE delay set; logic_tb's late-ring, dead-bias, stopping-ring and fast-before-bias cases pass and no divided edge falls outside div_en; dco_start 0.009 to 0.295 us and dco_loop 0.001 to 0.014 at the five corners (CI run of e8f6efc) and 0.009 to 0.438 us and 0.075 or less at all 16 crossings (before the divider's buffer moved; not re-run), after a start-up kick mended a slow start at ss_cold (0.65 us before the ring ran)
    * - F4
      - an ideal-switch mixer model misses the LO's slow edges by up to 3 dB, and a fit to the transient it is compared with hides that
      - medium

@@ -155,9 +155,11 @@ equal e8f6efc's), the benches that hold kw_core (if_ac, rx, det_offset) at all 1
 extracted core: rx 10.17 to 49.76 mV (met at every crossing; the least at ss, 1.08 V, 85 C, bcs),
 if_flat 1.47 to 3.03 dB with one miss at ss, 1.32 V, -20 C, wcs (3.030 dB, listed), det_offset (no
 mismatch) under 1 uV. Its netlist column reads schematic, as `signoff sim` labels its runs; each rx
-log prints kw_core: extracted. doc/crossings-cal.md holds cal at all 16 crossings (cal_lo 0.46 to 9.96 MHz, done at 20.27 us; the
-model's residual reaches 19.99 MHz at ss, 1.08 V, 85 C, bcs, listed) and dco_start at all 16
-(0.009 to 0.438 us, ringing 0.075 or less), on the schematic DCO. doc/crossings-schematic.md holds the full run of `make crossings` on the schematic (commit
+log prints kw_core: extracted. doc/crossings-cal.md holds cal at all 16 crossings on bc4c275, the mended divider
+(cal_lo 1.43 to 7.93 MHz at 15, done at 20.27 us; no figure at ss, 1.08 V, 85 C, bcs, where the
+model's word lies outside the measured neighbours: listed), on the schematic DCO; dco_start was
+not re-run at the crossings after the divider's buffer moved. doc/crossings-dco.md holds dco_sweep
+at all 16 on bc4c275 (div_count 0.06 to 0.81 edges, dco_low 1.843 GHz at worst, dco_high 2.069). doc/crossings-schematic.md holds the full run of `make crossings` on the schematic (commit
 2e9b46f), whose DCO and bias rows stand for the crossings; kw_dco has since gained its start-up
 kick, which is off in regulation (at the locked corners dco_sweep's steps moved by 0.25 MHz or
 less), and dco_sweep was not re-run at the crossings (one reversed DCO step at ff, 1.08 V, -20 C,
@@ -286,4 +288,4 @@ that is not built yet.
 | rtl/, tb/ | kw_cal.sv, its Icarus bench on typed tuning curves and its reset test |
 | signoff/ | the two configurations (kw_core.toml, konari_wake.toml), the locked limits, the pending list, and the two configurations run outside CI (crossings.toml, rx_mismatch.toml) |
 | tests/ | pytest cases; cases/ holds inputs written here; faults/ holds the planted bugs |
-| doc/ | design_review.rst (design review and its status), design-notes.md (design failures, cause and fix), crossings.md (extracted core) with crossings-schematic.md (the earlier schematic run), crossings-cal.md (cal and dco_start) and rx-mismatch.md (made by meas/crossings.py), kw_core_layout.png (layout/plot.py) |
+| doc/ | design_review.rst (design review and its status), design-notes.md (design failures, cause and fix), crossings.md (extracted core) with crossings-schematic.md (the earlier schematic run), crossings-cal.md (cal), crossings-dco.md (dco_sweep) and rx-mismatch.md (made by meas/crossings.py), kw_core_layout.png (layout/plot.py) |

@@ -1,14 +1,29 @@
-# Calibration and DCO start-up at the crossings
+# Calibration at the crossings
 
-This page was made by `python3 -m meas.crossings signoff/crossings.toml build/xjoin/values.csv --out doc/crossings-cal.md --by row --rows cal_lo,cal_time,dco_start,dco_loop --title 'Calibration and DCO start-up at the crossings' --commit '117e8ba (cal, and dco_start at six crossings) and 49e64d5 (dco_start at the other ten; the same cells)' --run 'signoff sim signoff/crossings.toml cal --corner (all 16) -j 2, and signoff sim signoff/crossings.toml dco_start in two runs of six and ten crossings (their values.csv joined)'` from build/xjoin/values.csv, which `signoff sim signoff/crossings.toml cal --corner (all 16) -j 2, and signoff sim signoff/crossings.toml dco_start in two runs of six and ten crossings (their values.csv joined)` wrote on commit 117e8ba (cal, and dco_start at six crossings) and 49e64d5 (dco_start at the other ten; the same cells). Every figure in it is one of the schematic figures of that run, as values.csv names them. It is generated: edit the configuration or the script, not this page.
+Written from the log of `signoff sim signoff/crossings.toml cal --corner (all 16) -j 2` on commit
+bc4c275 (kw_dco with the divider's buffer from ai; schematic of kw_bias, kw_dco and kw_div16,
+kw_cal through d_cosim on kw_dco.va fitted to each crossing's transistor run). signoff left cal_lo
+and cal_time out of that run's values.csv because one crossing printed no cal_lo, so this page
+copies each run's printed figures; cal_lo's limit is 30 MHz and cal_time's 25 us.
 
-A figure outside its row's limit is marked missed. A figure that values.csv does not hold is marked no figure: signoff leaves a row out of values.csv whole when any of its runs printed none, and the run logs are under the run's spec folder. The margin is the distance of the row's worst figure inside its limit, negative when outside. A cell with several figures lists the row's at points in the order its heading gives.
+dco_start and dco_loop were not re-run at the crossings after the divider's buffer moved (the
+five locked corners run them in CI).
 
-Only the rows cal_lo, cal_time, dco_start, dco_loop were run; the configuration's other rows are not on this page.
-
-| row | limit | ff_lv_hot_bcs | ff_lv_cold_bcs | ff_lv_hot_wcs | ff_hv_hot_wcs | ff_hv_hot_rw_cb | ff_hv_cold_bcs | ss_hv_cold_wcs | ss_lv_cold_bcs | ss_lv_hot_bcs | ss_lv_cold_rw_cb | ss_lv_cold_rb_cw | ss_hv_hot_wcs | tt_lv_cold | tt_lv_hot | tt_hv_cold | tt_hv_hot | margin | status |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| dco_start (us) | <= 1 | 0.0125 | 0.1351 | 0.0123 | 0.0091 | 0.0087 | 0.0489 | 0.1013 | 0.3432 | 0.4379 | 0.252 | 0.3428 | 0.1248 | 0.1785 | 0.1332 | 0.0771 | 0.0362 | 0.5621 | met |
-| dco_loop | <= 0.25 | 0.052 | 0.0231 | 0.0048 | 0 | 0.0019 | 0.0027 | 0.0103 | 0.0284 | 0.0746 | 0.0055 | 0.0282 | 0.0002 | 0.0061 | 0.0016 | 0.0062 | 0.0015 | 0.1754 | met |
-| cal_lo (MHz) | <= 30 | 6.323 | 1.975 | 5.449 | 5.347 | 3.705 | 3.232 | 2.289 | 6.688 | 9.956 | 0.463 | 6.226 | 4.467 | 8.366 | 8.307 | 8.182 | 5.516 | 20.04 | met |
-| cal_time (us) | <= 25 | 20.27 | 20.27 | 20.27 | 20.27 | 20.27 | 20.27 | 20.27 | 20.27 | 20.27 | 20.27 | 20.27 | 20.27 | 20.27 | 20.27 | 20.27 | 20.27 | 4.734 | met |
+| crossing | word | word_f_ghz | cal_lo (MHz) | cal_time (us) |
+|---|---|---|---|---|
+| ff_lv_hot_bcs | 120 | 1.9553 | 5.256 | 20.266 |
+| ff_lv_cold_bcs | 119 | 1.9561 | 6.077 | 20.266 |
+| ff_lv_hot_wcs | 230 | 1.9541 | 4.047 | 20.266 |
+| ff_hv_hot_wcs | 232 | 1.9523 | 2.343 | 20.266 |
+| ff_hv_hot_rw_cb | 227 | 1.956 | 6.006 | 20.266 |
+| ff_hv_cold_bcs | 140 | 1.9514 | 1.432 | 20.266 |
+| ss_hv_cold_wcs | 221 | 1.9526 | 2.624 | 20.266 |
+| ss_lv_cold_bcs | 73 | 1.9549 | 4.953 | 20.266 |
+| ss_lv_hot_bcs | 57 | no figure | no figure (missed: the word lies outside the measured neighbours 48 to 56) | 20.266 |
+| ss_lv_cold_rw_cb | 205 | 1.954 | 4.015 | 20.266 |
+| ss_lv_cold_rb_cw | 83 | 1.9569 | 6.903 | 20.266 |
+| ss_hv_hot_wcs | 220 | 1.952 | 1.983 | 20.266 |
+| tt_lv_cold | 163 | 1.9569 | 6.858 | 20.266 |
+| tt_lv_hot | 162 | 1.9564 | 6.441 | 20.266 |
+| tt_hv_cold | 184 | 1.9569 | 6.895 | 20.266 |
+| tt_hv_hot | 181 | 1.9579 | 7.927 | 20.266 |
