@@ -120,12 +120,13 @@ xna la ai vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xpb lo la vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1
 xnb lo la vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 
-* divider buffer, its own branch from ai so that neither the divider nor lo loads the other.
+* divider buffer, its own branch from ai so that the divider's input does not load lo or la.
 * la, which drives 9u of lo buffer, swings only 0.24 to 0.84 V at 2.6 GHz (ss, 1.08 V, 85 C, bcs);
 * a buffer behind it left lo_div below 0.75 V above 2 GHz there and the divider stopped. From ai
 * it swings rail to rail up to the DCO's top rate: 2u/1u, the same ratio (and trip point) as xpa/xna,
 * so ai's self-bias suits it; 4u/2u at fan-out three into 8 fF of wire and the input gate's 2u.
-* ai's extra 3u of gate lowers the ring's rate by about 2 % through xcc.
+* ai's extra 3u of gate lowers the ring's rate by about 2 % through xcc and slows ai and la, so lo
+* loses its top at ss and 1.08 V: rx at ss, 1.08 V, 85 C, bcs misses 10 mV (design notes).
 xpc ld ai vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 xnc ld ai vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xpd lo_div ld vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1

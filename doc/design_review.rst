@@ -124,7 +124,7 @@ Second review
      - high
      - most of the tank capacitance on a PMOS in inversion (its oxide moves +-4 %, against the MIM's +-10 %), C1 and C2 smaller; R_L 3.5 kohm; IF stages with 14 tail units and 6.75 kohm loads
      - rx at every locked corner at both supply ends; rx at every crossing (make crossings)
-     - shown at every locked corner and supply end in the CI run of a88daab (rx 14.63 to 63.24 mV; was 4.23 to 7.08 mV at the failing crossings); ss, 1.08 V, 85 C, bcs gives 9.04 mV (listed with four attempts); the 15 mV aim is missed at ss_hot and ff_hot at 1.08 V (14.63, 14.98 mV, listed); on the extracted core rx gives a figure at every locked point but one (CI run of 29ba71f, 10.64 mV or more) and at every crossing (10.22 to 50.51 mV, make crossings-core on 4cb1621), ss, 1.08 V, 85 C, bcs included; with M1's four-finger replica the CI run of e8f6efc gives 10.27 mV or more at the locked points and make crossings-core on 49e64d5 10.17 to 49.76 mV at the crossings, but under mismatch 8 of 16 samples at the two weakest points miss 10 mV (M1, listed)
+     - open at ss, 1.08 V, 85 C, bcs (listed, below); shown at every locked corner and supply end in the CI run of a88daab (rx 14.63 to 63.24 mV; was 4.23 to 7.08 mV at the failing crossings); ss, 1.08 V, 85 C, bcs gave 9.04 mV then (listed with four attempts); the 15 mV aim is missed at ss_hot and ff_hot at 1.08 V (14.63, 14.98 mV, listed); on the extracted core rx gives a figure at every locked point but one (CI run of 29ba71f, 10.64 mV or more) and at every crossing (10.22 to 50.51 mV, make crossings-core on 4cb1621), ss, 1.08 V, 85 C, bcs included; with M1's four-finger replica the CI run of e8f6efc gives 10.27 mV or more at the locked points and make crossings-core on 49e64d5 10.17 to 49.76 mV at the crossings, a figure that predates kw_dco's divider buffer moving to ai (bc4c275); that move lowers lo's swing at ss and 1.08 V, and rx at ss, 1.08 V, 85 C, bcs now fails 10 mV (9.27 mV, signoff sim rx on d563d50; listed); under mismatch 8 of 16 samples at the two weakest points miss 10 mV (M1, listed)
    * - X3
      - rx at ss, 1.32 V, -20 C, wcs: bb_out rose 3 to 5 mV after settle opened, baseline moved 1.28 mV, no figure
      - high
@@ -178,7 +178,7 @@ Second review
      - high
      - trim and dco_sweep start 300 ns after the operating point; calibration counts over 2 us windows and is not affected
      - rx and dco_sweep at ss_lv_hot_bcs (make crossings)
-     - open at ss, 1.08 V, 85 C, bcs (listed); the trim and sweep starts are in place; on the extracted core rx at ss, 1.08 V, 85 C, bcs gives 10.17 mV (make crossings-core on 49e64d5; 10.22 mV on 4cb1621)
+     - open at ss, 1.08 V, 85 C, bcs (listed); the trim and sweep starts are in place; on the extracted core rx at ss, 1.08 V, 85 C, bcs gave 10.17 mV (make crossings-core on 49e64d5; 10.22 mV on 4cb1621), a figure that predates kw_dco's divider buffer moving to ai (bc4c275); since that move rx there fails 10 mV (9.27 mV, signoff sim rx on d563d50; listed)
    * - D3
      - the detector rectified stage 3's output offset (sigma about 24 mV under mismatch): det_offset reached 9.77 mV against the +-5 mV stretch bound
      - medium

@@ -30,7 +30,10 @@ other single-thread simulations (the crossing runs below and a `make sim`) share
 hour. It took 4587 s (76 minutes) against the 90-minute budget and the specification's 30-minute
 aim (listed). Both configurations ran. A second clean-clone run on commit 0c29593 (whose cells and
 benches equal e8f6efc's), with nothing else on the machine, exited 0 in 2954 s (49 minutes) with
-the same verdicts and a values.csv identical to the first.
+the same verdicts and a values.csv identical to the first. Both runs predate bc4c275, whose
+divider buffer (from ai) lowers lo's swing and so rx at the slow corners at 1.08 V: the table's rx
+figures at ss_cold and ss_hot at 1.08 V are now high, and its DCO frequencies about 2 % high. The table
+stands until the next CI run replaces it.
 
 The drawn core. kw_core (the mixer, IF amplifier and detector) is drawn in Magic from the kit's
 device generators (doc/kw_core_layout.png, made by layout/plot.py from the GDS): 821.5 x 131.3 um,
@@ -152,7 +155,11 @@ step of 28.42 mV with 0.009 mV of baseline drift.
 Crossings. The crossings of process, passives, supply and temperature that the locked corners leave
 out are run outside CI. doc/crossings.md holds `make crossings-core` on commit 49e64d5 (its cells
 equal e8f6efc's), the benches that hold kw_core (if_ac, rx, det_offset) at all 16 crossings on the
-extracted core: rx 10.17 to 49.76 mV (met at every crossing; the least at ss, 1.08 V, 85 C, bcs),
+extracted core: rx 10.17 to 49.76 mV on 49e64d5, before kw_dco's divider buffer moved to ai
+(bc4c275). That move lowers lo's swing and rx at ss and 1.08 V, and rx at ss, 1.08 V, 85 C, bcs now
+fails the 10 mV row: 9.27 mV (`signoff sim signoff/crossings.toml rx --corner ss_lv_hot_bcs` on
+d563d50, extracted core; 10.17 mV on the same tree with kw_dco as it was before bc4c275), listed in
+signoff/pending as crossing_rx_ss_lv_hot_bcs. The other crossings were not re-run. The 49e64d5 run gave
 if_flat 1.47 to 3.03 dB with one miss at ss, 1.32 V, -20 C, wcs (3.030 dB, listed), det_offset (no
 mismatch) under 1 uV. Its netlist column reads schematic, as `signoff sim` labels its runs; each rx
 log prints kw_core: extracted. doc/crossings-cal.md holds cal at all 16 crossings on bc4c275, the mended divider
@@ -165,9 +172,11 @@ kick, which is off in regulation (at the locked corners dco_sweep's steps moved 
 less), and dco_sweep was not re-run at the crossings (one reversed DCO step at ff, 1.08 V, -20 C,
 bcs, listed).
 
-The receiver under mismatch (`make mc`, outside CI) is in doc/rx-mismatch.md: on the extracted core
-at its two weakest points, 8 samples each, rx gave 8.54 to 10.96 mV at ff, 1.08 V, 85 C, bcs and
-7.42 to 15.10 mV at ss, 1.08 V, 85 C, bcs, so 8 of 16 samples miss 10 mV (listed).
+The receiver under mismatch (`make mc`, outside CI) is in doc/rx-mismatch.md. It was run before
+bc4c275, whose divider buffer lowers rx at the slow corners at 1.08 V, so its figures at ss are now
+high. On the extracted core at its two weakest points, 8 samples each, rx gave 8.54 to 10.96 mV at
+ff, 1.08 V, 85 C, bcs and 7.42 to 15.10 mV at ss, 1.08 V, 85 C, bcs, so 8 of 16 samples miss 10 mV
+(listed).
 
 Not built yet, and so not measured: mds and its stretch row (the sensitivity model), model_match
 (the chain model), the circuit fault that moves a model figure, and the datasheet. signoff/pending

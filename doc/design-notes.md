@@ -302,6 +302,18 @@ simulations unless a note says otherwise.
   cal at the crossings: cal_lo 1.43 to 7.93 MHz at 15 of 16; at ss, 1.08 V, 85 C, bcs no figure
   (the model's word 57 lies outside the measured neighbours 48 to 56; listed).
 
+- The divider buffer's move cost rx at ss, 1.08 V. xpc and xnc hang 3u more gate on ai, which
+  slows the chain ai, la, lo, and lo loses its top: at ss, 1.08 V, 85 C, bcs lo peaks at 1.047 V
+  and spends 18.9 % of the time above 0.9 vdd, against 1.077 V and 23.2 % with kw_dco as before
+  bc4c275 (rx.raw of the two runs below, baseline window, read by a scratch script). M2 is driven
+  less hard and rx there fell from 10.17 to 9.27 mV (0.8 dB; the detector is square-law at
+  -60 dBm, so about 0.4 dB of signal) against the 10 mV row (signoff sim signoff/crossings.toml rx
+  --corner ss_lv_hot_bcs on d563d50, extracted core, and on the same tree with the older kw_dco).
+  The divider fix checked lo's swing at word 128 alone, and make crossings-core was not re-run
+  after it, so no bench showed the loss; the locked corners still meet the row in CI. Not yet
+  mended (listed as crossing_rx_ss_lv_hot_bcs); a buffer that does not load ai, or a stronger lo
+  chain, is the next attempt.
+
 ## kw_dco
 
 - A ring with its own starving devices in every stage was not current-controlled: the copies'
