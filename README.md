@@ -33,7 +33,9 @@ benches equal e8f6efc's), with nothing else on the machine, exited 0 in 2954 s (
 the same verdicts and a values.csv identical to the first. Both runs predate bc4c275, whose
 divider buffer (from ai) lowers lo's swing and so rx at the slow corners at 1.08 V: the table's rx
 figures at ss_cold and ss_hot at 1.08 V are now high, and its DCO frequencies about 2 % high. The table
-stands until the next CI run replaces it.
+stands until the next CI run replaces it. The latest clean-clone run, on c92999d with nothing
+else on the machine, exited 0 in 1781 s (29.7 minutes) with the same verdicts; its figures are not
+yet copied here.
 
 The drawn core. kw_core (the mixer, IF amplifier and detector) is drawn in Magic from the kit's
 device generators (doc/kw_core_layout.png, made by layout/plot.py from the GDS): 821.5 x 131.3 um,
